@@ -1,0 +1,58 @@
+Sublume PRBS7 bench, 1.25 Gb/s
+.include benches/vcsel.spice
+.include spice/sublume_top.spice
+.include $ROOT/build/stimuli/prbs7_1g25.spice
+
+* supplies and reference
+Vdda vdda 0 {vdd}
+Vvccd vccd 0 {vccd}
+Vvpn vpn 0 {-0.4 + 0}
+Vref_supply ref_supply 0 {vdd}
+Iref ref_supply iref 100u
+
+* data from 50 ohm per side
+Vcm cm 0 {vcm}
+Rsource_p src_p in_p 50
+Rsource_n src_n in_n 50
+
+* codes 10 and 10, normal mode
+Rbias3 vccd bias_code3 1k
+Rbias2 bias_code2 0 1k
+Rbias1 vccd bias_code1 1k
+Rbias0 bias_code0 0 1k
+Rmod3 vccd mod_code3 1k
+Rmod2 mod_code2 0 1k
+Rmod1 vccd mod_code1 1k
+Rmod0 mod_code0 0 1k
+Rforce force 0 1k
+Rforce_data force_data 0 1k
+Rbias_only bias_only 0 1k
+
+* tester on SENSE, laser on OUT
+Vtester sense 0 1.2
+Vlaser out anode 0
+xlaser anode vpn light vcsel
+
+xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
++ mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense
++ vdda vccd 0 vpn sublume_top
+
+.control
+save v(light) v(xdut.xdecision.sp) v(xdut.xdecision.sn) v(xdut.xdecision.vth)
++ v(vdda) v(vccd) v(vpn) v(ref_supply) i(vdda) i(vvccd) i(vvpn) i(vref_supply)
+tran 5p 226n
+
+* second pattern period: 20 ns idle plus one period of 127 bits
+let start = 20n + 127 * 0.8n
+let stop = start + 127 * 0.8n
+let supply_power = -(v(vdda) * i(vdda) + v(vccd) * i(vvccd) + v(vpn) * i(vvpn) + v(ref_supply) * i(vref_supply))
+meas tran power_w avg supply_power from=$&start to=$&stop
+let power_mw = 1000 * power_w
+echo "power_mw = $&power_mw"
+
+wrdata light.txt v(light)
+wrdata sp.txt v(xdut.xdecision.sp)
+wrdata sn.txt v(xdut.xdecision.sn)
+wrdata vth.txt v(xdut.xdecision.vth)
+.endc
+.end

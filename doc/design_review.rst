@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through it by hand, and each finding below was shown with a failing case. No limit was eased
+for any of them. The last column names the test or run that covers the case, and says where that
+test is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Forced zero at every corner. The zero level is the standing source less the pull tail, so
+       2% errors in each add to 6.7% of 1.83 mA and SENSE misses its ±5% window.
+     - high
+     - The pull tail's NMOS diode is fed by a PMOS copy of the standing IMOD/2 share on the same
+       cascode bias, and the pull tail and its replica are cascoded. Budget: IBIAS within 1.5%,
+       share and pull within 0.5% of IMOD/2 of each other, each replica ratio within 0.5%.
+     - The bias block bench (``make bias-corners``) prints the share, the pull tail and their
+       difference at every corner. dctest runs at every corner in signoff. The crossings (slow at
+       3.6 V, fast and hot at 3.0 V) are still to come.
+   * - R2
+     - prbs at ss_cold with the pattern running from t = 0. The coupling capacitors start 0.3 V
+       away from the pattern mean and still hold 0.16 V at the second period.
+     - high
+     - The inputs sit at zero differential through the operating point and the first 20 ns. Every
+       figure comes from the second pattern period, and the post script prints the slicer-input
+       offset (at most 10 mV).
+     - prbs prints offset_mv at every corner. ``make r2-start`` runs prbs at ss_cold with the
+       pattern starting on a one and on a zero. The 1.2 us settling run at ss_hot is still to come.
+   * - R3
+     - The channel latency moves by over 100 ps across corners, so crossings at 0.97 and 0.03 UI
+       read as a closed eye when folded from a fixed origin.
+     - high
+     - Each crossing is folded into [-UI/2, UI/2) around the circular mean of the crossing phases.
+     - The eye tests in ``tests/test_eye.tcl``: a cluster on the UI boundary and one in the middle,
+       in both orders, and empty, single-crossing and garbled input.
+   * - R4
+     - Codes 15 and 15, forced one, ss_cold. OUT rises to 1.79 V, the push stack leaves
+       saturation, and the 1:20 replicas, held at 1.2 V, still report the programmed current.
+     - medium
+     - OUT is specified from 1.2 to 1.8 V. Tail overdrive, cascode overdrive and switch VDS add up
+       to at most 0.9 V at nominal codes. A small amplifier and a PMOS pass device hold the
+       replicas' drain at V(OUT), with its own stability row (sense_loop_margin).
+     - ``make r4-codes15`` prints every output device's saturation margin and 20 x SENSE against
+       the laser current at ss_cold. sense_loop runs at every corner in signoff.
+   * - R5
+     - VDDA up and VCCD at 0 V. The level shifters settle at random, and at worst the laser
+       carries 9.26 mA until VCCD and the reset arrive.
+     - medium
+     - A VCCD-present detector (vccd_ok) holds every shifter at its safe value (codes 0, FORCE 0,
+       BIAS_ONLY 1) while VCCD is below about 1.2 V. The startup bench ramps VDDA first and VCCD
+       1 us later.
+     - startup prints ipeak_vccd_off_ma and settle_ns at every corner. The run with VCCD first is
+       still to come.
+   * - R6
+     - Forty long runs at the 5-minute cap, plus mismatch, faults and the layout's checks, exceed
+       240 core-minutes.
+     - medium
+     - A prbs run at ss_cold on the extracted netlist may take at most 2.5 CPU minutes. Circuit
+       faults aim at rows that run at tt alone. The analog configuration runs at tt, ss_cold and
+       ff_hot.
+     - The CPU time of each bench, read from the signoff report of the CI run, is kept in the
+       README. The extracted netlist does not exist yet.
+   * - S1
+     - test_en comes from the tester with no relation to the 50 MHz clock. An edge inside a
+       clock's setup window, with test_en used directly, can leave no state active or raise FORCE a
+       cycle before BIAS_ONLY.
+     - medium
+     - test_en passes its own two-flop synchroniser, and the state machine uses only the
+       synchronised signal.
+     - The sequencer testbench moves test_en and step to arbitrary clock phases, including the
+       clock edge itself.

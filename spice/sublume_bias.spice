@@ -1,0 +1,83 @@
+* Sublume bias and current DACs
+
+.subckt sublume_bias iref bias_code3 bias_code2 bias_code1 bias_code0 mod_code3 mod_code2 mod_code1
++ mod_code0 bias_only hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss
+
+* Reference mirror, 10 units of 10 uA
+* L = 2 for matching in every mirror of IREF. The reference has the same cascode
+* and switch drop as the DAC bits, so the DAC devices see its drain voltage.
+Xref ref_mid iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10
+Xref_switch ref_casc vdda ref_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5
+Xref_casc iref vcasn ref_casc vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
+
+* Generic PMOS bias line, 50 uA
+Xvbp_sink vbp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
+Xvbp vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* PMOS cascode bias, 50 uA
+* Narrow, so that its Vsg exceeds the cascode's by about 0.6 V, the tails' drain voltage.
+Xcasp_sink vcasp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
+Xcasp vcasp vcasp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NMOS cascode bias, 50 uA from vbp
+Xcasn_src vcasn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xcasn vcasn vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* Control logic
+* mod_enable = !(bias_only | hold), mod_off = !mod_enable, hold_b = !hold
+Xnor_p1 nor_mid bias_only vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnor_p2 mod_enable hold nor_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnor_n1 mod_enable bias_only vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnor_n2 mod_enable hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoff_p mod_off mod_enable vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoff_n mod_off mod_enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xholdb_p hold_b hold vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xholdb_n hold_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Bias DAC, 18.3 uA a step
+* Width 1.81 times the reference unit, 1% under 1.83 to offset the PMOS mirror's
+* drain voltage error. Switches are in proportion to the bit weight.
+Xbdac0 bd0 iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14.49 l=2 ad=4.202 as=4.202 pd=29.56 ps=29.56
+Xbdac1 bd1 iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14.49 l=2 ad=4.202 as=4.202 pd=29.56 ps=29.56 m=2 mult=2
+Xbdac2 bd2 iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14.49 l=2 ad=4.202 as=4.202 pd=29.56 ps=29.56 m=4 mult=4
+Xbdac3 bd3 iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14.49 l=2 ad=4.202 as=4.202 pd=29.56 ps=29.56 m=8 mult=8
+Xbsw0 bias_casc bias_code0 bd0 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbsw1 bias_casc bias_code1 bd1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+Xbsw2 bias_casc bias_code2 bd2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+Xbsw3 bias_casc bias_code3 bd3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
+Xbcasc vb_bias vcasn bias_casc vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
+
+* Modulation DAC, 21.7 uA a step
+* bias_only and hold switch its gate line to vss, away from every bit.
+Xmgate_on mod_gate mod_enable iref vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmgate_off mod_gate mod_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmdac0 md0 mod_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17.36 l=2 ad=5.034 as=5.034 pd=35.3 ps=35.3
+Xmdac1 md1 mod_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17.36 l=2 ad=5.034 as=5.034 pd=35.3 ps=35.3 m=2 mult=2
+Xmdac2 md2 mod_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17.36 l=2 ad=5.034 as=5.034 pd=35.3 ps=35.3 m=4 mult=4
+Xmdac3 md3 mod_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17.36 l=2 ad=5.034 as=5.034 pd=35.3 ps=35.3 m=8 mult=8
+Xmsw0 mod_casc mod_code0 md0 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmsw1 mod_casc mod_code1 md1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+Xmsw2 mod_casc mod_code2 md2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+Xmsw3 mod_casc mod_code3 md3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
+Xmcasc vb_mod vcasn mod_casc vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
+
+* vb_bias diode, two source units on 1.5 cascode units as in the standing sources
+Xbias vbias_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=2 mult=2
+Xbias_casc vb_bias vcasp vbias_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+Xbias_off vb_bias hold_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vb_mod diode, one cascode unit a source unit as in the push tail
+* Two source units rather than one keep the push tail's mismatch near 1%.
+Xmod vmod_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=2 mult=2
+Xmod_casc vb_mod vcasp vmod_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=2 mult=2
+Xmod_off vb_mod mod_enable vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Copy of the standing IMOD/2 share, feeding the pull diode
+Xcopy copy_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=2 mult=2
+Xcopy_casc vb_pull vcasp copy_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+
+* vb_pull diode, two pull units with their cascodes
+Xpull pull_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=2 mult=2
+Xpull_casc vb_pull vcasn pull_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=2 mult=2
+Xpull_off vb_pull mod_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends sublume_bias

@@ -1,0 +1,58 @@
+* Sublume push-pull output stage
+
+.subckt sublume_output push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn
+
+* Laser standing source, IBIAS + IMOD/2
+* Source units are 40 x 1 um, 20 for each share, at about 2.7 uA/um at the nominal codes.
+* L = 1 because the mirror error at L = 0.5 reached 2% for 40 mV of drain voltage.
+* The cascode has 30 units of 20 x 0.5 um because this branch has no switch below it.
+Xsl_bias sl_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=20 mult=20
+Xsl_mod sl_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=20 mult=20
+Xsl_casc out vcasp sl_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=30 mult=30
+
+* Dummy standing source, same as the laser side
+Xsd_bias sd_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=20 mult=20
+Xsd_mod sd_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=20 mult=20
+Xsd_casc dummy vcasp sd_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=30 mult=30
+
+* Push tail, IMOD/2, one cascode unit a source unit
+Xpush_tail push_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=20 mult=20
+Xpush_casc push_src vcasp push_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=20 mult=20
+
+* Push pair
+* The well is tied to the common source, because the body effect at vdda would double the drop.
+* 160 um keeps it near 0.3 V at 3.26 mA (codes 15) at ss_cold.
+Xpush_laser out push_db push_src push_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20
+Xpush_dummy dummy push_d push_src push_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20
+
+* Pull tail, IMOD/2, units of 11 x 0.5 um at about 10 uA/um
+Xpull_tail pull_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=20 mult=20
+Xpull_casc pull_src vcasn pull_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=20 mult=20
+
+* Pull pair
+Xpull_laser out pull_db pull_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20
+Xpull_dummy dummy pull_d pull_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20
+
+* Cross-coupled neutralising capacitors
+* Each true line couples into OUT about the charge that its complement's switch does, so the
+* gate edges cancel on the laser and on the dummy. Without them the 3 V gate edges kicked
+* OUT against each optical edge and tf reached 190 ps against 44 ps for tr.
+Xneutral_push_laser push_d out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xneutral_pull_laser pull_d out sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xneutral_push_dummy push_db dummy sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xneutral_pull_dummy pull_db dummy sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* Dummy load to vpn
+* The well sits at vdda, so its body effect lifts the dummy node above 1.0 V at ff_hot.
+Xdummy vpn vpn dummy vdda sky130_fd_pr__pfet_g5v0d10v5 w=280 l=0.5 nf=8 ad=40.6 as=50.75 pd=282.3 ps=352.9
+
+* Wiring estimates
+Cwire_out out vss 30f
+Cwire_dummy dummy vss 30f
+Cwire_push_src push_src vss 10f
+Cwire_pull_src pull_src vss 10f
+Cwire_push_d push_d vss 10f
+Cwire_push_db push_db vss 10f
+Cwire_pull_d pull_d vss 10f
+Cwire_pull_db pull_db vss 10f
+.ends sublume_output

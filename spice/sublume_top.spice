@@ -1,0 +1,34 @@
+* Sublume channel
+
+.subckt sublume_top in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
++ mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense
++ vdda vccd vss vpn
+
+* supply detector
+xvccd_ok vccd hold vdda vss sublume_vccd_ok
+
+* level shifters
+xls_bias3 bias_code3 bias_h3 bias_hb3 hold vccd vdda vss sublume_ls
+xls_bias2 bias_code2 bias_h2 bias_hb2 hold vccd vdda vss sublume_ls
+xls_bias1 bias_code1 bias_h1 bias_hb1 hold vccd vdda vss sublume_ls
+xls_bias0 bias_code0 bias_h0 bias_hb0 hold vccd vdda vss sublume_ls
+xls_mod3 mod_code3 mod_h3 mod_hb3 hold vccd vdda vss sublume_ls
+xls_mod2 mod_code2 mod_h2 mod_hb2 hold vccd vdda vss sublume_ls
+xls_mod1 mod_code1 mod_h1 mod_hb1 hold vccd vdda vss sublume_ls
+xls_mod0 mod_code0 mod_h0 mod_hb0 hold vccd vdda vss sublume_ls
+xls_force force force_h force_hb hold vccd vdda vss sublume_ls
+xls_data force_data force_data_h force_data_hb hold vccd vdda vss sublume_ls
+xls_bias_only bias_only bias_only_h bias_only_hb hold vccd vdda vss sublume_ls
+
+* bias and DACs
+xbias iref bias_h3 bias_h2 bias_h1 bias_h0 mod_h3 mod_h2 mod_h1 mod_h0 bias_only_h hold
++ vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
+
+* data path
+xrx in_p in_n rx_p rx_n vbp vdda vss sublume_rx
+xdecision rx_p rx_n force_h force_data_h push_d push_db pull_d pull_db vdda vss sublume_decision
+
+* output stage and sense replica
+xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn sublume_output
+xsense push_db pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss sublume_sense
+.ends sublume_top
