@@ -5,7 +5,7 @@ CONFIG := signoff/sublume.toml
 
 .PHONY: all stimuli cosim channel test unit clean
 
-all: stimuli cosim
+all: stimuli cosim build/benches/prbs_start_one.sp
 
 stimuli: build/stimuli/prbs7_1g25.spice
 
@@ -28,3 +28,39 @@ unit:
 
 clean:
 	rm -rf build
+
+# Runs outside CI, one corner a bench; results are kept in doc/verification.md
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+BLOCKS := bias_dc output_tran output_codes15 sense_dc rx_ac rx_tran decision_force ls_delay vccd_ok_trip seq_cosim
+
+.PHONY: blocks bias-corners r2-start r4-codes15 crossings
+
+build/benches/prbs_start_one.sp: benches/prbs.sp
+	mkdir -p build/benches
+	sed -e '1s/.*/Sublume PRBS7 bench, 1.25 Gb\/s, pattern starting on a one/' \
+	    -e 's/prbs7_1g25.spice/prbs7_1g25_one.spice/' $< > $@
+
+blocks: all
+	mkdir -p build/results
+	for bench in $(BLOCKS); do for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done 2>&1 | tee build/results/blocks.txt
+
+bias-corners: all
+	mkdir -p build/results
+	for corner in $(CORNERS); do signoff sim $(CONFIG) bias_dc --corner $$corner; done 2>&1 \
+	    | tee build/results/bias_corners.txt
+
+r2-start: all build/benches/prbs_start_one.sp
+	mkdir -p build/results
+	signoff sim $(CONFIG) prbs prbs_start_one --corner ss_cold --at vcm=1.2 2>&1 | tee build/results/r2_start.txt
+
+r4-codes15: all
+	mkdir -p build/results
+	signoff sim $(CONFIG) output_codes15 --corner ss_cold 2>&1 | tee build/results/r4_codes15.txt
+
+# slow and cold at 3.6 V, fast and hot at 3.0 V
+crossings: all
+	mkdir -p build/results
+	for bench in $(BLOCKS); do \
+	    signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=3.6; \
+	    signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=3.0; done 2>&1 | tee build/results/crossings.txt

@@ -2,12 +2,14 @@ Sublume modulation current bench
 .include benches/vcsel.spice
 .include spice/sublume_top.spice
 
-* supplies and reference
-Vdda vdda 0 {vdd}
-Vvccd vccd 0 {vccd}
+* supplies and reference, ramped from zero
+* Some mismatch samples find no operating point at full supply, so the run starts from zero
+* and the currents are read after 300 ns or more of settling.
+Vdda vdda 0 PWL(0 0 100n {vdd})
+Vvccd vccd 0 PWL(0 0 100n 0 200n {vccd})
 Vvpn vpn 0 {-0.4 + 0}
-Vref_supply ref_supply 0 {vdd}
-Iref ref_supply iref 100u
+Vref_supply ref_supply 0 PWL(0 0 100n {vdd})
+Iref ref_supply iref PWL(0 0 100n 100u)
 
 * inputs idle at 1.2 V common mode
 Vcm cm 0 1.2
@@ -24,7 +26,7 @@ Rmod2 mod_code2 0 1k
 Rmod1 vccd mod_code1 1k
 Rmod0 mod_code0 0 1k
 Rforce vccd force 1k
-Vforce_data data_source 0 PWL(0 {vccd} 300n {vccd} 300.2n 0)
+Vforce_data data_source 0 PWL(0 {vccd} 600n {vccd} 600.2n 0)
 Rforce_data data_source force_data 1k
 Rbias_only bias_only 0 1k
 
@@ -39,9 +41,9 @@ xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
 
 .control
 save i(vlaser)
-tran 100p 600n
-meas tran laser_one avg i(vlaser) from=250n to=300n
-meas tran laser_zero avg i(vlaser) from=550n to=600n
+tran 100p 1000n
+meas tran laser_one avg i(vlaser) from=500n to=600n
+meas tran laser_zero avg i(vlaser) from=900n to=1000n
 let imod_ma = 1000 * (laser_one - laser_zero)
 echo "imod_ma = $&imod_ma"
 .endc

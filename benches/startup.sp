@@ -37,14 +37,19 @@ xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
 + vdda vccd 0 vpn sublume_top
 
 .control
-save i(vlaser) v(xdut.xdecision.vth) v(sense) i(vtester) v(vccd) v(vdda)
+save i(vlaser) i(v.xlaser.vjunction) v(xdut.xdecision.vth) v(sense) i(vtester) v(vccd) v(vdda)
 tran 1n 5u
 
-* peak laser current before VCCD starts
-meas tran ipeak_vccd_off max i(vlaser) from=0 to=2u
-meas tran ipeak_vccd_off_at when i(vlaser)=ipeak_vccd_off
+* peak junction current before VCCD starts
+* The anode current also carries the pad and neutralising capacitors' charge, which makes no light.
+meas tran ipeak_vccd_off max i(v.xlaser.vjunction) from=0 to=2u
 let ipeak_vccd_off_ma = 1000 * ipeak_vccd_off
 echo "ipeak_vccd_off_ma = $&ipeak_vccd_off_ma"
+
+* mean junction current once VDDA is up and before VCCD starts
+meas tran iavg_vccd_off avg i(v.xlaser.vjunction) from=1.2u to=2u
+let iavg_vccd_off_ma = 1000 * iavg_vccd_off
+echo "iavg_vccd_off_ma = $&iavg_vccd_off_ma"
 
 * last departure from within 1% of the final value, after VCCD reaches 90%
 let vccd_ready = 2u + 0.9 * 1u

@@ -1,5 +1,6 @@
 # Routed design rule and antenna check
 
+# Take the inputs from the environment
 if {![info exists ::env(SEQ_ODB)] || ![info exists ::env(SEQ_DRC)]} {
     puts stderr "route_check: SEQ_ODB and SEQ_DRC must be set"
     exit 1
