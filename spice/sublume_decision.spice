@@ -71,33 +71,39 @@ Xgcp1 c3 c2 gcp vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=1
 Xgcp2 c3 fb gcp vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xgcp3 gcp setc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Buffer, fan-out of about four into both predrivers
-Xbtn t4 t3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbtp t4 t3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xbcn c4 c3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbcp c4 c3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Buffer both predrivers
+Xbtn t4 t3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbtp t4 t3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Xbcn c4 c3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbcp c4 c3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Predrive the push lines, strong PMOS so that they fall early
-Xpptn pusht t4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xpptp pusht t4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-Xppcn pushc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xppcp pushc c4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* The 16 um NMOS sets how far the rising push line lags (about 40 ps).
+Xpptn pusht t4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Xpptp pusht t4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+Xppcn pushc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Xppcp pushc c4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
 
-* Predrive the pull lines, strong NMOS so that they rise early
-Xplln pullt t4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpllp pullt t4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-Xplcn pullc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xplcp pullc c4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* Predrive the pull lines, NMOS sized to hold them in step with the push lines
+* The pull lines carry 285 fF against 470 fF on the push lines, so with equal predrivers the
+* pull pair switched about 65 ps ahead of the push pair and the laser's rise lagged its fall.
+* The 11 um NMOS puts the rising pull line about 10 ps after the falling push line.
+Xpltn pullt t4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
+Xpltp pullt t4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+Xplcn pullc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
+Xplcp pullc c4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* Drive the lines, 120 ps 20-80% into 150 fF at 3.0 V, slow and hot
-Xdpdn push_d pusht vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-Xdpdp push_d pusht vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
-Xdldn pull_d pullt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-Xdldp pull_d pullt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
-Xdpbn push_db pushc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-Xdpbp push_db pushc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
-Xdlbn pull_db pullc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-Xdlbp pull_db pullc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=72 l=0.5 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
+* Drive the push lines, 470 fF each with the neutralising capacitors
+Xdpdn push_d pusht vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=6 ad=11.6 as=15.467 pd=81.74 ps=108.99
+Xdpdp push_d pusht vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32
+Xdpbn push_db pushc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=6 ad=11.6 as=15.467 pd=81.74 ps=108.99
+Xdpbp push_db pushc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32
+
+* Drive the pull lines, 285 fF each
+Xdldn pull_d pullt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=45 l=0.5 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
+Xdldp pull_d pullt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32
+Xdlbn pull_db pullc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=45 l=0.5 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
+Xdlbp pull_db pullc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32
 
 * Wiring to the output stage and sense replica
 Cwire_push_d push_d vss 10f

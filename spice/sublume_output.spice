@@ -37,10 +37,10 @@ Xpull_dummy dummy pull_d pull_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=
 * Each true line couples into OUT about the charge that its complement's switch does, so the
 * gate edges cancel on the laser and on the dummy. Without them the 3 V gate edges kicked
 * OUT against each optical edge and tf reached 190 ps against 44 ps for tr.
-Xneutral_push_laser push_d out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xneutral_pull_laser pull_d out sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xneutral_push_dummy push_db dummy sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xneutral_pull_dummy pull_db dummy sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xneutral_push_laser push_d out sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+Xneutral_pull_laser pull_d out sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+Xneutral_push_dummy push_db dummy sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+Xneutral_pull_dummy pull_db dummy sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * Dummy load to vpn
 * The well sits at vdda, so its body effect lifts the dummy node above 1.0 V at ff_hot.

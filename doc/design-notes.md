@@ -21,6 +21,33 @@ name the bench and corner that gave them.
 - **Sheet resistance of res_high_po.** It is about 320 to 350 ohm/sq in this PDK, so the 100 ohm
   termination is two wide strips in parallel.
 
+## Bias, output stage and sense
+
+- **IBIAS 4% high.** The NMOS DAC devices sat at about 1.3 V of drain voltage against 0.9 V on the
+  IREF diode, and the first sizing left them near triode. The reference diode and both DACs now
+  share the same switch drop and vcasn cascode, the DAC devices are wider, and the bias DAC unit is
+  1% narrow to offset the PMOS mirror's drain-voltage error (bias_dc: within 0.9% at every corner).
+- **PMOS mirrors at L = 0.5 gave 2 to 6% errors** from output conductance and cascode DIBL. Every
+  source device is now L = 1, the standing-source cascode uses 30 units, and vcasp was lowered for
+  more tail drain voltage.
+- **tf of 190 ps against 44 ps for tr.** The 3 V edges on push_db and pull_db coupled into OUT in
+  the same direction at each edge. Cross-coupled MIM neutralising capacitors (true line to OUT,
+  complement line to the dummy) cancel the gate charge (output_tran with ideal gate edges: 86 and
+  77 ps at tt).
+- **Weak push switch.** With its well at VDDA the push PMOS saturated at about 2.2 mA. Its well is
+  now tied to the pair's common source.
+- **Sense loop lost at forced zero.** OUT sits at 1.19 V at a zero, below the tester's 1.2 V, so an
+  amplifier holding the replica exactly at V(OUT) railed and the loop had no unity-gain crossing.
+  A poly resistor in the replica-side level shift now holds the replica about 0.12 V above OUT.
+  The replicas are cascoded, so the ratio error stays under 0.6% (sense_dc, every corner), and
+  the loop regulates in both states (sense_loop, 81 degrees or more at every corner).
+- **Amplifier could not pull the pass gate low.** A single NMOS-input stage ran out of range. NMOS
+  source followers now shift both inputs into a PMOS pair with an NMOS mirror load, and the pass
+  device's well is tied to its source.
+- **OUT levels below the plan's table.** The laser bench model gives 1.19 V at a zero, 1.50 V at a
+  one and 1.69 V at codes 15 and 15, against 1.21, 1.56 and 1.79 V in the plan. The headroom
+  budget was kept against the plan's higher figures.
+
 ## Level shifter and VCCD detector
 
 - **Unbuffered latch outputs were slow.** Loaded directly with 20 fF, the latch gave 1.2 ns at tt
@@ -45,3 +72,16 @@ name the bench and corner that gave them.
 
 - **Comparisons in ngspice's control language.** Inside let and if, > is not a comparison. The
   benches use gt, lt and le.
+- **Operating point lost in mismatch samples.** At full supply, 3 of 40 samples at ss_cold found
+  no operating point (the IREF diode's cascode loop in the bias block), and a 1 Tohm shunt on every
+  node made it 10 of 40. The imod bench now ramps the supplies and IREF from zero, so the start is
+  a transient from a trivial operating point, and it reads the currents 300 ns or more after the
+  state is set. Reading them 50 ns after VCCD came up had left 2% of settling error.
+- **Bench reference current at zero supply.** An ideal 100 uA IREF source into a bench supply that
+  starts at 0 V drove the bias block's body nodes until the time step collapsed at 40 ns. The
+  startup bench ramps IREF with VDDA, as a reference derived from the same supply would.
+- **Laser current spikes before VCCD.** During the VDDA ramp, with the inputs idle, the decision
+  stage toggles a few times, and each toggle couples charge through the neutralising capacitors
+  into OUT, which carries no standing current while VCCD is absent. The junction current peaks at
+  1.2 to 1.9 mA for well under a nanosecond (startup, every corner) while its mean stays near zero.
+  The startup bench prints both.

@@ -1,0 +1,109 @@
+# Sublume
+
+Sublume is a push-pull VCSEL driver channel for a short-reach optical transmitter on SKY130. It is
+built from g5v0d10v5 devices on a 3.3 V supply and runs at 1.25 Gb/s. A single-ended current
+steering driver can force only one edge of the laser's junction capacitance. Sublume pushes
+current into the laser on the rising edge and pulls it out on the falling edge, with a PMOS dummy
+load taking the complementary current, so both edges are driven and the supply current stays
+constant. A DC test mode, stepped by a small SystemVerilog sequencer, lets a production tester
+screen the bias and modulation currents through a 1:20 sense pin without optics.
+
+```
+ IN_P/IN_N   +----------+         +------------+  push_d, push_db  +-------------+  OUT
+ ---[100R]-->| receiver |-------->|  decision  |------------------>|   output    |-----> laser --> VPN
+             +----------+         |   stage    |  pull_d, pull_db  |   stage     |
+                                  +-----^------+------------------->+-------------+
+                                        | force, force_data         ^ vb_bias, vb_mod, vcasp,
+ BIAS_CODE, MOD_CODE,  --> level  +-----+-------+                   |  vb_pull, vcasn
+ FORCE, FORCE_DATA,        shifters| bias and   |-------------------+--> sense replica --> SENSE
+ BIAS_ONLY                 (hold) | DACs       |
+                                  +-----^-------+
+                                        IREF
+ sequencer (VCCD logic): clk, rst_n, test_en, step --> force, force_data, bias_only, sense_valid
+ vccd_ok (VDDA): holds every level shifter at its safe value while VCCD is absent
+```
+
+The zero level is a 1.83 mA bias current and a one adds 4.34 mA of modulation, for 6.17 mA. The
+laser's cathode sits at -0.4 V (VPN).
+
+RESULTS_TABLE
+
+## Getting started
+
+You need a machine with the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its d_cosim Icarus shim,
+Icarus Verilog, OpenROAD-flow-scripts in `FLOW_HOME`, tclsh with tcllib, and the `signoff`
+command. `signoff` is the project's sign-off tool. It runs every bench at every corner and holds
+each figure to the specification, and only its last line `SIGNOFF PASS` means signed off. While
+rows are still open it ends with `SIGNOFF OPEN`, and the open rows are listed in
+`signoff/pending`.
+
+Run the whole channel at the typical corner and print its figures:
+
+    make channel
+
+Run the tests (the measurement tests, then `signoff run` on every configuration in `signoff/`):
+
+    make test
+
+Both commands build what they need first (`make all`: the PRBS7 stimuli and the sequencer image
+for ngspice's d_cosim). CI runs `.ci/run`, which installs the Debian packages it uses and then
+runs `make test`.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply |
+| VCCD | supply | 1.62 to 1.98 V | logic supply, low side of the level shifters |
+| VSS | supply | 0 V | ground |
+| VPN | supply | -0.4 V | laser cathode and dummy-load return |
+| IN_P, IN_N | input | 400 mVpp differential, common mode 1.0 to 1.4 V | data, from 50 ohm per side into the on-die 100 ohm termination |
+| IREF | input | 100 uA into the pin | reference current |
+| BIAS_CODE[3:0] | input | VCCD | bias current, 0.183 mA a step, nominal code 10 |
+| MOD_CODE[3:0] | input | VCCD | modulation current, 0.434 mA a step, nominal code 10 |
+| FORCE, FORCE_DATA, BIAS_ONLY | input | VCCD | DC test controls |
+| OUT | output | 1.2 to 1.8 V | laser anode |
+| SENSE | output | held at 1.2 V by the tester | laser current divided by 20 |
+
+## Modes
+
+| Mode | FORCE | FORCE_DATA | BIAS_ONLY | Laser current |
+|---|---|---|---|---|
+| normal | 0 | x | 0 | follows the data |
+| bias only | 1 | 0 | 1 | IBIAS |
+| forced one | 1 | 1 | 0 | IBIAS + IMOD |
+| forced zero | 1 | 0 | 0 | IBIAS |
+
+While VCCD is below about 1.2 V, vccd_ok holds the codes at 0, FORCE at 0 and the modulation off,
+so the laser stays dark whatever order the supplies come up in.
+
+The sequencer (rtl/sublume_seq.sv) runs at 50 MHz on VCCD. When test_en rises it enters bias only.
+Each rising edge of step advances it through forced one, forced zero and back to bias only, and
+sense_valid is asserted 32 clock cycles after each state is entered. When test_en falls it
+returns to normal. test_en and step each pass a two-flop synchroniser, and rst_n is asserted
+asynchronously and released on a clock edge.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block, and the top-level subcircuit sublume_top that the benches include |
+| benches/ | the signed-off ngspice benches, the laser bench model, and block benches under blocks/ |
+| rtl/, tb/ | the sequencer and its testbenches |
+| scripts/ | Tcl: stimuli, the PRBS measurement, the sequencer's bench, reset test and flow |
+| flow/ | the sequencer's OpenROAD configuration and constraints |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | measurement tests, their cases, and the planted faults |
+| doc/ | design review, design notes and verification records |
+
+## Runs outside CI
+
+Longer runs are make targets, and their results are kept in doc/verification.md.
+
+| Target | What it runs |
+|---|---|
+| `make blocks` | every block bench at the five corners |
+| `make bias-corners` | the bias block's currents at the five corners |
+| `make r2-start` | prbs at ss_cold with the pattern starting on a zero and on a one |
+| `make r4-codes15` | codes 15 and 15 at ss_cold, with every output device's saturation margin |
+| `make crossings` | every block bench at slow and cold with 3.6 V and at fast and hot with 3.0 V |
