@@ -31,7 +31,7 @@ clean:
 
 # Runs outside CI, one corner a bench; results are kept in doc/verification.md
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-BLOCKS := bias_dc output_tran output_codes15 sense_dc rx_ac rx_tran decision_force ls_delay vccd_ok_trip seq_cosim
+BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc rx_ac rx_tran decision_force ls_delay vccd_ok_trip seq_cosim
 
 .PHONY: blocks bias-corners r2-start r4-codes15 crossings
 

@@ -219,7 +219,8 @@ proc eye::median {numbers} {
 
 # Measure one pattern period of an optical waveform that repeats the pattern
 #   start: start of the measured period, ui: bit time, pattern: bits sent
-#   The waveform must reach at least 2 UI beyond start + period.
+#   The waveform must reach at least 2 UI beyond start + period. Where the light is too
+#   broken for levels, eye or edges, the result keeps bit_errors and says why under error.
 proc eye::measure {wave pattern start ui {need_edges 1}} {
     set count [llength $pattern]
     set period [expr {$count * $ui}]
@@ -250,8 +251,13 @@ proc eye::measure {wave pattern start ui {need_edges 1}} {
     foreach item $cross {
         lappend cross_times [lindex $item 0]
     }
-    set eye [eye_width $cross_times $start $ui]
-    set centre [dict get $eye centre]
+    set problem ""
+    if {[catch {eye_width $cross_times $start $ui} eye]} {
+        set problem $eye
+        set centre 0.0
+    } else {
+        set centre [dict get $eye centre]
+    }
 
     # sample at bit centres and align with the pattern
     set received {}
@@ -263,6 +269,23 @@ proc eye::measure {wave pattern start ui {need_edges 1}} {
         lappend received [expr {$value > $mean ? 1 : 0}]
     }
     lassign [align $received $pattern] shift errors
+    set result [dict create bit_errors $errors shift $shift]
+    if {$problem ne ""} {
+        dict set result error $problem
+        return $result
+    }
+    if {[catch {measure_levels_and_edges $wave $pattern $start $ui $need_edges \
+                    $received $samples $shift $centre $result} result_or_error]} {
+        dict set result error $result_or_error
+        return $result
+    }
+    return $result_or_error
+}
+
+# Levels, eye and edges once the bits are aligned
+proc eye::measure_levels_and_edges {wave pattern start ui need_edges received samples shift centre result} {
+    set count [llength $pattern]
+    set stop [expr {$start + $count * $ui}]
     set aligned {}
     for {set i 0} {$i < $count} {incr i} {
         lappend aligned [lindex $pattern [expr {($i - $shift) % $count}]]
@@ -292,8 +315,10 @@ proc eye::measure {wave pattern start ui {need_edges 1}} {
         error "measure: the one level ([format %.4g $one]) is not above the zero level ([format %.4g $zero])"
     }
     set mean [expr {($one + $zero) / 2.0}]
-    set result [dict create one $one zero $zero mean $mean bit_errors $errors shift $shift \
-                    latency_ui [expr {$shift + $centre}]]
+    dict set result one $one
+    dict set result zero $zero
+    dict set result mean $mean
+    dict set result latency_ui [expr {$shift + $centre}]
 
     # eye at the measured mean level
     set cross_times {}

@@ -25,36 +25,52 @@ set pattern [eye::prbs7]
 set start [expr {[dict get $options -idle] + [llength $pattern] * $ui}]
 set stop [expr {$start + [llength $pattern] * $ui}]
 
+# Measure the second pattern period of the light
 if {[catch {
-    # measure the second pattern period of the light
     puts "prbs_post: reading [file join $folder light.txt]"
     set light [eye::read_wave [file join $folder light.txt]]
     set result [eye::measure $light $pattern $start $ui [dict get $options -edges]]
-
-    # take the slicer-input offset of each chain against the threshold
-    set offset 0.0
-    foreach chain {sp sn} {
-        set wave [eye::read_wave [file join $folder $chain.txt]]
-        set threshold [eye::read_wave [file join $folder vth.txt]]
-        set difference [expr {[eye::average $wave $start $stop] - [eye::average $threshold $start $stop]}]
-        puts [format "prbs_post: %s offset %.3f mV" $chain [expr {1e3 * $difference}]]
-        set offset [expr {max($offset, abs($difference))}]
-    }
 } message]} {
     puts stderr "prbs_post: $message"
     exit 1
 }
 
-# Print the figures
-puts [format "prbs_post: one %.4f mW, zero %.4f mW, latency %.3f UI" \
-          [dict get $result one] [dict get $result zero] [dict get $result latency_ui]]
-puts [format "one_mw = %.5f" [dict get $result one]]
-puts [format "zero_mw = %.5f" [dict get $result zero]]
-puts [format "eye_ui = %.4f" [dict get $result eye_ui]]
-puts [format "bit_errors = %d" [dict get $result bit_errors]]
-puts [format "offset_mv = %.3f" [expr {1e3 * $offset}]]
-if {[dict get $options -edges]} {
-    puts [format "tr_ps = %.2f" [expr {1e12 * [dict get $result tr]}]]
-    puts [format "tf_ps = %.2f" [expr {1e12 * [dict get $result tf]}]]
-    puts [format "asym_pct = %.3f" [dict get $result asym_pct]]
+# Take the slicer-input offset of each chain against the threshold
+if {[catch {
+    set offset 0.0
+    set threshold [eye::read_wave [file join $folder vth.txt]]
+    foreach chain {sp sn} {
+        set wave [eye::read_wave [file join $folder $chain.txt]]
+        set difference [expr {[eye::average $wave $start $stop] - [eye::average $threshold $start $stop]}]
+        puts [format "prbs_post: %s offset %.3f mV" $chain [expr {1e3 * $difference}]]
+        set offset [expr {max($offset, abs($difference))}]
+    }
+    dict set result offset_mv [expr {1e3 * $offset}]
+} message]} {
+    puts stderr "prbs_post: $message"
+    exit 1
+}
+
+# Print every figure that was measured
+#   A light too broken for levels or edges still gives its bit errors. The figures that
+#   it cannot give are left out, so that their rows fail for want of a value.
+if {[dict exists $result error]} {
+    puts stderr "prbs_post: only bit errors and offset measured: [dict get $result error]"
+} else {
+    puts [format "prbs_post: one %.4f mW, zero %.4f mW, latency %.3f UI" \
+              [dict get $result one] [dict get $result zero] [dict get $result latency_ui]]
+}
+foreach {name key scale form} {
+    bit_errors bit_errors 1 %d
+    offset_mv offset_mv 1 %.3f
+    one_mw one 1 %.5f
+    zero_mw zero 1 %.5f
+    eye_ui eye_ui 1 %.4f
+    tr_ps tr 1e12 %.2f
+    tf_ps tf 1e12 %.2f
+    asym_pct asym_pct 1 %.3f
+} {
+    if {[dict exists $result $key]} {
+        puts [format "%s = $form" $name [expr {$scale * [dict get $result $key]}]]
+    }
 }

@@ -1,5 +1,10 @@
 # Test harness
 
+# Keep the counts when several test files source this one
+if {[namespace exists harness]} {
+    return
+}
+
 namespace eval harness {
     variable passed 0
     variable failed 0

@@ -235,8 +235,17 @@ harness::case one_flipped_bit_counts_one {
     expr {[dict get $result bit_errors] == 1}
 }
 
-harness::case inverted_light_fails {
-    harness::raises "*one level*" {measure_points inverted [synth -one 0.15 -zero 2.1]}
+harness::case inverted_light_counts_errors {
+    set result [measure_points inverted [synth -one 0.15 -zero 2.1]]
+    expr {[dict get $result bit_errors] > 50 && [string match "*one level*" [dict get $result error]]
+          && ![dict exists $result tr]}
+}
+
+# Light that no longer follows the data keeps its bit count and gives no edges
+harness::case constant_light_counts_errors {
+    set points [list 0 4.0 150e-9 4.0 150.2e-9 4.1 150.4e-9 4.0 300e-9 4.0]
+    set result [measure_points constant $points]
+    expr {[dict get $result bit_errors] > 50 && [dict exists $result error] && ![dict exists $result eye_ui]}
 }
 
 puts "eye tests: slicer offset average"

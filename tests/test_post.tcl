@@ -1,0 +1,79 @@
+# PRBS post script tests
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here harness.tcl]
+source [file join $here .. scripts eye.tcl]
+set post [file join $here .. scripts prbs_post.tcl]
+set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] post_tests_[pid]]
+file mkdir $folder
+
+# Write a wrdata file from time-value pairs
+proc write_wave {path points} {
+    set handle [open $path w]
+    foreach {t v} $points {
+        puts $handle [format " %.9e  %.9e" $t $v]
+    }
+    close $handle
+}
+
+# Run the post script on the folder: returns {exit_code output}
+proc run_post {folder} {
+    global post
+    set code [catch {exec tclsh $post -dir $folder 2>@1} output]
+    return [list $code $output]
+}
+
+# Square light with 200 ps ramps centred on the bit edges, 1.3 ns late
+set ui 0.8e-9
+set bits [eye::prbs7]
+set bits [concat $bits $bits $bits]
+set level [expr {[lindex $bits 0] ? 2.1 : 0.15}]
+set time [expr {20e-9 - 127 * $ui + 1.3e-9}]
+set points [list $time $level]
+for {set i 1} {$i < [llength $bits]} {incr i} {
+    set time [expr {$time + $ui}]
+    set target [expr {[lindex $bits $i] ? 2.1 : 0.15}]
+    if {$target != $level} {
+        lappend points [expr {$time - 125e-12}] $level [expr {$time + 125e-12}] $target
+        set level $target
+    }
+}
+lappend points [expr {$time + 10 * $ui}] $level
+write_wave [file join $folder light.txt] $points
+
+# Slicer inputs 3 mV above and 2 mV below the threshold
+write_wave [file join $folder vth.txt] {0 1.5 300e-9 1.5}
+write_wave [file join $folder sp.txt] {0 1.503 300e-9 1.503}
+write_wave [file join $folder sn.txt] {0 1.498 300e-9 1.498}
+
+puts "post tests: known light and offsets"
+
+lassign [run_post $folder] code output
+
+harness::case post_prints_rise_time {
+    expr {$code == 0 && [regexp -line {^tr_ps = 200\.\d+$} $output]}
+}
+
+harness::case post_prints_worse_offset {
+    expr {[regexp -line {^offset_mv = 3\.000$} $output]}
+}
+
+harness::case post_prints_no_bit_errors {
+    expr {[regexp -line {^bit_errors = 0$} $output] && [regexp -line {^eye_ui = 1\.0000$} $output]}
+}
+
+puts "post tests: missing input must fail"
+
+harness::case post_fails_without_threshold {
+    file delete [file join $folder vth.txt]
+    lassign [run_post $folder] code output
+    expr {$code != 0 && ![regexp -line {^offset_mv = } $output]}
+}
+
+harness::case post_fails_without_light {
+    file delete [file join $folder light.txt]
+    lassign [run_post $folder] code output
+    expr {$code != 0 && [string match "*cannot read*" $output]}
+}
+
+file delete -force $folder
