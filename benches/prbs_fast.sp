@@ -10,8 +10,8 @@ Vvpn vpn 0 {-0.4 + 0}
 Vref_supply ref_supply 0 {vdd}
 Iref ref_supply iref 100u
 
-* data from 50 ohm per side
-Vcm cm 0 {vcm}
+* data from 50 ohm per side at 1.2 V common mode
+Vcm cm 0 1.2
 Rsource_p src_p in_p 50
 Rsource_n src_n in_n 50
 

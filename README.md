@@ -26,7 +26,46 @@ screen the bias and modulation currents through a 1:20 sense pin without optics.
 The zero level is a 1.83 mA bias current and a one adds 4.34 mA of modulation, for 6.17 mA. The
 laser's cathode sits at -0.4 V (VPN).
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from `signoff run signoff/sublume.toml` at commit 49ea5a0, on the
+schematic, over the five corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at 3.0 V and 0 and
+85 C, ff_cold and ff_hot at 3.6 V and 0 and 85 C) and both input common modes (1.0 and 1.4 V).
+The run ended SIGNOFF OPEN. No block is drawn yet, so no figure comes from an extracted layout.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| rise_time | at most 300 ps | 97.9 ps | ss_hot, vcm 1.4 |
+| fall_time | at most 300 ps | 91.8 ps | ss_hot, vcm 1.0 |
+| edge_asymmetry | at most 20% | 14.2% | ss_cold, vcm 1.4 |
+| eye_width | at least 0.6 UI | 0.930 UI | ss_hot, vcm 1.0 |
+| function_typical, function_corners | 0 bit errors | 0 | every corner |
+| power | at most 90 mW | 59.7 mW | tt, vcm 1.0 |
+| sense_one | 293.1 to 323.9 uA | 305.95 to 308.58 uA | ff_cold to ss_hot |
+| sense_zero | 86.9 to 96.1 uA | 90.00 to 91.18 uA | ff_cold to ss_hot |
+| imod_sigma | at most 0.130 mA | 0.050 mA | ss_cold, 40 samples |
+| threshold_loop_margin | at least 60 deg | 93.6 deg | ss_cold |
+| sense_loop_margin | at least 60 deg | 81.5 deg | ff_cold |
+| startup | at most 1000 ns | 0 ns | every corner |
+| rise_typical | at most 300 ps | 69.0 ps | tt, vcm 1.2 |
+| sequencer_bench, sequencer_checks | 0 failures, at least 1 check | 0 failures in 57317 checks | Icarus |
+| sequencer_reset | 0 unknown outputs | 0 | Icarus |
+| sequencer_setup, sequencer_hold | at least 0 ns | 13.97 ns, 0.089 ns | slow and fast Liberty, routed |
+| sequencer_route | 0 violations | 0 | routed |
+| slicer_offset (the project's own row) | at most 10 mV | 14.9 mV, not met | ss_cold, vcm 1.4 |
+| model_rise | at most 300 ps, within 15% of rise_typical | not built | |
+| rise and fall stretch | at most 230 ps | 97.9 ps | ss_hot |
+| eye_width_2g5 (stretch) | at least 0.52 UI | 0.392 UI, 1 bit error, not met | tt, vcm 1.2, from `signoff sim signoff/sublume.toml prbs_fast --corner tt` at the commit that adds this table |
+
+The planted faults (a swapped pair of push lines in the top level, and a step edge detector that
+reads the first synchroniser flop) each turn their row from pass to fail in the same run.
+The open items, with their reasons, are listed in `signoff/pending`.
+
+CPU time of one run of each bench in that run (wall time of a single-thread ngspice run on a
+loaded 8-core machine): prbs 79 to 92 s, imod 21 s or less a sample, dctest 13 s, startup 12 s,
+loop and sense_loop 1 s. The whole configuration, faults included, took about 7 minutes on
+8 cores. The design review's 2.5 CPU minute cap for prbs at ss_cold applies to the extracted
+netlist, which does not exist yet.
 
 ## Getting started
 

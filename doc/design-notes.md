@@ -83,5 +83,15 @@ name the bench and corner that gave them.
 - **Laser current spikes before VCCD.** During the VDDA ramp, with the inputs idle, the decision
   stage toggles a few times, and each toggle couples charge through the neutralising capacitors
   into OUT, which carries no standing current while VCCD is absent. The junction current peaks at
-  1.2 to 1.9 mA for well under a nanosecond (startup, every corner) while its mean stays near zero.
-  The startup bench prints both.
+  1.2 to 1.9 mA for well under a nanosecond (startup, every corner), while its mean from 1.2 to
+  2 us is 0.3 uA (startup, ss_cold). The startup bench prints both.
+- **Slicer offset at the slow corners (first attempt, analysis).** The mean of each slicer input
+  against vth over the second pattern period reaches 14.9 mV at ss_cold with 1.4 V common mode
+  (prbs), against a 10 mV target. It falls from 25.5 mV over the first period to 14.9 mV over the
+  second, at the coupling time constant (about 180 ns at ss_cold), so it is the coupling still
+  settling a step in the receiver output's mean that the data causes, not a steady error. It
+  depends on the pattern's start (11.8 mV on a zero, 6.4 mV on a one at vcm 1.2, make r2-start).
+  The receiver's tail has 0.35 V of VDS there, near triode. Two fixes are open: more tail
+  headroom in the receiver, or a shorter time constant within the 100 ns lower bound.
+- **Operating point of the decision chain is marginal.** An 11.5 um pull predriver NMOS failed the
+  operating point at ss_cold with 1.0 V common mode, while 11 um converges at all ten prbs runs.
