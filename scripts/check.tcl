@@ -57,7 +57,7 @@ foreach configuration $configurations {
     lassign [run "signoff run $configuration"] code output
     set lines [split [string trimright $output] \n]
     set verdict [lindex $lines end]
-    if {$code == 0 && ($verdict eq "SIGNOFF PASS" || $verdict eq "SIGNOFF OPEN")} {
+    if {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN)( |$)} $verdict]} {
         incr passed
         puts "check: $configuration: $verdict"
     } else {

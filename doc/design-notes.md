@@ -95,3 +95,9 @@ name the bench and corner that gave them.
   headroom in the receiver, or a shorter time constant within the 100 ns lower bound.
 - **Operating point of the decision chain is marginal.** An 11.5 um pull predriver NMOS failed the
   operating point at ss_cold with 1.0 V common mode, while 11 um converges at all ten prbs runs.
+- **Transient fallback for the operating point.** In the CI run of the configuration, prbs at
+  ss_cold (both common modes), prbs_fast at ss_cold and dctest at tt found their operating point
+  only through ngspice's transient fallback, after gmin and source stepping failed. The figures of
+  those runs agree with the neighbouring corners, but a latch could start unsettled that way. The
+  fix still to make is the one the imod bench already has (supplies and IREF ramped from zero), or
+  a bias reference that converges on its own.
