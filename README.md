@@ -28,8 +28,8 @@ laser's cathode sits at -0.4 V (VPN).
 
 ## Results
 
-Every figure below is from `signoff run signoff/sublume.toml` at commit 49ea5a0, on the
-schematic, over the five corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at 3.0 V and 0 and
+Every figure below is from `signoff run signoff/sublume.toml` in the CI run of this commit (the
+same figures came from the run at commit 49ea5a0, whose circuits are unchanged), on the schematic, over the five corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at 3.0 V and 0 and
 85 C, ff_cold and ff_hot at 3.6 V and 0 and 85 C) and both input common modes (1.0 and 1.4 V).
 The run ended SIGNOFF OPEN. No block is drawn yet, so no figure comes from an extracted layout.
 
@@ -55,11 +55,14 @@ The run ended SIGNOFF OPEN. No block is drawn yet, so no figure comes from an ex
 | slicer_offset (the project's own row) | at most 10 mV | 14.9 mV, not met | ss_cold, vcm 1.4 |
 | model_rise | at most 300 ps, within 15% of rise_typical | not built | |
 | rise and fall stretch | at most 230 ps | 97.9 ps | ss_hot |
-| eye_width_2g5 (stretch) | at least 0.52 UI | 0.392 UI, 1 bit error, not met | tt, vcm 1.2, from `signoff sim signoff/sublume.toml prbs_fast --corner tt` at the commit that adds this table |
+| eye_width_2g5 (stretch) | at least 0.52 UI | 0.100 UI at ss_cold, with 0 to 21 bit errors over the corners, not met | 0.10 to 0.72 UI over the corners |
 
 The planted faults (a swapped pair of push lines in the top level, and a step edge detector that
 reads the first synchroniser flop) each turn their row from pass to fail in the same run.
-The open items, with their reasons, are listed in `signoff/pending`.
+The open items, with their reasons, are listed in `signoff/pending`. Note that in the CI run
+three benches (prbs at ss_cold, prbs_fast at ss_cold and dctest at tt) found their operating point
+only through ngspice's transient fallback, which signoff reports as a note. Their figures agree
+with the neighbouring corners, and the fix is listed as pending.
 
 CPU time of one run of each bench in that run (wall time of a single-thread ngspice run on a
 loaded 8-core machine): prbs 79 to 92 s, imod 21 s or less a sample, dctest 13 s, startup 12 s,
