@@ -274,16 +274,16 @@ proc eye::measure {wave pattern start ui {need_edges 1}} {
         dict set result error $problem
         return $result
     }
-    if {[catch {measure_levels_and_edges $wave $pattern $start $ui $need_edges \
-                    $received $samples $shift $centre $result} result_or_error]} {
-        dict set result error $result_or_error
-        return $result
+    if {[catch {measure_levels_and_edges result $wave $pattern $start $ui $need_edges \
+                    $received $samples $shift $centre} message]} {
+        dict set result error $message
     }
-    return $result_or_error
+    return $result
 }
 
-# Levels, eye and edges once the bits are aligned
-proc eye::measure_levels_and_edges {wave pattern start ui need_edges received samples shift centre result} {
+# Levels, eye and edges once the bits are aligned, added to the result as each is found
+proc eye::measure_levels_and_edges {result_name wave pattern start ui need_edges received samples shift centre} {
+    upvar 1 $result_name result
     set count [llength $pattern]
     set stop [expr {$start + $count * $ui}]
     set aligned {}
@@ -329,7 +329,7 @@ proc eye::measure_levels_and_edges {wave pattern start ui need_edges received sa
     set centre [dict get $eye centre]
     dict set result eye_ui [dict get $eye eye_ui]
     if {!$need_edges} {
-        return $result
+        return
     }
 
     # 10-90% times of each edge followed by at least two equal bits
@@ -391,7 +391,7 @@ proc eye::measure_levels_and_edges {wave pattern start ui need_edges received sa
     dict set result tf $fall
     dict set result asym_pct [expr {100.0 * abs($rise - $fall) / (($rise + $fall) / 2.0)}]
     dict set result edges [expr {[llength $rises] + [llength $falls]}]
-    return $result
+    return
 }
 
 # First or last crossing of a level in one direction within a window, or ""

@@ -52,11 +52,13 @@ if {[catch {
 }
 
 # Print every figure that was measured
-#   A light too broken for levels or edges still gives its bit errors. The figures that
-#   it cannot give are left out, so that their rows fail for want of a value.
+#   A light too broken for levels or edges still gives its bit errors and whatever was measured
+#   before the measurement stopped. The figures that it cannot give are left out, so that their
+#   rows fail for want of a value.
 if {[dict exists $result error]} {
-    puts stderr "prbs_post: only bit errors and offset measured: [dict get $result error]"
-} else {
+    puts stderr "prbs_post: the measurement stopped early: [dict get $result error]"
+}
+if {[dict exists $result latency_ui]} {
     puts [format "prbs_post: one %.4f mW, zero %.4f mW, latency %.3f UI" \
               [dict get $result one] [dict get $result zero] [dict get $result latency_ui]]
 }

@@ -248,6 +248,24 @@ harness::case constant_light_counts_errors {
     expr {[dict get $result bit_errors] > 50 && [dict exists $result error] && ![dict exists $result eye_ui]}
 }
 
+# An edge too slow to measure keeps the levels and eye found before it
+#   The fall from the run of seven ones into the run of six zeros leaves room for a 4 ns ramp.
+set long_fall ""
+set all_bits [concat $pattern $pattern $pattern]
+foreach item $edge_list {
+    lassign $item edge index bit
+    if {!$bit && $index >= 254 && $index < 381 - 8
+            && [lrange $all_bits [expr {$index - 7}] [expr {$index + 5}]] eq {1 1 1 1 1 1 1 0 0 0 0 0 0}} {
+        set long_fall $edge
+    }
+}
+
+harness::case unmeasurable_edge_keeps_levels {
+    set result [measure_points stalled [synth -slow [list $long_fall 4e-9]]]
+    expr {[string match "*does not span*" [dict get $result error]] && [dict exists $result eye_ui]
+          && [harness::near [dict get $result one] 2.1 1e-6] == 1 && ![dict exists $result tf]}
+}
+
 puts "eye tests: slicer offset average"
 
 harness::case average_known {
