@@ -44,7 +44,6 @@ The run ended SIGNOFF OPEN. No block is drawn yet, so no figure comes from an ex
 | sense_one | 293.1 to 323.9 uA | 305.95 to 308.58 uA | ff_cold to ss_hot |
 | sense_zero | 86.9 to 96.1 uA | 90.00 to 91.18 uA | ff_cold to ss_hot |
 | imod_sigma | at most 0.130 mA | 0.050 mA | ss_cold, 40 samples |
-| threshold_loop_margin | at least 60 deg | 93.6 deg | ss_cold |
 | sense_loop_margin | at least 60 deg | 81.5 deg | ff_cold |
 | startup | at most 1000 ns | 0 ns | every corner |
 | rise_typical | at most 300 ps | 69.0 ps | tt, vcm 1.2 |
@@ -66,7 +65,7 @@ with the neighbouring corners, and the fix is listed as pending.
 
 CPU time of one run of each bench in that run (wall time of a single-thread ngspice run on a
 loaded 8-core machine): prbs 79 to 92 s, imod 21 s or less a sample, dctest 13 s, startup 12 s,
-loop and sense_loop 1 s. The whole configuration, faults included, took about 7 minutes on
+sense_loop 1 s. The whole configuration, faults included, took about 7 minutes on
 8 cores. The design review's 2.5 CPU minute cap for prbs at ss_cold applies to the extracted
 netlist, which does not exist yet.
 
