@@ -38,7 +38,7 @@ xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
 + vdda vccd 0 vpn sublume_top
 
 .control
-save v(light) v(xdut.xdecision.sp) v(xdut.xdecision.sn) v(xdut.xdecision.vth)
+save v(light) i(v.xlaser.vjunction) v(xdut.xdecision.sp) v(xdut.xdecision.sn) v(xdut.xdecision.vth)
 + v(vdda) v(vccd) v(vpn) v(ref_supply) i(vdda) i(vvccd) i(vvpn) i(vref_supply)
 tran 5p 226n
 
@@ -51,6 +51,7 @@ let power_mw = 1000 * power_w
 echo "power_mw = $&power_mw"
 
 wrdata light.txt v(light)
+wrdata junction.txt i(v.xlaser.vjunction)
 wrdata sp.txt v(xdut.xdecision.sp)
 wrdata sn.txt v(xdut.xdecision.sn)
 wrdata vth.txt v(xdut.xdecision.vth)

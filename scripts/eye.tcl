@@ -203,6 +203,32 @@ proc eye::average {wave from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+# Least and greatest value of a waveform between two times, both ends included
+proc eye::extremes {wave from to} {
+    lassign $wave times values
+    if {$to <= $from} {
+        error "extremes: empty window"
+    }
+    set low [value_at $wave $from]
+    set high $low
+    set last [index_before $times $to]
+    for {set i [expr {[index_before $times $from] + 1}]} {$i <= $last} {incr i} {
+        set value [lindex $values $i]
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
+    set value [value_at $wave $to]
+    return [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+}
+
+# Peak above the settled one, in percent of the settled swing
+proc eye::overshoot_pct {peak one zero} {
+    if {$one <= $zero} {
+        error "overshoot_pct: the one level ($one) is not above the zero level ($zero)"
+    }
+    return [expr {100.0 * ($peak - $one) / ($one - $zero)}]
+}
+
 # Median of a list of numbers
 proc eye::median {numbers} {
     set count [llength $numbers]

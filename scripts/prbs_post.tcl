@@ -35,6 +35,20 @@ if {[catch {
     exit 1
 }
 
+# Take the overshoot of the light and the least junction current
+if {[catch {
+    if {[dict exists $result one]} {
+        set peak [lindex [eye::extremes $light $start $stop] 1]
+        dict set result overshoot_pct \
+            [eye::overshoot_pct $peak [dict get $result one] [dict get $result zero]]
+    }
+    set junction [eye::read_wave [file join $folder junction.txt]]
+    dict set result min_junction_ma [expr {1e3 * [lindex [eye::extremes $junction $start $stop] 0]}]
+} message]} {
+    puts stderr "prbs_post: $message"
+    exit 1
+}
+
 # Take the slicer-input offset of each chain against the threshold
 if {[catch {
     set offset 0.0
@@ -71,6 +85,8 @@ foreach {name key scale form} {
     tr_ps tr 1e12 %.2f
     tf_ps tf 1e12 %.2f
     asym_pct asym_pct 1 %.3f
+    overshoot_pct overshoot_pct 1 %.3f
+    min_junction_ma min_junction_ma 1 %.4f
 } {
     if {[dict exists $result $key]} {
         puts [format "%s = $form" $name [expr {$scale * [dict get $result $key]}]]

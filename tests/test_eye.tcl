@@ -312,4 +312,28 @@ harness::case short_waveform_fails {
     harness::raises "*does not cover*" {measure_points short [list 0 0.15 150e-9 2.1]}
 }
 
+puts "eye tests: extremes and overshoot"
+
+harness::case extremes_inside_window {
+    set wave [list {0 1 2 3} {1.0 3.0 -2.0 0.0}]
+    expr {[eye::extremes $wave 0.5 2.5] eq {-2.0 3.0}}
+}
+
+harness::case extremes_interpolate_window_ends {
+    set wave [list {0 1 2 3} {1.0 3.0 -2.0 0.0}]
+    expr {[eye::extremes $wave 2.5 3] eq {-1.0 0.0}}
+}
+
+harness::case overshoot_known_answer {
+    harness::near [eye::overshoot_pct 2.52 2.1 0.15] 21.538 0.001
+}
+
+harness::case overshoot_below_one_is_negative {
+    harness::near [eye::overshoot_pct 1.9 2.1 0.15] -10.256 0.001
+}
+
+harness::case overshoot_swapped_levels_fail {
+    harness::raises "*not above*" {eye::overshoot_pct 2.52 0.15 2.1}
+}
+
 file delete -force $scratch

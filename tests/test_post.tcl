@@ -41,6 +41,13 @@ for {set i 1} {$i < [llength $bits]} {incr i} {
 lappend points [expr {$time + 10 * $ui}] $level
 write_wave [file join $folder light.txt] $points
 
+# Junction current at 1.83 mA with a dip to 0.9 mA in the second period and a deeper one
+# to 0.2 mA in the first, which must be left out
+write_wave [file join $folder junction.txt] {
+    0 1.83e-3 60e-9 1.83e-3 60.1e-9 0.2e-3 60.2e-9 1.83e-3
+    150e-9 1.83e-3 150.1e-9 0.9e-3 150.2e-9 1.83e-3 300e-9 1.83e-3
+}
+
 # Slicer inputs 3 mV above and 2 mV below the threshold
 write_wave [file join $folder vth.txt] {0 1.5 300e-9 1.5}
 write_wave [file join $folder sp.txt] {0 1.503 300e-9 1.503}
@@ -62,7 +69,54 @@ harness::case post_prints_no_bit_errors {
     expr {[regexp -line {^bit_errors = 0$} $output] && [regexp -line {^eye_ui = 1\.0000$} $output]}
 }
 
+harness::case post_prints_no_overshoot_on_square_light {
+    expr {[regexp -line {^overshoot_pct = 0\.000$} $output]}
+}
+
+harness::case post_prints_least_junction_current_in_second_period {
+    expr {[regexp -line {^min_junction_ma = 0\.9000$} $output]}
+}
+
+puts "post tests: light with one overshoot spike"
+
+# Insert a spike to 2.49 mW, 50 ps after the first rising ramp of the second period ends
+set start [expr {20e-9 + 127 * $ui}]
+set spiked {}
+set done 0
+set previous ""
+foreach {time value} $points {
+    lappend spiked $time $value
+    if {!$done && $time > $start && $previous == 0.15 && $value == 2.1} {
+        lappend spiked [expr {$time + 50e-12}] 2.49
+        set done 1
+    }
+    set previous $value
+}
+write_wave [file join $folder light.txt] $spiked
+lassign [run_post $folder] code output
+
+harness::case post_overshoot_is_share_of_swing {
+    expr {$done && $code == 0 && [regexp -line {^overshoot_pct = 20\.000$} $output]}
+}
+
+harness::case post_spike_leaves_levels {
+    expr {[regexp -line {^one_mw = 2\.10000$} $output] && [regexp -line {^zero_mw = 0\.15000$} $output]}
+}
+
 puts "post tests: missing input must fail"
+
+harness::case post_fails_without_junction_current {
+    file rename [file join $folder junction.txt] [file join $folder junction.saved]
+    lassign [run_post $folder] code output
+    file rename [file join $folder junction.saved] [file join $folder junction.txt]
+    expr {$code != 0 && ![regexp -line {^min_junction_ma = } $output]}
+}
+
+harness::case post_fails_on_garbled_junction_current {
+    file copy -force [file join $here cases garbled.txt] [file join $folder junction.txt]
+    lassign [run_post $folder] code output
+    expr {$code != 0 && [string match "*not two numbers*" $output]}
+}
 
 harness::case post_fails_without_threshold {
     file delete [file join $folder vth.txt]
