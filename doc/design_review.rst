@@ -54,8 +54,8 @@ test is still to come.
      - VDDA up and VCCD at 0 V. The level shifters settle at random, and at worst the laser
        carries 9.26 mA until VCCD and the reset arrive.
      - medium
-     - A VCCD-present detector (vccd_ok) holds every shifter at its safe value (codes 0, FORCE 0,
-       BIAS_ONLY 1) while VCCD is below about 1.2 V. The startup bench ramps VDDA first and VCCD
+     - A VCCD-present detector (vccd_ok) holds every shifter output at 0 (codes 0, FORCE 0) while
+       VCCD is below about 1.2 V, and the bias block turns the modulation off on hold itself. The startup bench ramps VDDA first and VCCD
        1 us later.
      - startup prints ipeak_vccd_off_ma and settle_ns at every corner. The run with VCCD first is
        still to come.

@@ -48,7 +48,6 @@ if {![regexp -line {^(\d+) passed, (\d+) failed$} $output -> test_passed test_fa
 # Every configuration, whole
 set configurations [lsort [glob -nocomplain signoff/*.toml]]
 set configurations [lsearch -all -inline -not -glob $configurations *.limits.toml]
-set configurations [lsearch -all -inline -not -glob $configurations signoff/wip_*]
 if {[llength $configurations] == 0} {
     incr failed
     lappend failures "no configuration in signoff/"
