@@ -5,7 +5,8 @@ CONFIG := signoff/sublume.toml
 
 .PHONY: all stimuli cosim channel test unit clean
 
-all: stimuli cosim build/benches/prbs_start_one.sp
+VARIANTS := prbs_start_one prbs_settled prbs_codes0 prbs_codes15
+all: stimuli cosim $(VARIANTS:%=build/benches/%.sp)
 
 stimuli: build/stimuli/prbs7_1g25.spice
 
@@ -33,12 +34,28 @@ clean:
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc rx_ac rx_tran decision_force ls_delay vccd_ok_trip seq_cosim
 
-.PHONY: blocks bias-corners r2-start r4-codes15 crossings
+.PHONY: blocks bias-corners r2-start r2-settle r4-codes15 codes-corners crossings
 
 build/benches/prbs_start_one.sp: benches/prbs.sp
 	mkdir -p build/benches
 	sed -e '1s/.*/Sublume PRBS7 bench, 1.25 Gb\/s, pattern starting on a one/' \
 	    -e 's/prbs7_1g25.spice/prbs7_1g25_one.spice/' $< > $@
+
+build/benches/prbs_settled.sp: benches/prbs.sp
+	mkdir -p build/benches
+	sed -e '1s/.*/Sublume PRBS7 bench, 1.25 Gb\/s, after 1.2 us of settling/' \
+	    -e 's/prbs7_1g25.spice/prbs7_1g25_settled.spice/' \
+	    -e 's/^tran 5p 226n/tran 5p 1406n/' -e 's/^let start = 20n /let start = 1200n /' $< > $@
+
+build/benches/prbs_codes0.sp: benches/prbs.sp
+	mkdir -p build/benches
+	sed -E -e '1s/.*/Sublume PRBS7 bench, 1.25 Gb\/s, codes 0 and 0/' \
+	    -e 's/^R(bias|mod)([0-3]) .*$$/R\1\2 \1_code\2 0 1k/' $< > $@
+
+build/benches/prbs_codes15.sp: benches/prbs.sp
+	mkdir -p build/benches
+	sed -E -e '1s/.*/Sublume PRBS7 bench, 1.25 Gb\/s, codes 15 and 15/' \
+	    -e 's/^R(bias|mod)([0-3]) .*$$/R\1\2 vccd \1_code\2 1k/' $< > $@
 
 blocks: all
 	mkdir -p build/results
@@ -53,6 +70,17 @@ bias-corners: all
 r2-start: all build/benches/prbs_start_one.sp
 	mkdir -p build/results
 	signoff sim $(CONFIG) prbs prbs_start_one --corner ss_cold --at vcm=1.2 2>&1 | tee build/results/r2_start.txt
+
+r2-settle: all
+	mkdir -p build/results
+	signoff sim $(CONFIG) prbs_settled --corner ss_hot --at vcm=1.2 2>&1 | tee build/results/r2_settle.txt
+
+# codes 0 and 0 and codes 15 and 15 at the slow and fast corners
+codes-corners: all
+	mkdir -p build/results
+	for bench in prbs_codes0 prbs_codes15; do for corner in ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --at vcm=1.2; done; done 2>&1 \
+	    | tee build/results/codes_corners.txt
 
 r4-codes15: all
 	mkdir -p build/results

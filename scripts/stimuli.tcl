@@ -45,3 +45,6 @@ write_stimulus [file join $folder prbs7_2g5.spice] 0.4e-9 100e-12 20e-9 0.4
 
 # Start on a one as well, to show that the pattern's start does not move the figures
 write_stimulus [file join $folder prbs7_1g25_one.spice] 0.8e-9 100e-12 20e-9 0.4 0x40
+
+# Settle for 1.2 us before the pattern, to compare with the 20 ns idle of the benches
+write_stimulus [file join $folder prbs7_1g25_settled.spice] 0.8e-9 100e-12 1.2e-6 0.4
