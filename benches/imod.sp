@@ -40,11 +40,17 @@ xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
 + vdda vccd 0 vpn sublume_top
 
 .control
-save i(vlaser)
+save i(vlaser) i(vtester)
 tran 100p 1000n
 meas tran laser_one avg i(vlaser) from=500n to=600n
 meas tran laser_zero avg i(vlaser) from=900n to=1000n
+meas tran sense_one avg i(vtester) from=500n to=600n
+meas tran sense_zero avg i(vtester) from=900n to=1000n
 let imod_ma = 1000 * (laser_one - laser_zero)
+let sense_one_ua = 1e6 * sense_one
+let sense_zero_ua = 1e6 * sense_zero
 echo "imod_ma = $&imod_ma"
+echo "sense_one_ua = $&sense_one_ua"
+echo "sense_zero_ua = $&sense_zero_ua"
 .endc
 .end

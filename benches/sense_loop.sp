@@ -6,17 +6,20 @@ Vss vss 0 0
 Vpn vpn 0 {-0.4 + 0}
 Iref vdda iref 100u
 
-* Codes 10 and 10 through 100 ohm
-Vhigh high 0 {vdd}
+* Codes through 100 ohm, bias and modulation alike
+* Bits 3 and 1 follow Vbits_ten and bits 2 and 0 follow Vbits_five, so that both low,
+* the first high and both high give codes 0, 10 and 15.
+Vbits_ten bits_ten 0 {vdd}
+Vbits_five bits_five 0 0
 Vlow low 0 0
-Rb3 high b3 100
-Rb2 low b2 100
-Rb1 high b1 100
-Rb0 low b0 100
-Rm3 high m3 100
-Rm2 low m2 100
-Rm1 high m1 100
-Rm0 low m0 100
+Rb3 bits_ten b3 100
+Rb2 bits_five b2 100
+Rb1 bits_ten b1 100
+Rb0 bits_five b0 100
+Rm3 bits_ten m3 100
+Rm2 bits_five m2 100
+Rm1 bits_ten m1 100
+Rm0 bits_five m0 100
 Rbias_only low bias_only 100
 Rhold low hold 100
 
@@ -36,8 +39,14 @@ Xsense push_db pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss
 Xlaser out vpn light vcsel
 .include benches/vcsel.spice
 
-* Tester holding the sense pin
-Vsense sense 0 1.2
+* Tester on the sense pin
+* A parametric unit forcing 1.2 V holds the pin only within its own loop bandwidth, far
+* below this loop's crossover. Above it the pin sees the cable and the load board (about
+* 1 m of 50 ohm coax at 100 pF/m, with the relay and trace, 330 pF) behind the force
+* path's relay and trace resistance (50 ohm).
+Vtester tester 0 1.2
+Rtester tester sense 50
+Ccable sense 0 330p
 
 * Loop break at the amplifier input
 * A large capacitor from an AC source forces the level-shifted replica voltage at AC and
@@ -49,53 +58,86 @@ Itest 0 xsense.replica dc 0 ac 0
 
 .control
 set num_threads=1
-
-* Return ratio for one state
-* follower gain from the closed loop, the rest from the forced break
-let state = 0
 let worst = 1000
-let supply_v = 0
-while state < 2
-  alter Cbreak = 1
-  alter Vinject acmag = 1
-  alter Itest acmag = 0
-  ac dec 20 1k 10g
-  let forward = v(xsense.replica) / v(xsense.shift_rep)
-  set forced_plot = $curplot
-  alter Cbreak = 1e-18
-  alter Vinject acmag = 0
-  alter Itest acmag = 1m
-  ac dec 20 1k 10g
-  let follower = v(xsense.shift_rep) / v(xsense.replica)
-  let loop = -1 * {$forced_plot}.forward * follower
-  let gain_db = db(loop)
-  let phase = 180 * cph(loop) / pi
-  meas ac unity when gain_db = 0 fall=1
-  meas ac phase_at_unity find phase when gain_db = 0 fall=1
-  meas ac dc_gain_db find gain_db at=1k
-  let margin = 180 + phase_at_unity
-  let unity_mhz = unity / 1e6
-  if state = 0
-    echo "one_phase_margin_deg = $&margin"
-    echo "one_unity_gain_mhz = $&unity_mhz"
-    echo "one_dc_loop_gain_db = $&dc_gain_db"
-  else
-    echo "zero_phase_margin_deg = $&margin"
-    echo "zero_unity_gain_mhz = $&unity_mhz"
-    echo "zero_dc_loop_gain_db = $&dc_gain_db"
+let crossings = 0
+let margin = 0
+let unity_mhz = 0
+let dc_gain_db = 0
+let peak_gain_db = 0
+
+* Find the supply for the code and gate levels
+op
+let supply_now = v(vdda)
+set supply_v = "$&supply_now"
+
+* Return ratio for each code and forced state
+* follower gain from the closed loop, the rest from the forced break
+foreach code 0 10 15
+  if $code = 0
+    alter Vbits_ten dc = 0
+    alter Vbits_five dc = 0
   end
-  let worst = min(worst, margin)
-  if state = 0
-    op
-    let supply_v = v(vdda)
+  if $code = 10
+    alter Vbits_ten dc = $supply_v
+    alter Vbits_five dc = 0
   end
-  alter Vpush_d dc = 0
-  alter Vpush_db dc = $&supply_v
-  alter Vpull_d dc = 0
-  alter Vpull_db dc = $&supply_v
-  let state = state + 1
+  if $code = 15
+    alter Vbits_ten dc = $supply_v
+    alter Vbits_five dc = $supply_v
+  end
+  foreach forced 1 0
+    if $forced = 1
+      set state = one
+      alter Vpush_d dc = $supply_v
+      alter Vpush_db dc = 0
+      alter Vpull_d dc = $supply_v
+      alter Vpull_db dc = 0
+    else
+      set state = zero
+      alter Vpush_d dc = 0
+      alter Vpush_db dc = $supply_v
+      alter Vpull_d dc = 0
+      alter Vpull_db dc = $supply_v
+    end
+    alter Cbreak = 1
+    alter Vinject acmag = 1
+    alter Itest acmag = 0
+    ac dec 20 1k 10g
+    let forward = v(xsense.replica) / v(xsense.shift_rep)
+    set forced_plot = $curplot
+    alter Cbreak = 1e-18
+    alter Vinject acmag = 0
+    alter Itest acmag = 1m
+    ac dec 20 1k 10g
+    let follower = v(xsense.shift_rep) / v(xsense.replica)
+    let loop = -1 * {$forced_plot}.forward * follower
+    let gain_db = db(loop)
+    let phase = 180 * cph(loop) / pi
+    let dc_gain_db = gain_db[0]
+    let peak_gain_db = vecmax(gain_db)
+    echo "{$state}_code{$code}_dc_loop_gain_db = $&dc_gain_db"
+
+    * Judge the margin only where the loop gain crosses unity
+    if peak_gain_db gt 0
+      meas ac unity when gain_db = 0 fall=last
+      meas ac phase_at_unity find phase when gain_db = 0 fall=last
+      let margin = 180 + phase_at_unity
+      let unity_mhz = unity / 1e6
+      echo "{$state}_code{$code}_phase_margin_deg = $&margin"
+      echo "{$state}_code{$code}_unity_gain_mhz = $&unity_mhz"
+      let worst = min(worst, margin)
+      let crossings = crossings + 1
+    else
+      echo "{$state}_code{$code}_unity_gain_mhz = 0"
+    end
+  end
 end
-echo "phase_margin_deg = $&worst"
+
+* Report the worst state, or nothing when no state regulates
+echo "loops_with_crossover = $&crossings"
+if crossings gt 0
+  echo "phase_margin_deg = $&worst"
+end
 .endc
 
 .end

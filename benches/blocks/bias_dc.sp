@@ -24,20 +24,20 @@ Xbias iref b3 b2 b1 b0 m3 m2 m1 m0 bias_only hold vb_bias vb_mod vcasp vb_pull v
 
 * Copies of the output devices, drains held where the output stage holds them
 * IBIAS share and IMOD/2 share of a standing source, each on half of its cascode
-Xsb_tail sb_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=20 mult=20
+Xsb_tail sb_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=20 mult=20
 Xsb_casc sb_drain vcasp sb_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=15 mult=15
 Vsb sb_drain 0 1.2
-Xsm_tail sm_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=20 mult=20
+Xsm_tail sm_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=20 mult=20
 Xsm_casc sm_drain vcasp sm_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=15 mult=15
 Vsm sm_drain 0 1.2
 
 * Push tail with its cascode
-Xpt_tail pt_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=20 mult=20
+Xpt_tail pt_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=20 mult=20
 Xpt_casc pt_drain vcasp pt_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=20 mult=20
 Vpt pt_drain 0 1.7
 
 * Pull tail with its cascode
-Xpl_tail pl_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=20 mult=20
+Xpl_tail pl_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 m=20 mult=20
 Xpl_casc pl_drain vcasn pl_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=20 mult=20
 Vpl pl_drain 0 1.0
 
