@@ -4,7 +4,7 @@
 + mod_code0 bias_only hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss
 
 * Reference mirror, 10 units of 10 uA
-* L = 2 for matching in every mirror of IREF. The reference has the same cascode
+* L = 4 for matching in every mirror of IREF. The reference has the same cascode
 * and switch drop as the DAC bits, so the DAC devices see its drain voltage.
 Xref ref_mid iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=10 mult=10
 Xref_switch ref_casc vdda ref_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5
@@ -23,6 +23,11 @@ Xcasp vcasp vcasp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 as=
 Xcasn_src vcasn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xcasn vcasn vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
+* Start-up path from iref into vcasn
+* vcasn comes from vbp, and vbp from iref, which holds only once Xref_casc conducts. This
+* diode lets IREF lift vcasn while it is low, and sits 0.6 V reverse biased once it is up.
+Xstart iref iref vcasn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Control logic
 * mod_enable = !(bias_only | hold), mod_off = !mod_enable, hold_b = !hold
 Xnor_p1 nor_mid bias_only vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,7 +40,7 @@ Xholdb_p hold_b hold vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 Xholdb_n hold_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bias DAC, 18.3 uA a step
-* Width 1.81 times the reference unit, 1% under 1.83 to offset the PMOS mirror's
+* Width 1.823 times the reference unit, 0.4% under 1.83 to offset the PMOS mirror's
 * drain voltage error. Switches are in proportion to the bit weight.
 Xbdac0 bd0 iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=29.17 l=4 ad=8.459 as=8.459 pd=58.92 ps=58.92
 Xbdac1 bd1 iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=29.17 l=4 ad=8.459 as=8.459 pd=58.92 ps=58.92 m=2 mult=2
@@ -62,22 +67,25 @@ Xmsw3 mod_casc mod_code3 md3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 
 Xmcasc vb_mod vcasn mod_casc vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
 
 * vb_bias diode, two source units on 1.5 cascode units as in the standing sources
-Xbias vbias_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=2 mult=2
+Xbias_a vbias_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Xbias_b vbias_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 Xbias_casc vb_bias vcasp vbias_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 Xbias_off vb_bias hold_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vb_mod diode, one cascode unit a source unit as in the push tail
-* Two source units rather than one keep the push tail's mismatch near 1%.
-Xmod vmod_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=2 mult=2
+Xmod_a vmod_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Xmod_b vmod_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 Xmod_casc vb_mod vcasp vmod_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=2 mult=2
 Xmod_off vb_mod mod_enable vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Copy of the standing IMOD/2 share, feeding the pull diode
-Xcopy copy_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=2 mult=2
+Xcopy_a copy_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Xcopy_b copy_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 Xcopy_casc vb_pull vcasp copy_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * vb_pull diode, two pull units with their cascodes
-Xpull pull_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 m=2 mult=2
+Xpull_a pull_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
+Xpull_b pull_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
 Xpull_casc vb_pull vcasn pull_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=2 mult=2
 Xpull_off vb_pull mod_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

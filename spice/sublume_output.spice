@@ -3,8 +3,9 @@
 .subckt sublume_output push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn
 
 * Laser standing source, IBIAS + IMOD/2
-* Source units are 40 x 1 um, 20 for each share, at about 2.7 uA/um at the nominal codes.
-* L = 1 because the mirror error at L = 0.5 reached 2% for 40 mV of drain voltage.
+* Source units are 80 x 2 um, 20 for each share, at about 1.4 uA/um at the nominal codes.
+* L = 2 because the sense replica is one unit, and its mismatch at a fixed current falls only
+* with L (1.2% a unit at L = 1, 0.6% at L = 2, ss_cold). W doubles with L to keep the overdrive.
 * The cascode has 30 units of 20 x 0.5 um because this branch has no switch below it.
 Xsl_bias sl_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=20 mult=20
 Xsl_mod sl_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=20 mult=20
@@ -25,7 +26,9 @@ Xpush_casc push_src vcasp push_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 
 Xpush_laser out push_db push_src push_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20
 Xpush_dummy dummy push_d push_src push_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20
 
-* Pull tail, IMOD/2, units of 11 x 0.5 um at about 10 uA/um
+* Pull tail, IMOD/2, units of 88 x 4 um at about 1.2 uA/um
+* L = 4 for the replica's matching, as in the standing sources. W/L = 22 keeps the overdrive
+* low, and vcasn leaves the tail about 0.14 V above saturation at codes 15 (ss_cold).
 Xpull_tail pull_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 m=20 mult=20
 Xpull_casc pull_src vcasn pull_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=20 mult=20
 
