@@ -22,6 +22,11 @@ Xrn_switch replica pull_db rn_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=
 * The well is tied to the source, so that it still conducts with its source near 1.2 V at ss_cold.
 Xpass sense gate replica replica sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
 
+* Pass gate held at the sense pin while VDDA is absent
+* A tester already holding SENSE at 1.2 V would otherwise drive about 1 mA through the pass
+* device into the unpowered replicas. This device is off once VDDA exceeds SENSE by |Vth|.
+Xhold_off gate vdda sense sense sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Amplifier bias from vbp
 Xamp_bias nbias vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xamp_diode nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -47,6 +47,33 @@ name the bench and corner that gave them.
 - **OUT levels below the plan's table.** The laser bench model gives 1.19 V at a zero, 1.50 V at a
   one and 1.69 V at codes 15 and 15, against 1.21, 1.56 and 1.79 V in the plan. The headroom
   budget was kept against the plan's higher figures.
+- **Forced-zero SENSE spread under mismatch.** Over 40 samples at ss_cold (sense_dc) forced-zero
+  SENSE had a sigma of 4.01 uA (4.4% of 91.5 uA). With every other device held ideal in turn,
+  the pull replica gave 2.95 uA, the pull reference 1.71 uA, the standing replica 1.14 uA, the
+  IMOD/2 copy 0.90 uA, the vb_bias diode 0.82 uA and the bias DAC 0.70 uA. The mod DAC and the
+  vb_mod diode cancel in the difference. At a fixed current a mirror's mismatch in strong
+  inversion falls with L and hardly with W (a single PMOS at 100 uA gave 0.8 to 1.2% at L = 1
+  for W from 30 to 80 um, 0.5 to 0.65% at L = 2 and 0.27% at L = 4, ss_cold), and the
+  replicas' currents are fixed by the 1:20 ratio.
+  Every PMOS source unit is now 80 x 2 um, every pull unit 88 x 4 um, and the IREF mirrors and
+  both DACs L = 4 with their W doubled, so the overdrives are unchanged. The sigma is 0.94 uA
+  (1.0%) at ss_cold and 0.90 uA at tt (sense_dc, 40 samples), and imod_ma's sigma fell from
+  0.050 to IMOD_SIGMA mA (imod, 40 samples, ss_cold).
+- **Pull tail near triode at codes 15.** The L = 4 tail needs more drain voltage than the
+  L = 0.5 unit at the same overdrive, and its margin fell from 0.124 to 0.046 V (output_codes15,
+  ss_cold, forced one). The vcasn diode is narrowed from 1.8 to 1.4 um, which lifts vcasn about
+  0.1 V and gives 0.137 V to the tail and 0.46 V to the pull cascode (0.177 and 0.35 V at
+  ff_hot).
+- **IBIAS 0.5 to 0.7% low with the longer DAC.** The bias DAC unit was 1% narrow to offset the
+  PMOS mirror's drain voltage error, which the L = 2 sources and L = 4 DAC have mostly removed.
+  The unit is now 1.823 times the reference, and IBIAS is within 0.31% at every corner (bias_dc).
+- **Transient fallback for the bias operating point.** vcasn comes from vbp, vbp from the IREF
+  diode, and the IREF diode conducts only once vcasn is up, so Newton's start lifted iref
+  without bound. An NMOS diode from iref to vcasn now gives IREF a path that lifts vcasn, and it
+  is 0.6 V reverse biased in operation. prbs at ss_cold (vcm 1.0 and 1.4), prbs_fast at ss_cold
+  and dctest at tt now converge by gmin stepping, without the transient fallback. Without the
+  diode, prbs at ss_cold with vcm 1.0 still falls back. Plain Newton still fails on the bias
+  block alone while the mod DAC carries current (bias_dc, every corner, by gmin stepping).
 
 ## Level shifter and VCCD detector
 
