@@ -48,17 +48,18 @@ name the bench and corner that gave them.
   one and 1.69 V at codes 15 and 15, against 1.21, 1.56 and 1.79 V in the plan. The headroom
   budget was kept against the plan's higher figures.
 - **Forced-zero SENSE spread under mismatch.** Over 40 samples at ss_cold (sense_dc) forced-zero
-  SENSE had a sigma of 4.01 uA (4.4% of 91.5 uA). With every other device held ideal in turn,
-  the pull replica gave 2.95 uA, the pull reference 1.71 uA, the standing replica 1.14 uA, the
-  IMOD/2 copy 0.90 uA, the vb_bias diode 0.82 uA and the bias DAC 0.70 uA. The mod DAC and the
-  vb_mod diode cancel in the difference. At a fixed current a mirror's mismatch in strong
-  inversion falls with L and hardly with W (a single PMOS at 100 uA gave 0.8 to 1.2% at L = 1
-  for W from 30 to 80 um, 0.5 to 0.65% at L = 2 and 0.27% at L = 4, ss_cold), and the
-  replicas' currents are fixed by the 1:20 ratio.
-  Every PMOS source unit is now 80 x 2 um, every pull unit 88 x 4 um, and the IREF mirrors and
-  both DACs L = 4 with their W doubled, so the overdrives are unchanged. The sigma is 0.94 uA
-  (1.0%) at ss_cold and 0.90 uA at tt (sense_dc, 40 samples), and imod_ma's sigma fell from
-  0.050 to IMOD_SIGMA mA (imod, 40 samples, ss_cold).
+  SENSE had a sigma of 4.01 uA (4.4% of 91.5 uA), and 3.86 uA at tt. With every other device
+  held ideal in turn, the pull replica gave 2.95 uA, the pull reference 1.71 uA, the standing
+  replica 1.14 uA, the IMOD/2 copy 0.90 uA, the vb_bias diode 0.82 uA and the bias DAC 0.70 uA
+  (ss_cold). The mod DAC and the vb_mod diode cancel in the difference. At a fixed current a
+  mirror's mismatch in strong inversion falls with L and hardly with W (a single PMOS at 100 uA
+  gave 0.8 to 1.2% at L = 1 for W from 30 to 80 um, 0.5 to 0.65% at L = 2 and 0.27% at L = 4,
+  ss_cold), and the replicas' currents are fixed by the 1:20 ratio. Every PMOS source unit is
+  now 80 x 2 um, every pull unit 88 x 4 um, and the IREF mirrors and both DACs L = 4 with their
+  W doubled, so the overdrives are unchanged. Over 40 samples at ss_cold (imod), forced-zero
+  SENSE has a sigma of 0.90 uA (0.99%) and its mean less and plus three sigma span 88.59 to
+  94.01 uA, forced one spans 303.82 to 313.76 uA, and the sigma of imod_ma fell from 0.050 to
+  0.027 mA. sense_dc gives 0.94 uA at ss_cold and 0.89 uA at tt (40 samples).
 - **Pull tail near triode at codes 15.** The L = 4 tail needs more drain voltage than the
   L = 0.5 unit at the same overdrive, and its margin fell from 0.124 to 0.046 V (output_codes15,
   ss_cold, forced one). The vcasn diode is narrowed from 1.8 to 1.4 um, which lifts vcasn about
@@ -67,6 +68,13 @@ name the bench and corner that gave them.
 - **IBIAS 0.5 to 0.7% low with the longer DAC.** The bias DAC unit was 1% narrow to offset the
   PMOS mirror's drain voltage error, which the L = 2 sources and L = 4 DAC have mostly removed.
   The unit is now 1.823 times the reference, and IBIAS is within 0.31% at every corner (bias_dc).
+- **SENSE current with VDDA absent.** With VDDA and IREF at 0 V and the pin held at 1.2 V,
+  0.32 to 1.08 mA flowed into SENSE (the sense_dc circuit with its supplies at zero, every
+  corner). The pass gate sat at 0 V, so the channel conducted from the pin into the replica node
+  and on through the unpowered replica PMOS devices to VDDA. A small PMOS from the pin to the
+  pass gate, gated by VDDA, now holds the pass device off until VDDA exceeds SENSE by |Vth|.
+  1.5 to 7.6 uA remain, mainly through the pass device's drain-to-well diode, and the sense
+  figures and loop margins are unchanged (sense_dc and sense_loop, every corner).
 - **Transient fallback for the bias operating point.** vcasn comes from vbp, vbp from the IREF
   diode, and the IREF diode conducts only once vcasn is up, so Newton's start lifted iref
   without bound. An NMOS diode from iref to vcasn now gives IREF a path that lifts vcasn, and it
