@@ -25,7 +25,7 @@ Xpass sense gate replica replica sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 
 * Pass gate held at the sense pin while VDDA is absent
 * A tester already holding SENSE at 1.2 V would otherwise drive about 1 mA through the pass
 * device into the unpowered replicas. This device is off once VDDA exceeds SENSE by |Vth|.
-Xhold_off gate vdda sense sense sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold_off gate vdda sense sense sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Amplifier bias from vbp
 Xamp_bias nbias vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

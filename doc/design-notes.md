@@ -73,15 +73,19 @@ name the bench and corner that gave them.
   corner). The pass gate sat at 0 V, so the channel conducted from the pin into the replica node
   and on through the unpowered replica PMOS devices to VDDA. A small PMOS from the pin to the
   pass gate, gated by VDDA, now holds the pass device off until VDDA exceeds SENSE by |Vth|.
-  1.5 to 7.6 uA remain, mainly through the pass device's drain-to-well diode, and the sense
-  figures and loop margins are unchanged (sense_dc and sense_loop, every corner).
+  It is 0.42 x 8 um, because a 1 x 0.5 um device sent dctest at ss_cold to the transient
+  fallback for its operating point. 0.05 to 6.6 uA remain, mainly through the pass device's
+  drain-to-well diode, and the sense figures and loop margins are unchanged (sense_dc and
+  sense_loop, every corner).
 - **Transient fallback for the bias operating point.** vcasn comes from vbp, vbp from the IREF
   diode, and the IREF diode conducts only once vcasn is up, so Newton's start lifted iref
   without bound. An NMOS diode from iref to vcasn now gives IREF a path that lifts vcasn, and it
   is 0.6 V reverse biased in operation. prbs at ss_cold (vcm 1.0 and 1.4), prbs_fast at ss_cold
-  and dctest at tt now converge by gmin stepping, without the transient fallback. Without the
-  diode, prbs at ss_cold with vcm 1.0 still falls back. Plain Newton still fails on the bias
-  block alone while the mod DAC carries current (bias_dc, every corner, by gmin stepping).
+  and dctest at tt, ss_cold and ff_hot now converge by gmin stepping, without the transient
+  fallback. Without the diode, prbs at ss_cold with vcm 1.0 still falls back. The start remains
+  fragile, because plain Newton still fails on the bias block alone while the mod DAC carries
+  current (bias_dc, every corner), and an unrelated small device in the sense block was enough
+  to send dctest at ss_cold back to the fallback.
 
 ## Level shifter and VCCD detector
 
