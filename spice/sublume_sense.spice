@@ -56,6 +56,7 @@ Xcomp gate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Xwell_pass vss replica sky130_fd_pr__model__parasitic__diode_pd2nw area=520 perim=92
 Xwell_pair vss tail sky130_fd_pr__model__parasitic__diode_pd2nw area=240 perim=68
 Xwell_push vss rp_src sky130_fd_pr__model__parasitic__diode_pd2nw area=45 perim=30
+Xwell_hold vss sense sky130_fd_pr__model__parasitic__diode_pd2nw area=35 perim=28
 
 * Wiring estimates
 Cwire_replica replica vss 10f
