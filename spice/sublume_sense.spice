@@ -4,23 +4,28 @@
 
 * Standing source replica, one twentieth of the laser side
 * Every replica device is one unit of the output stage's m = 20 (30 for the cascode).
-Xrs_bias rs_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-Xrs_mod rs_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xrs_bias rs_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Xrs_mod rs_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 Xrs_casc replica vcasp rs_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * Push replica
-Xrp_tail rp_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xrp_tail rp_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 Xrp_casc rp_src vcasp rp_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 Xrp_switch replica push_db rp_src rp_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Pull replica
-Xrn_tail rn_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
+Xrn_tail rn_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
 Xrn_casc rn_src vcasn rn_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
 Xrn_switch replica pull_db rn_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Pass device to the sense pin
 * The well is tied to the source, so that it still conducts with its source near 1.2 V at ss_cold.
 Xpass sense gate replica replica sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
+
+* Pass gate held at the sense pin while VDDA is absent
+* A tester already holding SENSE at 1.2 V would otherwise drive about 1 mA through the pass
+* device into the unpowered replicas. This device is off once VDDA exceeds SENSE by |Vth|.
+Xhold_off gate vdda sense sense sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Amplifier bias from vbp
 Xamp_bias nbias vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -45,6 +50,13 @@ Xload_rep gate mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.
 
 * Dominant pole at the pass gate
 Xcomp gate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* Wells tied to a source node, to the substrate
+* Areas and perimeters are estimates of each device's well with its enclosure.
+Xwell_pass vss replica sky130_fd_pr__model__parasitic__diode_pd2nw area=520 perim=92
+Xwell_pair vss tail sky130_fd_pr__model__parasitic__diode_pd2nw area=240 perim=68
+Xwell_push vss rp_src sky130_fd_pr__model__parasitic__diode_pd2nw area=45 perim=30
+Xwell_hold vss sense sky130_fd_pr__model__parasitic__diode_pd2nw area=35 perim=28
 
 * Wiring estimates
 Cwire_replica replica vss 10f
