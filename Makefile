@@ -32,8 +32,9 @@ clean:
 # Runs outside CI, one corner a bench; results are kept in doc/verification.md
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc rx_ac rx_tran decision_force ls_delay vccd_ok_trip seq_cosim
+STARTS := startup_vccd_first startup_vccd_open
 
-.PHONY: blocks bias-corners r2-start r4-codes15 crossings
+.PHONY: blocks bias-corners r2-start r4-codes15 crossings supply-order
 
 build/benches/prbs_start_one.sp: benches/prbs.sp
 	mkdir -p build/benches
@@ -64,3 +65,9 @@ crossings: all
 	for bench in $(BLOCKS); do \
 	    signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=3.6; \
 	    signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=3.0; done 2>&1 | tee build/results/crossings.txt
+
+# VCCD before VDDA, and VCCD left open
+supply-order: all
+	mkdir -p build/results
+	for bench in $(STARTS); do for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done 2>&1 | tee build/results/supply_order.txt

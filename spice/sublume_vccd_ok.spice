@@ -12,7 +12,8 @@ Xhysteresis detect present vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad
 * Sense VCCD
 * long channel for a low overdrive, so the trip point follows Vth plus the degeneration
 Xsense detect vccd source vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 400 kohm, which lifts the trip point to 1.15 to 1.4 V and offsets the load's rise with VDDA
+* about 70 kohm (64 to 77 kohm over corners), which lifts the rising trip point to 1.14 to 1.37 V
+* and offsets the load's rise with VDDA
 Rdegen source vss vss sky130_fd_pr__res_high_po w=0.35 l=70
 
 * Square up the detect node

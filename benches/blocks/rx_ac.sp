@@ -16,10 +16,10 @@ Rsn sn in_n 50
 * Load the receiver with the decision stage
 Xrx in_p in_n outp outn vbp vdda vss sublume_rx
 Xdec outp outn vss vss push_d push_db pull_d pull_db vdda vss sublume_decision
-Cpush_d push_d 0 150f
-Cpush_db push_db 0 150f
-Cpull_d pull_d 0 150f
-Cpull_db pull_db 0 150f
+Cpush_d push_d 0 470f
+Cpush_db push_db 0 470f
+Cpull_d pull_d 0 285f
+Cpull_db pull_db 0 285f
 
 .control
 set num_threads=1

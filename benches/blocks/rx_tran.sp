@@ -32,11 +32,12 @@ Rsn sn in_n 50
 Xrx in_p in_n outp outn vbp vddrx vss sublume_rx
 Xdec outp outn vss vss push_d push_db pull_d pull_db vdddec vss sublume_decision
 
-* Load each line with the switch gates of the output stage and sense replica
-Cpush_d push_d 0 150f
-Cpush_db push_db 0 150f
-Cpull_d pull_d 0 150f
-Cpull_db pull_db 0 150f
+* Load the lines as the output stage and sense replica do
+* 470 fF on each push line with its neutralising capacitors, 285 fF on each pull line
+Cpush_d push_d 0 470f
+Cpush_db push_db 0 470f
+Cpull_d pull_d 0 285f
+Cpull_db pull_db 0 285f
 
 .param vcm = 1.2
 
