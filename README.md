@@ -60,8 +60,9 @@ The planted faults (a swapped pair of push lines in the top level, and a step ed
 reads the first synchroniser flop) each turn their row from pass to fail in the same run.
 The open items, with their reasons, are listed in `signoff/pending`. Note that in the CI run
 three benches (prbs at ss_cold, prbs_fast at ss_cold and dctest at tt) found their operating point
-only through ngspice's transient fallback, which signoff reports as a note. Their figures agree
-with the neighbouring corners, and the fix is listed as pending.
+only through ngspice's transient fallback, which signoff reports as a note. Those benches now set
+nodesets on the receiver's tail, IREF and the output stage's gate lines, and in `signoff sim` runs
+at commit 1a8f1d1 their operating points converge directly.
 
 CPU time of one run of each bench in that run (wall time of a single-thread ngspice run on a
 loaded 8-core machine): prbs 79 to 92 s, imod 21 s or less a sample, dctest 13 s, startup 12 s,
@@ -148,3 +149,4 @@ Longer runs are make targets, and their results are kept in doc/verification.md.
 | `make r2-start` | prbs at ss_cold with the pattern starting on a zero and on a one |
 | `make r4-codes15` | codes 15 and 15 at ss_cold, with every output device's saturation margin |
 | `make crossings` | every block bench at slow and cold with 3.6 V and at fast and hot with 3.0 V |
+| `make supply-order` | start-up with VCCD before VDDA, and with VCCD left open, at the five corners |

@@ -18,6 +18,22 @@ name the bench and corner that gave them.
   resistors are now 140 kohm, which gives 115 to 190 ns across corners (rx_ac).
 - **Receiver gain too low.** Loads of 0.68 kohm gave a gain of 2.5. With 1.3 kohm loads the gain is
   3.5 to 4.6 and the bandwidth at least 1.55 GHz (rx_ac, every corner).
+- **Receiver tail in triode at 1.4 V common mode.** The tail ran on vbp at 10 uA/um and needed
+  0.53 V of VDS at ss_cold, against the 0.35 V left to it. Its current fell to 0.84 mA at idle and
+  rose when the data switched the pair, so both outputs' mean moved 13.3 mV between idle and data
+  (DC operating points at ss_cold, vcm 1.4), and the slicer offset read 14.9 mV (prbs, ss_cold,
+  vcm 1.4). The tail now has its own 50 uA PMOS diode, 30 um wide, fed through an NMOS mirror, at a
+  sixth of the current density (VDSsat 0.22 V). The mean now moves 3.3 mV, the tail carries
+  1.19 mA at tt and 1.02 mA at ss_cold with vcm 1.4, and the gain is 4.63 to 4.69 with at least
+  1.59 GHz (rx_ac, ss_cold) and 4.14 to 4.27 with at least 1.56 GHz (rx_ac, ss_hot).
+  The tail carries mult=24 beside m=24 so that its mismatch is drawn per unit. The pair's n-well,
+  which sits on the tail node, is modelled with the kit's n-well diode
+  (sky130_fd_pr__model__parasitic__diode_pd2nw, the converted nwdiode model) at an estimated 16 by
+  34 um, about 70 fF at ss_cold. ngspice warns that the model's IKR is too small and ignores it.
+- **Gate-line edges with the real line loads.** rx_tran loaded each line with 150 fF. With the
+  470 fF push lines and 285 fF pull lines that the output stage and sense replica present, the
+  worst 20-80% edges are 102 ps rising and 89 ps falling at tt, and 133 ps and 114 ps at ss_hot,
+  against the decision stage's 120 ps budget (rx_tran).
 - **Sheet resistance of res_high_po.** It is about 320 to 350 ohm/sq in this PDK, so the 100 ohm
   termination is two wide strips in parallel.
 
@@ -57,9 +73,10 @@ name the bench and corner that gave them.
   during hold pulsed out up to 2.3 V at ss_hot. The enable device now sits next to the latch node.
 - **Hold asserted too slowly.** A 0.5 um hold device took over 1 ns to overpower the latch at
   ss_hot. It is now 1 um wide.
-- **Trip point of vccd_ok too low.** The first rising trip points were 1.01 to 1.14 V. The source
-  degeneration was raised from about 150 kohm to about 400 kohm, which gives 1.14 to 1.37 V
-  (vccd_ok_trip, every corner).
+- **Trip point of vccd_ok too low.** The first rising trip points were 1.01 to 1.14 V. A longer
+  source degeneration resistor (res_high_po, 0.35 by 70 um, about 70 kohm and 64 to 77 kohm over
+  the corners) gives 1.14 to 1.37 V (vccd_ok_trip, every corner). An earlier comment had put it at
+  400 kohm.
 
 ## Sequencer
 
@@ -85,19 +102,57 @@ name the bench and corner that gave them.
   into OUT, which carries no standing current while VCCD is absent. The junction current peaks at
   1.2 to 1.9 mA for well under a nanosecond (startup, every corner), while its mean from 1.2 to
   2 us is 0.3 uA (startup, ss_cold). The startup bench prints both.
-- **Slicer offset at the slow corners (first attempt, analysis).** The mean of each slicer input
-  against vth over the second pattern period reaches 14.9 mV at ss_cold with 1.4 V common mode
-  (prbs), against a 10 mV target. It falls from 25.5 mV over the first period to 14.9 mV over the
-  second, at the coupling time constant (about 180 ns at ss_cold), so it is the coupling still
-  settling a step in the receiver output's mean that the data causes, not a steady error. It
-  depends on the pattern's start (11.8 mV on a zero, 6.4 mV on a one at vcm 1.2, make r2-start).
-  The receiver's tail has 0.35 V of VDS there, near triode. Two fixes are open: more tail
-  headroom in the receiver, or a shorter time constant within the 100 ns lower bound.
+- **Slicer offset at the slow corners (three attempts, not met).** The mean of each slicer input
+  against vth over the second pattern period read 14.9 mV at ss_cold with 1.4 V common mode
+  (prbs), against a 10 mV target. It depends on the pattern's start (11.8 mV on a zero, 6.4 mV on
+  a one at vcm 1.2, make r2-start), so it is the coupling still settling, not a steady error.
+  1. A receiver tail on its own low-density diode (see the receiver entry) removed most of the
+     common-mode part: 11.5 mV at ss_cold with vcm 1.4, 10.4 mV with vcm 1.0, 10.2 and 9.4 mV at
+     ss_hot, 8.6 to 9.0 mV at tt (8.8 mV with vcm 1.2, unchanged) and 6.4 to 6.7 mV at ff_hot
+     (prbs). Kept.
+  2. Input devices of 240 um instead of 120 um, for a lower VSG. The output swing grew with the
+     gain, and the mean moved 17.0 mV between idle and data instead of 13.3 mV (DC operating
+     points at ss_cold, vcm 1.4, with the old tail). Not kept.
+  3. The tail diode at an eighth of the density, 40 um units: 11.3 mV at ss_cold with vcm 1.4
+     (prbs). Not kept, because it gains 0.2 mV for a third more tail area.
+
+  What is left is mostly differential (sp +11.5 mV, sn -8.4 mV at ss_cold, vcm 1.4). A one-pole
+  high-pass model of the bench's own PRBS7 stimulus, starting after 20 ns at zero differential,
+  leaves about 2.2% of the per-side swing as the second period's mean (5 mV here), whatever the
+  time constant between 150 and 190 ns. That accounts for about half of it, and the rest has not
+  been traced. The receiver is linear at this input (gain 4.7, 0.94 V differential swing), so the
+  modelled part scales with the gain, and a receiver change could only lower it by lowering the
+  gain, which leaves the crossing-time error the same. The remaining levers lie in the decision
+  stage's coupling and slicers.
 - **Operating point of the decision chain is marginal.** An 11.5 um pull predriver NMOS failed the
   operating point at ss_cold with 1.0 V common mode, while 11 um converges at all ten prbs runs.
-- **Transient fallback for the operating point.** In the CI run of the configuration, prbs at
-  ss_cold (both common modes), prbs_fast at ss_cold and dctest at tt found their operating point
-  only through ngspice's transient fallback, after gmin and source stepping failed. The figures of
-  those runs agree with the neighbouring corners, but a latch could start unsettled that way. The
-  fix still to make is the one the imod bench already has (supplies and IREF ramped from zero), or
-  a bias reference that converges on its own.
+- **Transient fallback for the operating point.** prbs at ss_cold (both common modes), prbs_fast
+  at ss_cold and dctest at tt found their operating point only through ngspice's transient
+  fallback, after gmin and source stepping failed. In an operating point alone, with nodesets
+  taken from the fallback's solution and removed one group at a time, the receiver's tail node
+  was found to be the one Newton cannot reach from 0 V: a current source into a pair of 120 um
+  devices near weak inversion, whose wells sit on that node. A nodeset on the tail alone made
+  every prbs case converge directly (ss_cold, ss_hot and ff_hot at vcm 1.0 and 1.4, tt at 1.0,
+  1.2 and 1.4, ff_cold at 1.2). A nodeset on the bias lines alone had passed with the old
+  receiver but failed at ss_cold with vcm 1.0 once the tail had its own diode. dctest, with the
+  sequencer in d_cosim, still needed gmin stepping, which a nodeset on IREF and the output stage's
+  three gate lines (vb_bias, vb_mod, vb_pull) removes. The prbs, prbs_fast and dctest benches now
+  carry both nodesets, written relative to vdd and vcm.
+  Options that only raise counts (itl1 500, gminsteps and srcsteps 100) did not help.
+- **Start-up with VCCD first (found, not fixed here).** With VCCD up first, vccd_ok releases hold
+  before VDDA starts (hold stays below 30 uV) and every level shifter follows VDDA with its code,
+  so the codes are live while VDDA rises (startup_vccd_first, every corner). The channel settles
+  265 to 502 ns after VDDA reaches 90% (tt 265, ss_cold 454, ss_hot 411, ff_cold 502, ff_hot
+  377 ns), within the startup row's 1000 ns. The junction current peaks at 8.0 to 10.4 mA about
+  150 to 310 ns after VDDA is up (9.3 mA at ff_hot with a 1 ns step, 11.9 mA with 0.2 ns). The
+  cause is in the decision stage and the output stage. Both slicer inputs sit 20 to 80 mV below
+  vth after the ramp, because the receiver's outputs rise with VDDA and the 1 pF coupling takes
+  them along, so both chains hold the same state and all four gate lines are low (push pair both
+  on, pull pair both off). When sp crosses the true slicer's threshold the true chain toggles a few
+  times, and each time the two true lines (push_d, pull_d) swing 3.6 V while the complement lines
+  stay at 0 V, so the neutralising capacitors' charge is not cancelled and OUT jumps from 1.42 to
+  1.85 V (ff_hot, 0.2 ns step). Holding the codes at 0 until the coupling has settled after VDDA
+  would hide it, but that is a power-on delay that vccd_ok does not have.
+- **VCCD left open.** With VCCD tied to ground through 100 Mohm, VCCD floats to at most 0.18 V,
+  hold stays at VDDA, and the junction current peaks at 1.2 to 1.9 mA for under a nanosecond, as
+  in the startup bench, with a mean of 0.10 to 0.25 uA (startup_vccd_open, every corner).

@@ -48,9 +48,28 @@ and the difference is a percentage of IMOD/2.
 IBIAS holds its 1.5% budget and the share and pull tail hold their 0.5% budget at nominal codes.
 At code 15 the difference reaches 0.61% at ss_cold.
 
+## Supply order (make supply-order, design review R5, at commit 1a8f1d1)
+
+startup_vccd_first ramps VCCD over 1 us and then VDDA, with the bench reference, 1 us later, at
+codes 10 and 10 in normal mode with idle inputs. Settling is counted from VDDA at 90%, and the
+peak is the junction current after VDDA is up. startup_vccd_open leaves VCCD on 100 Mohm to
+ground and ramps VDDA alone, at codes 10 and 10, forced one.
+
+| Corner | Settle ns | Peak mA | Peak at ns | Final mA | Open VCCD V | Open peak mA | Open mean uA |
+|---|---|---|---|---|---|---|---|
+| tt | 265 | 10.37 | 155 | 6.153 | 0.167 | 1.20 | 0.13 |
+| ss_cold | 454 | 8.43 | 310 | 6.174 | 0.155 | 1.27 | 0.25 |
+| ss_hot | 411 | 7.98 | 267 | 6.180 | 0.168 | 1.69 | 0.10 |
+| ff_cold | 502 | 9.36 | 193 | 6.123 | 0.170 | 1.63 | 0.16 |
+| ff_hot | 377 | 9.34 | 194 | 6.143 | 0.179 | 1.92 | 0.17 |
+
+With VCCD first the channel settles within the startup row's 1000 ns at every corner, but the
+junction current overshoots to 8 to 10.4 mA (11.9 mA at ff_hot with a 0.2 ns step) while the
+decision stage resolves its idle state, as the design notes describe. With VCCD open, hold stays
+asserted and the laser stays dark apart from the sub-nanosecond spikes of the VDDA ramp.
+
 ## Not run yet
 
 - The block benches at the crossings (`make crossings`): slow and cold at 3.6 V, fast and hot
   at 3.0 V, and passives against transistors.
-- The startup run with VCCD first, and one with VCCD floating, in a deck.
 - Mismatch on the bias block alone, and on the forced-zero SENSE current.
