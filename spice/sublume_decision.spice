@@ -85,21 +85,21 @@ Xppcn pushc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4
 Xppcp pushc c4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
 
 * Predrive the pull lines, NMOS sized to hold them in step with the push lines
-* The pull lines carry 285 fF against 470 fF on the push lines, so with equal predrivers the
-* pull pair switched about 65 ps ahead of the push pair and the laser's rise lagged its fall.
-* The 11 um NMOS puts the rising pull line about 10 ps after the falling push line.
-Xpltn pullt t4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
+* The pull lines carry less gate load than the push lines, so with equal predrivers the pull
+* pair switched about 65 ps ahead of the push pair. With 11 um the pull pair came on about
+* 60 ps late on the fall, which left a step in the light, so 13 um balances rise and fall.
+Xpltn pullt t4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 Xpltp pullt t4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-Xplcn pullc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
+Xplcn pullc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 Xplcp pullc c4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* Drive the push lines, 470 fF each with the neutralising capacitors
+* Drive the push lines, about 330 fF each with the neutralising capacitors
 Xdpdn push_d pusht vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=6 ad=11.6 as=15.467 pd=81.74 ps=108.99
 Xdpdp push_d pusht vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32
 Xdpbn push_db pushc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=6 ad=11.6 as=15.467 pd=81.74 ps=108.99
 Xdpbp push_db pushc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32
 
-* Drive the pull lines, 285 fF each
+* Drive the pull lines, about 250 fF each
 Xdldn pull_d pullt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=45 l=0.5 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
 Xdldp pull_d pullt vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32
 Xdlbn pull_db pullc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=45 l=0.5 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
@@ -110,4 +110,23 @@ Cwire_push_d push_d vss 10f
 Cwire_push_db push_db vss 10f
 Cwire_pull_d pull_d vss 10f
 Cwire_pull_db pull_db vss 10f
+
+* Wiring estimates on the inner nets
+Cwire_vth vth vss 5f
+Cwire_t1 t1 vss 3f
+Cwire_c1 c1 vss 3f
+Cwire_t2 t2 vss 3f
+Cwire_c2 c2 vss 3f
+Cwire_fb fb vss 3f
+Cwire_fdb fdb vss 3f
+Cwire_sett sett vss 3f
+Cwire_setc setc vss 3f
+Cwire_t3 t3 vss 4f
+Cwire_c3 c3 vss 4f
+Cwire_t4 t4 vss 8f
+Cwire_c4 c4 vss 8f
+Cwire_pusht pusht vss 10f
+Cwire_pushc pushc vss 10f
+Cwire_pullt pullt vss 10f
+Cwire_pullc pullc vss 10f
 .ends sublume_decision

@@ -25,6 +25,18 @@ Xpush_casc push_src vcasp push_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 
 Xpush_laser out push_db push_src push_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20
 Xpush_dummy dummy push_d push_src push_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20
 
+* Push pair well to substrate, about 30 x 40 um around both halves
+Xwell_push vss push_src sky130_fd_pr__model__parasitic__diode_pd2nw area=1200 perim=140
+
+* Hold the common-source nodes
+* Each gate edge couples charge into push_src and pull_src through the switches turning off,
+* and the nodes used to swing 0.3 to 0.4 V and return it to OUT over 0.5 ns as overshoot. About
+* 1.9 and 1.2 pF keep them within tens of mV. The pull node gets less because its settled level
+* differs between a one (dummy drain) and a zero (OUT drain), and a larger capacitor slowed the
+* last 10% of the fall at ff_cold.
+Xhold_push push_src vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xhold_pull pull_src vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
 * Pull tail, IMOD/2, units of 11 x 0.5 um at about 10 uA/um
 Xpull_tail pull_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=20 mult=20
 Xpull_casc pull_src vcasn pull_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=20 mult=20
@@ -34,13 +46,13 @@ Xpull_laser out pull_db pull_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1
 Xpull_dummy dummy pull_d pull_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20
 
 * Cross-coupled neutralising capacitors
-* Each true line couples into OUT about the charge that its complement's switch does, so the
-* gate edges cancel on the laser and on the dummy. Without them the 3 V gate edges kicked
-* OUT against each optical edge and tf reached 190 ps against 44 ps for tr.
-Xneutral_push_laser push_d out sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-Xneutral_pull_laser pull_d out sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-Xneutral_push_dummy push_db dummy sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-Xneutral_pull_dummy pull_db dummy sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* Each true line cancels the gate-drain charge that its complement's switch couples into OUT,
+* and the reverse on the dummy. 6 x 6 um matches that charge once the common-source nodes are
+* held. The earlier 12 and 8 um over-neutralised, so every edge overshot by 55 to 72%.
+Xneutral_push_laser push_d out sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Xneutral_pull_laser pull_d out sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Xneutral_push_dummy push_db dummy sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Xneutral_pull_dummy pull_db dummy sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Dummy load to vpn
 * The well sits at vdda, so its body effect lifts the dummy node above 1.0 V at ff_hot.

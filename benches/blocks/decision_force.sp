@@ -37,10 +37,12 @@ Rfdata fdata_src force_data 1k
 * Receiver and decision stage
 Xrx in_p in_n outp outn vbp vdda vss sublume_rx
 Xdec outp outn force force_data push_d push_db pull_d pull_db vdda vss sublume_decision
-Cpush_d push_d 0 150f
-Cpush_db push_db 0 150f
-Cpull_d pull_d 0 150f
-Cpull_db pull_db 0 150f
+
+* Load the lines as the output stage and sense replica do
+Cpush_d push_d 0 330f
+Cpush_db push_db 0 330f
+Cpull_d pull_d 0 250f
+Cpull_db pull_db 0 250f
 
 .control
 set num_threads=1

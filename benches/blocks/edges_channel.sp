@@ -60,22 +60,32 @@ Vsense sense 0 1.2
 
 .control
 set num_threads=1
-save push_d push_db pull_d pull_db light vdddec i(vdddec)
+save push_d push_db pull_d pull_db light vdddec i(vdddec) i(v.xlaser.vjunction)
 tran 5p 43.6n
 
-* Set levels and the window (third pattern period)
+* Set the window (third pattern period)
 meas tran vsupply find v(vdddec) at=1n
-let lo = 0.2 * vsupply
-let hi = 0.8 * vsupply
-let mid = 0.5 * vsupply
 let ui = 800p
 let window = 29.6n
 let edges = window + 1.2 * ui
+
+* Take each line's own levels
+foreach line push_d push_db pull_d pull_db
+  meas tran top max v($line) from=$&edges to=43.6n
+  meas tran bottom min v($line) from=$&edges to=43.6n
+  let mid_{$line} = (top + bottom) / 2
+  let lo_{$line} = bottom + 0.2 * (top - bottom)
+  let hi_{$line} = bottom + 0.8 * (top - bottom)
+  let swing = top - bottom
+  echo "{$line}_swing_v = $&swing"
+end
 
 * Measure line edges, 20-80%, worst of every edge in the window
 let rise_worst = 0
 let fall_worst = 0
 foreach line push_d push_db
+  let lo = lo_{$line}
+  let hi = hi_{$line}
   let k = 1
   while k le 4
     meas tran trise trig v($line) val=$&lo rise=$&k td=$&edges targ v($line) val=$&hi rise=$&k td=$&edges
@@ -94,6 +104,8 @@ echo "push_fall_ps = $&push_fall_ps"
 let rise_worst = 0
 let fall_worst = 0
 foreach line pull_d pull_db
+  let lo = lo_{$line}
+  let hi = hi_{$line}
   let k = 1
   while k le 4
     meas tran trise trig v($line) val=$&lo rise=$&k td=$&edges targ v($line) val=$&hi rise=$&k td=$&edges
@@ -110,14 +122,16 @@ echo "pull_fall_ps = $&pull_fall_ps"
 
 * Compare the chains from 50% times on the same data edge
 foreach pair push pull
+  let mid_true = mid_{$pair}_d
+  let mid_comp = mid_{$pair}_db
   let sum_rise = 0
   let sum_fall = 0
   let k = 1
   while k le 4
-    meas tran tpr when v({$pair}_d)=$&mid rise=$&k td=$&edges
-    meas tran tpf when v({$pair}_db)=$&mid fall=$&k td=$&edges
-    meas tran tqr when v({$pair}_db)=$&mid rise=$&k td=$&edges
-    meas tran tqf when v({$pair}_d)=$&mid fall=$&k td=$&edges
+    meas tran tpr when v({$pair}_d)=$&mid_true rise=$&k td=$&edges
+    meas tran tpf when v({$pair}_db)=$&mid_comp fall=$&k td=$&edges
+    meas tran tqr when v({$pair}_db)=$&mid_comp rise=$&k td=$&edges
+    meas tran tqf when v({$pair}_d)=$&mid_true fall=$&k td=$&edges
     let sum_rise = sum_rise + tpr - tpf
     let sum_fall = sum_fall + tqr - tqf
     let k = k + 1
@@ -132,11 +146,11 @@ end
 let sum_offset = 0
 let k = 1
 while k le 4
-  meas tran tpull when v(pull_d)=$&mid rise=$&k td=$&edges
-  meas tran tpush when v(push_db)=$&mid fall=$&k td=$&edges
+  meas tran tpull when v(pull_d)=$&mid_pull_d rise=$&k td=$&edges
+  meas tran tpush when v(push_db)=$&mid_push_db fall=$&k td=$&edges
   let sum_offset = sum_offset + tpull - tpush
-  meas tran tpull when v(pull_db)=$&mid rise=$&k td=$&edges
-  meas tran tpush when v(push_d)=$&mid fall=$&k td=$&edges
+  meas tran tpull when v(pull_db)=$&mid_pull_db rise=$&k td=$&edges
+  meas tran tpush when v(push_d)=$&mid_push_d fall=$&k td=$&edges
   let sum_offset = sum_offset + tpull - tpush
   let k = k + 1
 end
@@ -198,6 +212,11 @@ echo "latency_ps = $&latency_ps"
 * Report the overshoot of the light above the one level
 let overshoot_pct = 100 * (light_max - light_one) / (light_one - light_zero)
 echo "overshoot_pct = $&overshoot_pct"
+
+* Find the least junction current over the window
+meas tran junction_min min i(v.xlaser.vjunction) from=$&window to=43.6n
+let min_junction_ma = 1000 * junction_min
+echo "min_junction_ma = $&min_junction_ma"
 
 * Average the decision stage supply current over the window
 meas tran idec avg i(vdddec) from=$&window to=42.4n

@@ -62,6 +62,12 @@ let tr = 1e12 * max(rise_a, rise_b)
 let tf = 1e12 * max(fall_a, fall_b)
 let asym = 200 * abs(tr - tf) / (tr + tf)
 
+* Overshoot above the one level and the least junction current after the first edge
+meas tran light_max max v(light) from=3.3n to=15n
+meas tran junction_min min i(v.xlaser.vjunction) from=3.3n to=15n
+let overshoot = 100 * (light_max - light_one) / (light_one - light_zero)
+let junction_min_ma = 1000 * junction_min
+
 * Supply and dummy node
 meas tran dummy_min min v(xoutput.dummy) from=2n to=15n
 meas tran dummy_one find v(xoutput.dummy) at=8.8n
@@ -86,6 +92,8 @@ echo "light_zero_mw = $&light_zero"
 echo "tr_ps = $&tr"
 echo "tf_ps = $&tf"
 echo "asym_pct = $&asym"
+echo "overshoot_pct = $&overshoot"
+echo "min_junction_ma = $&junction_min_ma"
 echo "dummy_min_v = $&dummy_min"
 echo "dummy_one_v = $&dummy_one"
 echo "idd_ma = $&idd_ma"
