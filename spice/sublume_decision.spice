@@ -85,12 +85,12 @@ Xppcn pushc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4
 Xppcp pushc c4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
 
 * Predrive the pull lines, NMOS sized to hold them in step with the push lines
-* The pull lines carry less gate load than the push lines, so with equal predrivers the pull
-* pair switched about 65 ps ahead of the push pair. With 11 um the pull pair came on about
-* 60 ps late on the fall, which left a step in the light, so 13 um balances rise and fall.
-Xpltn pullt t4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+* If the pull pair switches later or earlier than the push pair, the light stops halfway through
+* the edge. With 11 um the pull pair came on about 60 ps late on the fall. 12.5 um sits between
+* the slow rise at ss_hot (worse above 13 um) and the slow fall at ff_cold (worse below 12 um).
+Xpltn pullt t4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=0.5 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
 Xpltp pullt t4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-Xplcn pullc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+Xplcn pullc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=0.5 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
 Xplcp pullc c4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * Drive the push lines, about 330 fF each with the neutralising capacitors
