@@ -34,6 +34,43 @@ name the bench and corner that gave them.
   the same direction at each edge. Cross-coupled MIM neutralising capacitors (true line to OUT,
   complement line to the dummy) cancel the gate charge (output_tran with ideal gate edges: 86 and
   77 ps at tt).
+- **Optical overshoot of 55 to 72% and the laser below threshold after every fall.** The
+  neutralising capacitors of the entry above were 12 and 8 um on a side, several times the
+  gate-drain charge they cancel, and the 3.3 V gate edges also kicked push_src and pull_src by
+  0.3 to 0.4 V through the switches turning off. The nodes then returned that charge to OUT over
+  0.5 to 1 ns. The light peaked at 3.5 mW against a settled 2.1 mW, and the junction current fell
+  to about 0.1 mA after each fall (prbs, tt, vcm 1.2). The common-source nodes are now held by MIM
+  capacitors (30 um on a side from push_src to VDDA, 24 um from pull_src to VSS), and the four
+  neutralising capacitors are 6 um on a side. The push pair's well now carries its junction to
+  the substrate (the PDK's pd2nw parasitic diode, 1200 um2 and 140 um), which adds about 110 fF to
+  push_src. A larger pull hold capacitor (30 um) slowed the last 10% of the fall to 186 ps at
+  ff_cold, because pull_src settles at a different level on a one (dummy drain) and on a zero
+  (OUT drain).
+- **Swing reduction was tried first.** The sense replicas have one switch each with no partner, so
+  push_db must still rise to VDDA and pull_db must still fall to VSS, or the replicas conduct when
+  they should be off. On the other side, a push low level of 1.0 V already cost 2.4% of the one
+  level at ss_cold, and a pull high level of 1.8 V left pull_src at 0.47 V there. Only the dummy
+  lines were free, and a push_d driver powered from VCCD (a 240 um PMOS) rose 130 ps after
+  push_db fell. With a faster predriver its crossings with push_db moved up to 1.9 V, where both
+  push switches were off. Both variants left 20 to 39% of overshoot and a least junction current
+  of 0.34 to 1.57 mA (edges_channel, tt), so the swing was kept and the nodes were held instead.
+- **Two-step optical edges once the nodes were held.** Each pair's leading line comes from the
+  opposite chain at each edge (push_db and pull_d on the rise, push_d and pull_db on the fall), so
+  any lag between the pull pair and the push pair, or between the chains, leaves the light at
+  half step for a few tens of ps. The pull predriver NMOS set that lag. At 11 um the pull pair
+  came on about 60 ps late on the fall. At 13 um the rise at ss_hot with 1.4 V common mode
+  reached 195 ps against 156 ps for the fall (asymmetry 22.3%), because the slicer offsets there
+  move the skew between the chains by about 30 ps with the data. At 12 um the fall was the slow
+  edge instead (20.3% at tt, 26.7% at ff_cold with 1.0 V). Cross-coupled inverters between t4
+  and c4 (2 and 4 um) held the chains together and gave 2.1, 1.5 and 14.2% at tt, ff_cold and
+  ss_hot with 15 um predrivers, but with them the transient operating point of prbs at ss_cold
+  never converged, and at half that size they no longer helped (29.7% at ss_hot). The
+  predrivers are now 12.5 um, without the cross-coupled inverters.
+- **Missing parasitics in the decision stage.** Its inner nets had no wire loads. They now carry
+  estimates of 3 fF on the slicer and amplifier nets, 4 to 8 fF on the forcing gates and buffers,
+  and 10 fF on the predriver outputs. The decision_force bench now loads the lines with 330 fF
+  (push) and 250 fF (pull), the output stage's and sense replica's gate load after the change
+  above, instead of 150 fF.
 - **Weak push switch.** With its well at VDDA the push PMOS saturated at about 2.2 mA. Its well is
   now tied to the pair's common source.
 - **Sense loop lost at forced zero.** OUT sits at 1.19 V at a zero, below the tester's 1.2 V, so an
@@ -47,6 +84,44 @@ name the bench and corner that gave them.
 - **OUT levels below the plan's table.** The laser bench model gives 1.19 V at a zero, 1.50 V at a
   one and 1.69 V at codes 15 and 15, against 1.21, 1.56 and 1.79 V in the plan. The headroom
   budget was kept against the plan's higher figures.
+
+## Optical edges of the channel
+
+These figures come from prbs on the schematic, one run per corner and common mode, with the
+circuits of commit cc7af35. The first row is the channel before the common-source nodes were
+held (commit 215410f). Overshoot is in percent of the settled modulation amplitude, and the
+least junction current is taken over the second pattern period.
+
+| Corner | vcm (V) | Overshoot (%) | Least junction (mA) | tr (ps) | tf (ps) | Asymmetry (%) | Eye (UI) | Power (mW) | Offset (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, before | 1.2 | 69.07 | 0.132 | 68.96 | 68.87 | 0.13 | 0.953 | 59.61 | 8.81 |
+| tt | 1.2 | 7.58 | 1.779 | 128.17 | 143.63 | 11.38 | 0.946 | 58.23 | 8.81 |
+| tt | 1.0 | 7.58 | 1.779 | 127.88 | 143.87 | 11.77 | 0.945 | 58.33 | 8.57 |
+| tt | 1.4 | 7.58 | 1.778 | 129.04 | 143.20 | 10.40 | 0.947 | 58.09 | 9.10 |
+| ss_cold | 1.0 | 9.84 | 1.775 | 138.49 | 143.56 | 3.60 | 0.940 | 50.92 | 10.64 |
+| ss_cold | 1.4 | 9.85 | 1.757 | 149.97 | 140.43 | 6.57 | 0.940 | 50.25 | 14.89 |
+| ss_hot | 1.0 | 7.36 | 1.537 | 174.87 | 165.19 | 5.69 | 0.912 | 51.46 | 9.57 |
+| ss_hot | 1.4 | 7.50 | 1.524 | 187.41 | 161.19 | 15.04 | 0.910 | 50.90 | 12.54 |
+| ff_cold | 1.0 | 6.41 | 1.788 | 121.18 | 141.13 | 15.21 | 0.975 | 66.27 | 6.86 |
+| ff_cold | 1.4 | 6.41 | 1.788 | 121.33 | 140.69 | 14.78 | 0.976 | 66.10 | 7.08 |
+| ff_hot | 1.0 | 4.20 | 1.714 | 148.15 | 140.27 | 5.46 | 0.966 | 67.36 | 6.37 |
+| ff_hot | 1.4 | 4.20 | 1.714 | 147.97 | 140.14 | 5.44 | 0.965 | 67.19 | 6.65 |
+
+Every run has 0 bit errors. The edges are about twice as slow as before, because the held nodes
+no longer add their charge to the edge, but they stay inside the 300 ps rows and the 230 ps
+stretch rows. The least junction current at ss_hot (1.524 mA) is the smallest margin. Note that
+the fall still shows a short notch halfway down, where the pull pair takes over from the push
+pair. The slicer offsets at ss_cold (both common modes) and at ss_hot with 1.4 V are above
+10 mV as they were before (10.66 and 12.54 mV from the earlier circuits at ss_cold with 1.0 V
+and ss_hot with 1.4 V), so this change neither causes nor mends them. dctest at tt reads
+307.41 uA forced one and 90.57 uA forced zero, the same as before.
+
+To draw the light and junction current of two prbs runs, give their run folders (each holding
+light.txt and junction.txt) to the plot script:
+
+```
+gnuplot -c doc/plots/edges.gp BEFORE_RUN AFTER_RUN edges.png
+```
 
 ## Level shifter and VCCD detector
 
