@@ -33,7 +33,8 @@ test is still to come.
        figure comes from the second pattern period, and the post script prints the slicer-input
        offset (at most 10 mV).
      - prbs prints offset_mv at every corner. ``make r2-start`` runs prbs at ss_cold with the
-       pattern starting on a one and on a zero. The 1.2 us settling run at ss_hot is still to come.
+       pattern starting on a one and on a zero, and ``make r2-settle`` runs prbs at ss_hot after
+       1.2 us of settling.
    * - R3
      - The channel latency moves by over 100 ps across corners, so crossings at 0.97 and 0.03 UI
        read as a closed eye when folded from a fixed origin.
@@ -55,10 +56,10 @@ test is still to come.
        carries 9.26 mA until VCCD and the reset arrive.
      - medium
      - A VCCD-present detector (vccd_ok) holds every shifter output at 0 (codes 0, FORCE 0) while
-       VCCD is below about 1.2 V, and the bias block turns the modulation off on hold itself. The startup bench ramps VDDA first and VCCD
-       1 us later.
-     - startup prints ipeak_vccd_off_ma and settle_ns at every corner. The run with VCCD first is
-       still to come.
+       VCCD is below about 1.2 V, and the bias block turns the modulation off on hold itself. The
+       startup bench ramps VDDA first and VCCD 1 us later.
+     - startup prints ipeak_vccd_off_ma and settle_ns at every corner. ``make supply-order`` runs
+       the channel with VCCD first and with VCCD open at every corner.
    * - R6
      - Forty long runs at the 5-minute cap, plus mismatch, faults and the layout's checks, exceed
        240 core-minutes.
@@ -77,3 +78,45 @@ test is still to come.
        synchronised signal.
      - The sequencer testbench moves test_en and step to arbitrary clock phases, including the
        clock edge itself.
+
+The first channel was reviewed in the same way once it ran. Its findings were shown by simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - prbs at every corner. The light overshoots the settled one by 55 to 72% of the modulation
+       amplitude, and after every fall the junction current drops to about 0.1 mA, below the
+       1.5 mA threshold, for about 0.5 ns.
+     - high
+     - The neutralising capacitors were several times the gate-drain charge that they cancel, and
+       the gate edges kicked the pairs' common-source nodes by 0.3 to 0.4 V. The common-source
+       nodes are held by MIM capacitors, the neutralising capacitors are 6 um on a side, and the
+       pull predrivers balance the rise against the fall.
+     - The overshoot (at most 20%) and junction_floor (at least 1.5 mA) rows on prbs at every
+       corner and both common modes. ``make codes-corners`` runs codes 0 and 0 and codes 15 and
+       15 at ss_cold and ff_hot.
+   * - M1
+     - Forced zero at tt with local mismatch. SENSE has a sigma of 4.2% and 11 of 30 samples
+       fall outside its ±5% window, because each replica and the pull reference is one small unit.
+     - high
+     - Every PMOS source unit is 80 x 2 um and every pull unit 88 x 4 um, in the output stage, the
+       replicas and the bias block alike, so the 1:20 ratio is kept. The IREF mirrors and the DACs
+       are L = 4.
+     - The sense_one_mismatch and sense_zero_mismatch rows on imod, 40 samples at ss_cold, whose
+       mean less and plus three sigma must lie inside the ±5% windows.
+   * - L1
+     - Any corner. The threshold node of the decision stage is a diode-connected replica with a
+       passive load, so its margin row could never fail.
+     - medium
+     - The row and its bench are removed. The sense loop, the one feedback amplifier, is judged
+       at codes 0, 10 and 15 in both forced states with a tester model on SENSE (50 ohm and
+       330 pF). At codes 0 nothing flows and the loop has no crossover, so that state is printed
+       and left out of the worst.
+     - sense_loop_margin at every corner.

@@ -32,11 +32,11 @@ Xwell_push vss push_src sky130_fd_pr__model__parasitic__diode_pd2nw area=1200 pe
 * Hold the common-source nodes
 * Each gate edge couples charge into push_src and pull_src through the switches turning off,
 * and the nodes used to swing 0.3 to 0.4 V and return it to OUT over 0.5 ns as overshoot. About
-* 1.8 and 1.2 pF keep them within tens of mV. The pull node gets less because its settled level
-* differs between a one (dummy drain) and a zero (OUT drain), and a larger capacitor slowed the
-* last 10% of the fall at ff_cold.
+* 1.8 and 1 pF keep them within tens of mV. The pull node gets less because its settled level
+* differs between a one (dummy drain) and a zero (OUT drain), so its capacitor leaves a tail on
+* the fall at ff_cold, while a smaller one lets the laser dip after the fall at ss_hot.
 Xhold_push push_src vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xhold_pull pull_src vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+Xhold_pull pull_src vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Pull tail, IMOD/2, units of 88 x 4 um at about 1.2 uA/um
 * L = 4 for the replica's matching, as in the standing sources. W/L = 22 keeps the overdrive

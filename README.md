@@ -116,8 +116,14 @@ runs `make test`.
 | forced one | 1 | 1 | 0 | IBIAS + IMOD |
 | forced zero | 1 | 0 | 0 | IBIAS |
 
-While VCCD is below about 1.2 V, vccd_ok holds the codes at 0, FORCE at 0 and the modulation off,
-so the laser stays dark whatever order the supplies come up in.
+While VCCD is below about 1.2 V, vccd_ok holds every level shifter output at 0, so the codes read
+0 and FORCE reads 0, and the bias block turns the modulation off on hold. The laser then stays
+below threshold while VDDA ramps. With VCCD up first the codes are live as VDDA rises, and the
+junction current overshoots the programmed one level for a few hundred nanoseconds while the
+decision stage resolves its idle state (doc/verification.md gives the peaks).
+
+Hold SENSE only once VDDA is up. With VDDA at 0 V a tester holding the pin at 1.2 V drives a few
+microamperes into it through the pass device's drain-to-well diode.
 
 The sequencer (rtl/sublume_seq.sv) runs at 50 MHz on VCCD. When test_en rises it enters bias only.
 Each rising edge of step advances it through forced one, forced zero and back to bias only, and
@@ -147,6 +153,8 @@ Longer runs are make targets, and their results are kept in doc/verification.md.
 | `make blocks` | every block bench at the five corners |
 | `make bias-corners` | the bias block's currents at the five corners |
 | `make r2-start` | prbs at ss_cold with the pattern starting on a zero and on a one |
+| `make r2-settle` | prbs at ss_hot after 1.2 us of settling instead of 20 ns |
+| `make codes-corners` | prbs at codes 0 and 0 and at codes 15 and 15, at ss_cold and ff_hot |
 | `make r4-codes15` | codes 15 and 15 at ss_cold, with every output device's saturation margin |
 | `make crossings` | every block bench at slow and cold with 3.6 V and at fast and hot with 3.0 V |
 | `make supply-order` | start-up with VCCD before VDDA, and with VCCD left open, at the five corners |
