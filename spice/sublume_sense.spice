@@ -1,6 +1,6 @@
 * Sublume laser current sense
 
-.subckt sublume_sense push_db pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss
+.subckt sublume_sense push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss
 
 * Standing source replica, one twentieth of the laser side
 * Every replica device is one unit of the output stage's m = 20 (30 for the cascode).
@@ -9,23 +9,19 @@ Xrs_mod rs_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11
 Xrs_casc replica vcasp rs_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * Push replica
-Xrp_tail rp_mid rp_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* Each switched replica has a partner on the true line, as in the output stage, so that its
+* tail never leaves saturation. Without one, the tail's gate charge moved vb_pull by about 8 mV
+* with the data, which moved every pull tail and the zero level.
+Xrp_tail rp_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 Xrp_casc rp_src vcasp rp_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 Xrp_switch replica push_db rp_src rp_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrp_partner vss push_d rp_src rp_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Pull replica
-Xrn_tail rn_mid rn_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
+Xrn_tail rn_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
 Xrn_casc rn_src vcasn rn_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
 Xrn_switch replica pull_db rn_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* Filter the switched replicas' gates
-* Each replica tail leaves saturation whenever its switch is off, and its gate charge then
-* kicked vb_pull by about 8 mV with the data, which moved every pull tail and the zero level.
-* The RC keeps that charge off the shared bias lines and carries no DC current.
-Xrp_filter vb_mod rp_gate vss sky130_fd_pr__res_high_po w=0.35 l=70
-Xrp_hold rp_gate vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xrn_filter vb_pull rn_gate vss sky130_fd_pr__res_high_po w=0.35 l=70
-Xrn_hold rn_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xrn_partner vdda pull_d rn_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Pass device to the sense pin
 * The well is tied to the source, so that it still conducts with its source near 1.2 V at ss_cold.

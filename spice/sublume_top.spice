@@ -30,5 +30,5 @@ xdecision rx_p rx_n force_h force_data_h push_d push_db pull_d pull_db vdda vss 
 
 * output stage and sense replica
 xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn sublume_output
-xsense push_db pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss sublume_sense
+xsense push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss sublume_sense
 .ends sublume_top

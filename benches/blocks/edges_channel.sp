@@ -49,7 +49,7 @@ Xbias iref b3 b2 b1 b0 m3 m2 m1 m0 bias_only hold vb_bias vb_mod vcasp vb_pull v
 Xrx in_p in_n rx_p rx_n vbp vdda vss sublume_rx
 Xdec rx_p rx_n force force_data push_d push_db pull_d pull_db vdddec vss sublume_decision
 Xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn sublume_output
-Xsense push_db pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss sublume_sense
+Xsense push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss sublume_sense
 Xlaser out vpn light vcsel
 .include benches/vcsel.spice
 
