@@ -28,47 +28,52 @@ laser's cathode sits at -0.4 V (VPN).
 
 ## Results
 
-Every figure below is from `signoff run signoff/sublume.toml` in the CI run of this commit (the
-same figures came from the run at commit 49ea5a0, whose circuits are unchanged), on the schematic, over the five corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at 3.0 V and 0 and
-85 C, ff_cold and ff_hot at 3.6 V and 0 and 85 C) and both input common modes (1.0 and 1.4 V).
-The run ended SIGNOFF OPEN. No block is drawn yet, so no figure comes from an extracted layout.
+Every figure below is from `signoff run signoff/sublume.toml` at commit 9b0f0b8, run outside CI
+on an 8-core machine, on the schematic, over the five corners (tt at 3.3 V and 27 C, ss_cold and
+ss_hot at 3.0 V and 0 and 85 C, ff_cold and ff_hot at 3.6 V and 0 and 85 C) and both input common
+modes (1.0 and 1.4 V). The run ended SIGNOFF OPEN. No block is drawn yet, so no figure comes from
+an extracted layout. The CI run of each landing repeats the same configuration.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| rise_time | at most 300 ps | 97.9 ps | ss_hot, vcm 1.4 |
-| fall_time | at most 300 ps | 91.8 ps | ss_hot, vcm 1.0 |
-| edge_asymmetry | at most 20% | 14.2% | ss_cold, vcm 1.4 |
-| eye_width | at least 0.6 UI | 0.930 UI | ss_hot, vcm 1.0 |
+| rise_time | at most 300 ps | 186.8 ps | ss_hot, vcm 1.0 |
+| fall_time | at most 300 ps | 161.5 ps | ss_hot, vcm 1.0 |
+| edge_asymmetry | at most 20% | 14.5% | ss_hot, vcm 1.0 |
+| eye_width | at least 0.6 UI | 0.912 UI | ss_hot, vcm 1.0 |
 | function_typical, function_corners | 0 bit errors | 0 | every corner |
-| power | at most 90 mW | 59.7 mW | tt, vcm 1.0 |
-| sense_one | 293.1 to 323.9 uA | 305.95 to 308.58 uA | ff_cold to ss_hot |
-| sense_zero | 86.9 to 96.1 uA | 90.00 to 91.18 uA | ff_cold to ss_hot |
-| imod_sigma | at most 0.130 mA | 0.050 mA | ss_cold, 40 samples |
-| sense_loop_margin | at least 60 deg | 81.5 deg | ff_cold |
-| startup | at most 1000 ns | 0 ns | every corner |
-| rise_typical | at most 300 ps | 69.0 ps | tt, vcm 1.2 |
+| power | at most 90 mW | 59.3 mW | tt, vcm 1.0 |
+| sense_one | 293.1 to 323.9 uA | 307.42 to 308.75 uA | ff_cold to ss_hot |
+| sense_zero | 86.9 to 96.1 uA | 91.12 to 91.53 uA | ff_cold to ss_hot |
+| imod_sigma | at most 0.130 mA | 0.027 mA | ss_cold, 40 samples |
+| sense_loop_margin | at least 60 deg | 79.7 deg | ff_cold, codes 15, forced one |
+| startup | at most 1000 ns | 137 ns | ss_cold |
+| rise_typical | at most 300 ps | 134.1 ps | tt, vcm 1.2 |
 | sequencer_bench, sequencer_checks | 0 failures, at least 1 check | 0 failures in 57317 checks | Icarus |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus |
 | sequencer_setup, sequencer_hold | at least 0 ns | 13.97 ns, 0.089 ns | slow and fast Liberty, routed |
 | sequencer_route | 0 violations | 0 | routed |
-| slicer_offset (the project's own row) | at most 10 mV | 14.9 mV, not met | ss_cold, vcm 1.4 |
+| overshoot (project row) | at most 20% | 9.2% | ss_cold, vcm 1.0 |
+| junction_floor (project row) | at least 1.5 mA | 1.544 mA | ss_hot, vcm 1.4 |
+| sense_one_mismatch (project row) | mean ± 3 sigma in 293.1 to 323.9 uA | 303.36 to 313.67 uA | ss_cold, 40 samples |
+| sense_zero_mismatch (project row) | mean ± 3 sigma in 86.9 to 96.1 uA | 87.80 to 94.60 uA | ss_cold, 40 samples |
+| slicer_offset (project row) | at most 10 mV | 11.43 mV, not met | ss_cold, vcm 1.4 |
 | model_rise | at most 300 ps, within 15% of rise_typical | not built | |
-| rise and fall stretch | at most 230 ps | 97.9 ps | ss_hot |
-| eye_width_2g5 (stretch) | at least 0.52 UI | 0.100 UI at ss_cold, with 0 to 21 bit errors over the corners, not met | 0.10 to 0.72 UI over the corners |
+| rise and fall stretch | at most 230 ps | 186.8 ps | ss_hot |
+| eye_width_2g5 (stretch) | at least 0.52 UI | 0.176 UI, not met | ff_hot (0.18 to 0.74 UI over the corners) |
 
 The planted faults (a swapped pair of push lines in the top level, and a step edge detector that
-reads the first synchroniser flop) each turn their row from pass to fail in the same run.
-The open items, with their reasons, are listed in `signoff/pending`. Note that in the CI run
-three benches (prbs at ss_cold, prbs_fast at ss_cold and dctest at tt) found their operating point
-only through ngspice's transient fallback, which signoff reports as a note. Those benches now set
-nodesets on the receiver's tail, IREF and the output stage's gate lines, and in `signoff sim` runs
-at commit 1a8f1d1 their operating points converge directly.
+reads the first synchroniser flop) each turn their row from pass to fail in the same run. The
+open items, with their reasons, are listed in `signoff/pending`. Every prbs, prbs_fast and
+dctest run of that run found its operating point by gmin or source stepping, without ngspice's
+transient fallback.
 
-CPU time of one run of each bench in that run (wall time of a single-thread ngspice run on a
-loaded 8-core machine): prbs 79 to 92 s, imod 21 s or less a sample, dctest 13 s, startup 12 s,
-sense_loop 1 s. The whole configuration, faults included, took about 7 minutes on
-8 cores. The design review's 2.5 CPU minute cap for prbs at ss_cold applies to the extracted
-netlist, which does not exist yet.
+The light and junction current at tt before and after the output stage's common-source nodes
+were held are in doc/edges.png (prbs at tt, vcm 1.2, commits 215410f and f8839ec, drawn by
+doc/plots/edges.gp).
+
+That run took 7.5 minutes of wall time and 42 CPU minutes on 8 cores, faults included. A prbs run
+takes about 100 s of CPU on the schematic. The design review's 2.5 CPU minute cap for prbs at
+ss_cold applies to the extracted netlist, which does not exist yet.
 
 ## Getting started
 

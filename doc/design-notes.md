@@ -171,6 +171,31 @@ pair. The slicer offsets at ss_cold (both common modes) and at ss_hot with 1.4 V
 and ss_hot with 1.4 V), so this change neither causes nor mends them. dctest at tt reads
 307.41 uA forced one and 90.57 uA forced zero, the same as before.
 
+- **A slow tail on the fall at ff_cold once the sources grew.** With the longer source and pull
+  units of the sense matching work (commit f8839ec), prbs at ff_cold with vcm 1.4 gave tf
+  264.6 ps against tr 126 ps (asymmetry 71%), because the light settled over about 1 ns after
+  each fall and the tail sat above the 10% level. Probing the output stage showed vb_pull
+  stepping by about 8 mV with every transition (1.0864 to 1.0956 V over the second period,
+  higher on a zero), which moved all twenty pull tails with the data. The single replica pull
+  switch in the sense block had no partner, so its 88 x 4 um tail fell out of saturation
+  whenever pull_db was low, and its gate charge went into vb_pull. The push replica did the same
+  to vb_mod (3 mV). Three attempts on the output stage alone did not mend it: a wider dummy load
+  (400 um) fixed ff_cold but gave asymmetry 33% at ff_hot, a smaller pull hold capacitor (18 um)
+  left the least junction current at 1.474 mA at ss_hot, and decoupling vcasn and vcasp with
+  1.8 pF each left tf at 283 ps. An RC filter of 70 kohm and 1.8 pF on both replica gates
+  mended the edges (ff_cold asymmetry 12.9%) but left forced-one SENSE at 291.8 uA in dctest at
+  tt, because vb_mod steps by over 1 V between bias only and forced one and the filter had not
+  settled 700 ns later. Each replica switch now has a partner on the true line, as in the output
+  stage, so the replica tails never leave saturation (dctest at tt: 308.15 and 91.32 uA; prbs
+  at ff_cold, vcm 1.4: tf 143.1 ps, asymmetry 13.7%, at commit 9b0f0b8).
+- **Pull neutralisation against the dip at ss_hot.** The least junction current at ss_hot sits
+  after each fall, where the pull_d edge, the last of the four, couples through its neutralising
+  capacitor. Neutralising capacitors of 5 um on the pull lines lifted it from 1.55 to 1.75 mA,
+  but the smaller cancellation brought the fall tail at ff_cold back (tf 220 ps with the
+  replica filter). With 6 um kept, the pull hold capacitor is 22 um, between the 24 um that left
+  the tail at ff_cold (asymmetry 18.4%) and the 20 um that left 1.507 mA at ss_hot (prbs with the
+  replica filter, working copies of commit de8c926).
+
 To draw the light and junction current of two prbs runs, give their run folders (each holding
 light.txt and junction.txt) to the plot script:
 
@@ -213,9 +238,11 @@ gnuplot -c doc/plots/edges.gp BEFORE_RUN AFTER_RUN edges.png
   startup bench ramps IREF with VDDA, as a reference derived from the same supply would.
 - **Laser current spikes before VCCD.** During the VDDA ramp, with the inputs idle, the decision
   stage toggles a few times, and each toggle couples charge through the neutralising capacitors
-  into OUT, which carries no standing current while VCCD is absent. The junction current peaks at
-  1.2 to 1.9 mA for well under a nanosecond (startup, every corner), while its mean from 1.2 to
-  2 us is 0.3 uA (startup, ss_cold). The startup bench prints both.
+  into OUT, which carries no standing current while VCCD is absent. The junction current peaked
+  at 1.2 to 1.9 mA for well under a nanosecond (startup, every corner), while its mean from 1.2 to
+  2 us was 0.3 uA (startup, ss_cold). With the smaller neutralising capacitors and the held
+  common-source nodes the peak is 0.30 to 0.40 mA, below threshold (startup, every corner,
+  commit 9b0f0b8). The startup bench prints both.
 - **Slicer offset at the slow corners (three attempts, not met).** The mean of each slicer input
   against vth over the second pattern period read 14.9 mV at ss_cold with 1.4 V common mode
   (prbs), against a 10 mV target. It depends on the pattern's start (11.8 mV on a zero, 6.4 mV on
@@ -238,6 +265,11 @@ gnuplot -c doc/plots/edges.gp BEFORE_RUN AFTER_RUN edges.png
   modelled part scales with the gain, and a receiver change could only lower it by lowering the
   gain, which leaves the crossing-time error the same. The remaining levers lie in the decision
   stage's coupling and slicers.
+
+  prbs at ss_hot with vcm 1.2 after 1.2 us of settling instead of 20 ns (make r2-settle, commit
+  9b0f0b8) still reads 9.7 mV, against 9.4 and 10.2 mV with 20 ns at vcm 1.0 and 1.4, so most of
+  the offset is not the coupling settling after all, and its cause is still open. The eye width
+  agrees within 0.001 UI (0.9124 against 0.9123 UI).
 - **Operating point of the decision chain is marginal.** An 11.5 um pull predriver NMOS failed the
   operating point at ss_cold with 1.0 V common mode, while 11 um converges at all ten prbs runs.
 - **Transient fallback for the operating point.** prbs at ss_cold (both common modes), prbs_fast
