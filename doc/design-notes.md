@@ -298,7 +298,9 @@ gnuplot -c doc/plots/edges.gp BEFORE_RUN AFTER_RUN edges.png
   times, and each time the two true lines (push_d, pull_d) swing 3.6 V while the complement lines
   stay at 0 V, so the neutralising capacitors' charge is not cancelled and OUT jumps from 1.42 to
   1.85 V (ff_hot, 0.2 ns step). Holding the codes at 0 until the coupling has settled after VDDA
-  would hide it, but that is a power-on delay that vccd_ok does not have.
+  would hide it, but that is a power-on delay that vccd_ok does not have. With the output stage
+  of commit 9b0f0b8 the peaks are 7.0 to 10.7 mA and the settling 227 to 456 ns
+  (make supply-order), and the item stays open.
 - **VCCD left open.** With VCCD tied to ground through 100 Mohm, VCCD floats to at most 0.18 V,
   hold stays at VDDA, and the junction current peaks at 1.2 to 1.9 mA for under a nanosecond, as
   in the startup bench, with a mean of 0.10 to 0.25 uA (startup_vccd_open, every corner).

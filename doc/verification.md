@@ -68,8 +68,76 @@ junction current overshoots to 8 to 10.4 mA (11.9 mA at ff_hot with a 0.2 ns ste
 decision stage resolves its idle state, as the design notes describe. With VCCD open, hold stays
 asserted and the laser stays dark apart from the sub-nanosecond spikes of the VDDA ramp.
 
+## Runs at commit 9b0f0b8
+
+Every run below was made once with `signoff sim` on the schematic at commit 9b0f0b8, from the make
+target in its heading. Older sections above keep the commits that made them.
+
+### Settling and pattern start (make r2-settle, make r2-start, design review R2)
+
+| Run | Corner | vcm | eye_ui | tr_ps | tf_ps | offset_mv | overshoot_pct | min_junction_ma |
+|---|---|---|---|---|---|---|---|---|
+| prbs after 1.2 us of settling | ss_hot | 1.2 | 0.9124 | 185.7 | 161.7 | 9.72 | 6.83 | 1.544 |
+| prbs, pattern starting on a zero | ss_cold | 1.2 | 0.9415 | 145.8 | 141.0 | 10.71 | 9.15 | 1.773 |
+| prbs, pattern starting on a one | ss_cold | 1.2 | 0.9359 | 144.9 | 141.0 | 5.13 | 9.15 | 1.770 |
+
+The eye after 1.2 us agrees with the signed-off runs at ss_hot (0.9123 and 0.9125 UI) within
+0.001 UI, as design review R2 asks. The slicer offset hardly changes with the longer settling,
+so most of it is not the coupling settling.
+
+### Bias currents and codes 15 (make bias-corners, make r4-codes15)
+
+bias_dc gives IBIAS within 0.32% of 1.83 mA at every corner (worst -0.31% at ff_cold), the
+standing IMOD/2 share and the pull tail within 0.04% of IMOD/2 of each other at nominal codes,
+and within 0.18% at code 15 (ss_hot). output_codes15 at ss_cold gives 9.223 mA forced one with
+20 x SENSE 0.12% low, OUT at 1.694 V, and a least saturation margin of 0.080 V on the push
+cascode. The pull tail keeps 0.137 V.
+
+### Supply order (make supply-order, design review R5)
+
+| Corner | VCCD first: settle ns | VCCD first: peak junction mA | VCCD open: peak mA | VCCD open: mean uA |
+|---|---|---|---|---|
+| tt | 227 | 7.0 | 0.32 | 0.29 |
+| ss_cold | 456 | 10.7 | 0.46 | 0.60 |
+| ss_hot | 430 | 9.8 | 0.38 | 0.72 |
+| ff_cold | 282 | 7.3 | 0.26 | 0.32 |
+| ff_hot | 276 | 7.1 | 0.30 | 0.34 |
+
+With VCCD first the channel settles within the startup row's 1000 ns, but the junction current
+still overshoots to 7.0 to 10.7 mA while the decision stage resolves its idle state, 120 to
+310 ns after VDDA is up. This is listed as open. With VCCD open, hold stays asserted and the
+laser stays below threshold.
+
+### Crossings (make crossings)
+
+Every block bench ran at ss_cold with 3.6 V and at ff_hot with 3.0 V. Each block works at both
+crossings. The level shifter's worst delay is 1.44 ns (ss_cold, 3.6 V), the vccd_ok trip points
+are 1.44 and 1.08 V rising, the receiver's gain is 4.7 to 4.9 and 3.5 at 1.6 and 2.2 GHz, the
+bias block holds IBIAS within 0.33%, and sense_dc holds each replica within 0.1%. The output
+stage alone with ideal gate edges (output_tran) gives a fall of 303 ps and a light peak 16% above
+the one at ss_cold with 3.6 V, so the whole channel was run there too:
+
+| Crossing | vcm | tr_ps | tf_ps | asym_pct | eye_ui | overshoot_pct | min_junction_ma | bit_errors |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold at 3.6 V | 1.4 | 115.8 | 298.4 | 88.2 | 0.948 | 14.8 | 1.830 | 0 |
+| ff_hot at 3.0 V | 1.4 | 182.8 | 135.0 | 30.0 | 0.946 | 2.3 | 1.497 | 0 |
+
+The channel still carries every bit at both crossings, but it misses the edge asymmetry row at
+both and the junction floor by 3 uA at ff_hot with 3.0 V. At ss_cold with 3.6 V the fall has the
+same slow tail as the one mended at ff_cold (the pull common-source node settles at a level that
+depends on the dummy load against the laser), and at ff_hot with 3.0 V the rise has it. Both are
+listed as open.
+
+### Codes 0 and 15 (make codes-corners)
+
+prbs_codes15 at ss_cold with vcm 1.2 gives a one of 3.48 mW and a zero of 0.57 mW, tr 137.1 ps,
+tf 131.0 ps (asymmetry 4.5%), eye 0.965 UI, overshoot 4.7%, a least junction current of 2.63 mA
+and 0 bit errors. At codes 0 and 0 the laser carries no current, so the light is flat and the
+measurement stops (ss_cold and ff_hot), as expected. The codes 15 run at ff_hot had not finished
+when this record was written.
+
 ## Not run yet
 
-- The block benches at the crossings (`make crossings`): slow and cold at 3.6 V, fast and hot
-  at 3.0 V, and passives against transistors.
-- Mismatch on the bias block alone, and on the forced-zero SENSE current.
+- Passives against transistors at the crossings (the kit's resistor and capacitor corners are
+  tied to the process corner in every run here).
+- Mismatch on the bias block alone.
