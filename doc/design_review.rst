@@ -101,7 +101,8 @@ The first channel was reviewed in the same way once it ran. Its findings were sh
        pull predrivers balance the rise against the fall.
      - The overshoot (at most 20%) and junction_floor (at least 1.5 mA) rows on prbs at every
        corner and both common modes. ``make codes-corners`` runs codes 0 and 0 and codes 15 and
-       15 at ss_cold and ff_hot.
+       15 at ss_cold and ff_hot. At the crossings (ss_cold with 3.6 V, ff_hot with 3.0 V) the
+       edge asymmetry is still missed, and that case is listed as open.
    * - M1
      - Forced zero at tt with local mismatch. SENSE has a sigma of 4.2% and 11 of 30 samples
        fall outside its ±5% window, because each replica and the pull reference is one small unit.
