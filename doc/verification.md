@@ -132,9 +132,11 @@ listed as open.
 
 prbs_codes15 at ss_cold with vcm 1.2 gives a one of 3.48 mW and a zero of 0.57 mW, tr 137.1 ps,
 tf 131.0 ps (asymmetry 4.5%), eye 0.965 UI, overshoot 4.7%, a least junction current of 2.63 mA
-and 0 bit errors. At codes 0 and 0 the laser carries no current, so the light is flat and the
-measurement stops (ss_cold and ff_hot), as expected. The codes 15 run at ff_hot had not finished
-when this record was written.
+and 0 bit errors. At ff_hot it gives 3.47 and 0.56 mW, tr 138.6 ps, tf 129.3 ps (6.9%), eye
+0.970 UI, overshoot 2.2%, a least junction current of 2.74 mA, 0 bit errors and 90.0 mW from
+every supply (the power row is given at typical and nominal codes). At codes 0 and 0 the laser
+carries no current, so the light is flat and the measurement stops (ss_cold and ff_hot), as
+expected.
 
 ## Not run yet
 
