@@ -12,7 +12,7 @@ Iref ref_supply iref 100u
 * Start Newton near the bias point
 * From 0 V Newton fails on the receiver's tail, a current source into a wide pair near weak
 * inversion, and ngspice falls back to a transient operating point. The tail sits about 1.3 V
-* above the inputs. The reference and the output stage's gate lines are set too, because the
+* above the inputs. The reference and the output stage's bias lines are set too, because the
 * output stage's wide sources start fully on from 0 V.
 .nodeset v(xdut.xrx.tail)=2.5
 .nodeset v(iref)=1.0 v(xdut.vb_bias)={vdd - 1.4} v(xdut.vb_mod)={vdd - 1.4} v(xdut.vb_pull)=1.1

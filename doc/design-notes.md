@@ -282,7 +282,7 @@ gnuplot -c doc/plots/edges.gp BEFORE_RUN AFTER_RUN edges.png
   1.2 and 1.4, ff_cold at 1.2). A nodeset on the bias lines alone had passed with the old
   receiver but failed at ss_cold with vcm 1.0 once the tail had its own diode. dctest, with the
   sequencer in d_cosim, still needed gmin stepping, which a nodeset on IREF and the output stage's
-  three gate lines (vb_bias, vb_mod, vb_pull) removes. The prbs, prbs_fast and dctest benches now
+  three bias lines (vb_bias, vb_mod, vb_pull) removes. The prbs, prbs_fast and dctest benches now
   carry both nodesets, written relative to vdd and vcm.
   Options that only raise counts (itl1 500, gminsteps and srcsteps 100) did not help.
 - **Start-up with VCCD first (found, not fixed here).** With VCCD up first, vccd_ok releases hold
