@@ -196,6 +196,12 @@ and ss_hot with 1.4 V), so this change neither causes nor mends them. dctest at 
   the tail at ff_cold (asymmetry 18.4%) and the 20 um that left 1.507 mA at ss_hot (prbs with the
   replica filter, working copies of commit de8c926).
 
+- **Edge asymmetry missed at the crossings (open, no attempt yet).** prbs at ss_cold with 3.6 V
+  gives tf 298.4 ps against tr 115.8 ps (88.2%), and at ff_hot with 3.0 V tr 182.8 ps against
+  tf 135.0 ps (30.0%) with a least junction current of 1.497 mA (vcm 1.4, commit 9b0f0b8). Both
+  look like the pull hold capacitor's tail of the entry above, at the supplies where the dummy
+  load and the laser differ most. No fix has been tried yet.
+
 To draw the light and junction current of two prbs runs, give their run folders (each holding
 light.txt and junction.txt) to the plot script:
 
