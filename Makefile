@@ -46,7 +46,7 @@ build/benches/prbs_settled.sp: benches/prbs.sp
 	mkdir -p build/benches
 	sed -e '1s/.*/Sublume PRBS7 bench, 1.25 Gb\/s, after 1.2 us of settling/' \
 	    -e 's/prbs7_1g25.spice/prbs7_1g25_settled.spice/' \
-	    -e 's/^tran 5p 226n/tran 5p 1406n/' -e 's/^let start = 20n /let start = 1200n /' $< > $@
+	    -e 's/^tran 10p 226n/tran 10p 1406n/' -e 's/^let start = 20n /let start = 1200n /' $< > $@
 
 build/benches/prbs_codes0.sp: benches/prbs.sp
 	mkdir -p build/benches

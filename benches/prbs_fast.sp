@@ -48,7 +48,9 @@ xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
 .control
 save v(light) i(v.xlaser.vjunction) v(xdut.xdecision.sp) v(xdut.xdecision.sn) v(xdut.xdecision.vth)
 + v(vdda) v(vccd) v(vpn) v(ref_supply) i(vdda) i(vvccd) i(vvpn) i(vref_supply)
-tran 5p 123n
+* A 10 ps largest step moved the edges of a run at ss_cold by under 0.7 ps against 5 ps
+* (146.55 against 146.42 ps rise), in half the time, which the extracted stage needs (design review R6).
+tran 10p 123n
 
 * second pattern period: 20 ns idle plus one period of 127 bits
 let start = 20n + 127 * 0.4n

@@ -3,31 +3,32 @@
 .subckt sublume_output push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn
 
 * Laser standing source, IBIAS + IMOD/2
-* Source units are 80 x 2 um, 20 for each share, at about 1.4 uA/um at the nominal codes.
-* L = 2 because the sense replica is one unit, and its mismatch at a fixed current falls only
-* with L (1.2% a unit at L = 1, 0.6% at L = 2, ss_cold). W doubles with L to keep the overdrive.
-* The cascode has 30 units of 20 x 0.5 um because this branch has no switch below it.
-Xsl_bias sl_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=20 mult=20
-Xsl_mod sl_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=20 mult=20
-Xsl_casc out vcasp sl_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=30 mult=30
+* Source units are two 80 x 2 um fingers sharing a drain, ten for each share, at about
+* 1.4 uA/um at the nominal codes. L = 2 because the sense replica is one such finger, and its
+* mismatch at a fixed current falls only with L (1.2% a unit at L = 1, 0.6% at L = 2, ss_cold).
+* Every finger of the bias, sense and output mirrors is 80 um (88 um in the pull tails), one
+* width bin of the kit's models, so that the drawn fingers mirror the references exactly and the
+* extracted stage stays near 260 transistors for the simulation time of design review R6.
+* The cascode has 8 units of two 37.5 x 0.5 um fingers, 0.19 of the source width as in the
+* bias block's diode, because this branch has no switch below it.
+Xsl_bias sl_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=2 ad=23.2 as=46.4 pd=160.58 ps=321.16 m=10 mult=10
+Xsl_mod sl_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=2 ad=23.2 as=46.4 pd=160.58 ps=321.16 m=10 mult=10
+Xsl_casc out vcasp sl_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=75 l=0.5 nf=2 ad=10.875 as=21.75 pd=75.58 ps=151.16 m=8 mult=8
 
 * Dummy standing source, same as the laser side
-Xsd_bias sd_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=20 mult=20
-Xsd_mod sd_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=20 mult=20
-Xsd_casc dummy vcasp sd_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=30 mult=30
+Xsd_bias sd_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=2 ad=23.2 as=46.4 pd=160.58 ps=321.16 m=10 mult=10
+Xsd_mod sd_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=2 ad=23.2 as=46.4 pd=160.58 ps=321.16 m=10 mult=10
+Xsd_casc dummy vcasp sd_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=75 l=0.5 nf=2 ad=10.875 as=21.75 pd=75.58 ps=151.16 m=8 mult=8
 
-* Push tail, IMOD/2, one cascode unit a source unit
-Xpush_tail push_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=20 mult=20
-Xpush_casc push_src vcasp push_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=20 mult=20
+* Push tail, IMOD/2, cascode a quarter of the source width as in the vb_mod diode
+Xpush_tail push_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=2 ad=23.2 as=46.4 pd=160.58 ps=321.16 m=10 mult=10
+Xpush_casc push_src vcasp push_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 m=5 mult=5
 
 * Push pair
 * The well is tied to the common source, because the body effect at vdda would double the drop.
-* 160 um keeps it near 0.3 V at 3.26 mA (codes 15) at ss_cold.
-Xpush_laser out push_db push_src push_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20
-Xpush_dummy dummy push_d push_src push_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20
-
-* Push pair well to substrate, about 30 x 40 um around both halves
-Xwell_push vss push_src sky130_fd_pr__model__parasitic__diode_pd2nw area=1200 perim=140
+* 160 um (ten units of two 8 um fingers) keeps it near 0.3 V at 3.26 mA (codes 15) at ss_cold.
+Xpush_laser out push_db push_src push_src sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 m=10 mult=10
+Xpush_dummy dummy push_d push_src push_src sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 m=10 mult=10
 
 * Hold the common-source nodes
 * Each gate edge couples charge into push_src and pull_src through the switches turning off,
@@ -38,15 +39,15 @@ Xwell_push vss push_src sky130_fd_pr__model__parasitic__diode_pd2nw area=1200 pe
 Xhold_push push_src vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xhold_pull pull_src vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* Pull tail, IMOD/2, units of 88 x 4 um at about 1.2 uA/um
+* Pull tail, IMOD/2, ten units of two 88 x 4 um fingers at about 1.2 uA/um
 * L = 4 for the replica's matching, as in the standing sources. W/L = 22 keeps the overdrive
 * low, and vcasn leaves the tail about 0.14 V above saturation at codes 15 (ss_cold).
-Xpull_tail pull_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 m=20 mult=20
-Xpull_casc pull_src vcasn pull_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=20 mult=20
+Xpull_tail pull_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=176 l=4 nf=2 ad=25.52 as=51.04 pd=176.58 ps=353.16 m=10 mult=10
+Xpull_casc pull_src vcasn pull_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=44 l=0.5 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16 m=5 mult=5
 
-* Pull pair
-Xpull_laser out pull_db pull_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20
-Xpull_dummy dummy pull_d pull_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20
+* Pull pair, ten units of two 5 um fingers a side
+Xpull_laser out pull_db pull_src vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=10 mult=10
+Xpull_dummy dummy pull_d pull_src vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=10 mult=10
 
 * Cross-coupled neutralising capacitors
 * Each true line cancels the gate-drain charge that its complement's switch couples into OUT,
@@ -59,15 +60,7 @@ Xneutral_pull_dummy pull_db dummy sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Dummy load to vpn
 * The well sits at vdda, so its body effect lifts the dummy node above 1.0 V at ff_hot.
-Xdummy vpn vpn dummy vdda sky130_fd_pr__pfet_g5v0d10v5 w=280 l=0.5 nf=8 ad=40.6 as=50.75 pd=282.3 ps=352.9
+* 280 um as four units of two 35 um fingers.
+Xdummy vpn vpn dummy vdda sky130_fd_pr__pfet_g5v0d10v5 w=70 l=0.5 nf=2 ad=10.15 as=20.3 pd=70.58 ps=141.16 m=4 mult=4
 
-* Wiring estimates
-Cwire_out out vss 30f
-Cwire_dummy dummy vss 30f
-Cwire_push_src push_src vss 10f
-Cwire_pull_src pull_src vss 10f
-Cwire_push_d push_d vss 10f
-Cwire_push_db push_db vss 10f
-Cwire_pull_d pull_d vss 10f
-Cwire_pull_db pull_db vss 10f
 .ends sublume_output

@@ -3,22 +3,23 @@
 .subckt sublume_sense push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss
 
 * Standing source replica, one twentieth of the laser side
-* Every replica device is one unit of the output stage's m = 20 (30 for the cascode).
-Xrs_bias rs_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-Xrs_mod rs_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* Every replica source is one 80 um finger (88 um in the pull tail), a twentieth of the output
+* stage's source of ten units of two such fingers; the cascodes keep the output's width ratios.
+Xrs_bias rs_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+Xrs_mod rs_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 Xrs_casc replica vcasp rs_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * Push replica
 * Each switched replica has a partner on the true line, as in the output stage, so that its
 * tail never leaves saturation. Without one, the tail's gate charge moved vb_pull by about 8 mV
 * with the data, which moved every pull tail and the zero level.
-Xrp_tail rp_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Xrp_tail rp_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 Xrp_casc rp_src vcasp rp_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 Xrp_switch replica push_db rp_src rp_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xrp_partner vss push_d rp_src rp_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Pull replica
-Xrn_tail rn_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
+Xrn_tail rn_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=1 ad=25.52 as=25.52 pd=176.58 ps=176.58
 Xrn_casc rn_src vcasn rn_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
 Xrn_switch replica pull_db rn_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xrn_partner vdda pull_d rn_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
