@@ -209,6 +209,21 @@ light.txt and junction.txt) to the plot script:
 gnuplot -c doc/plots/edges.gp BEFORE_RUN AFTER_RUN edges.png
 ```
 
+## Output stage layout
+
+- **Finger width across the mirror.** A trial netlist drawn with 40 um source fingers, while the
+  bias block's diodes and the sense replica kept 10 um fingers, put the two sides of each mirror
+  in different width bins of the kit's models. The zero level fell from 0.154 to 0.140 mW and the
+  least junction current from 1.77 to 1.61 mA (prbs at ss_cold with vcm 1.4, working copy of
+  commit 93fdbca). Every finger of the bias, sense and output mirrors is now 80 um wide, 88 um in
+  the pull tails, so the drawn fingers mirror the references in one bin.
+- **Simulation time of the drawn stage.** Each drawn finger becomes one simulated transistor, and
+  with 10 um fingers the stage would have about 1300. prbs at ss_cold with vcm 1.4 took 96 s on
+  the schematic, 113 s with the stage expanded into 95 fingers and 257 s with 409 fingers (5 ps
+  step, working copies of commit 93fdbca). The stage is now drawn with about 260 fingers, and the
+  prbs benches take a largest step of 10 ps, which moved the rise by 0.13 ps and the fall by
+  0.67 ps against 5 ps (146.55 and 141.47 ps, ss_cold, vcm 1.4) in 48 s instead of 96 s.
+
 ## Level shifter and VCCD detector
 
 - **Unbuffered latch outputs were slow.** Loaded directly with 20 fF, the latch gave 1.2 ns at tt
