@@ -35,7 +35,14 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc rx_ac rx_tran decision_force ls_delay vccd_ok_trip seq_cosim
 STARTS := startup_vccd_first startup_vccd_open
 
-.PHONY: blocks bias-corners r2-start r2-settle r4-codes15 codes-corners crossings supply-order
+.PHONY: blocks bias-corners r2-start r2-settle r4-codes15 codes-corners crossings supply-order layout-png
+
+# Layout picture of the drawn output stage
+PYTHON_EXE ?= python3
+LAYOUT_GDS := build/gds/sublume_output.gds
+LAYOUT_PNG := doc/layout.png
+layout-png:
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) $(LAYOUT_PNG)
 
 build/benches/prbs_start_one.sp: benches/prbs.sp
 	mkdir -p build/benches

@@ -4,13 +4,23 @@
 source [file join [file dirname [info script]] eye.tcl]
 
 # Read the options
-set options [dict create -ui 0.8e-9 -idle 20e-9 -edges 1 -dir ""]
+set options [dict create -ui 0.8e-9 -idle 20e-9 -edges 1 -worst_edge 0 -dir ""]
 foreach {name value} $argv {
     if {![dict exists $options $name]} {
         puts stderr "prbs_post: unknown option $name"
         exit 2
     }
     dict set options $name $value
+}
+foreach name {-edges -worst_edge} {
+    if {![string is boolean -strict [dict get $options $name]]} {
+        puts stderr "prbs_post: $name takes 0 or 1"
+        exit 2
+    }
+}
+if {[dict get $options -worst_edge] && ![dict get $options -edges]} {
+    puts stderr "prbs_post: -worst_edge needs the edges"
+    exit 2
 }
 set folder [dict get $options -dir]
 if {$folder eq ""} {
@@ -65,6 +75,11 @@ if {[catch {
     exit 1
 }
 
+# Take the worse edge
+if {[dict get $options -worst_edge] && [dict exists $result tr] && [dict exists $result tf]} {
+    dict set result edge [expr {max([dict get $result tr], [dict get $result tf])}]
+}
+
 # Print every figure that was measured
 #   A light too broken for levels or edges still gives its bit errors and whatever was measured
 #   before the measurement stopped. The figures that it cannot give are left out, so that their
@@ -84,6 +99,7 @@ foreach {name key scale form} {
     eye_ui eye_ui 1 %.4f
     tr_ps tr 1e12 %.2f
     tf_ps tf 1e12 %.2f
+    edge_ps edge 1e12 %.2f
     asym_pct asym_pct 1 %.3f
     overshoot_pct overshoot_pct 1 %.3f
     min_junction_ma min_junction_ma 1 %.4f

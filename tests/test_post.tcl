@@ -17,28 +17,36 @@ proc write_wave {path points} {
 }
 
 # Run the post script on the folder: returns {exit_code output}
-proc run_post {folder} {
+proc run_post {folder args} {
     global post
-    set code [catch {exec tclsh $post -dir $folder 2>@1} output]
+    set code [catch {exec tclsh $post -dir $folder {*}$args 2>@1} output]
     return [list $code $output]
 }
 
-# Square light with 200 ps ramps centred on the bit edges, 1.3 ns late
-set ui 0.8e-9
-set bits [eye::prbs7]
-set bits [concat $bits $bits $bits]
-set level [expr {[lindex $bits 0] ? 2.1 : 0.15}]
-set time [expr {20e-9 - 127 * $ui + 1.3e-9}]
-set points [list $time $level]
-for {set i 1} {$i < [llength $bits]} {incr i} {
-    set time [expr {$time + $ui}]
-    set target [expr {[lindex $bits $i] ? 2.1 : 0.15}]
-    if {$target != $level} {
-        lappend points [expr {$time - 125e-12}] $level [expr {$time + 125e-12}] $target
-        set level $target
+# Square light with linear ramps centred on the bit edges, 1.3 ns late
+#   A ramp of 250 ps gives a 10-90% time of 200 ps.
+proc square_light {rise_ramp fall_ramp} {
+    set ui 0.8e-9
+    set bits [eye::prbs7]
+    set bits [concat $bits $bits $bits]
+    set level [expr {[lindex $bits 0] ? 2.1 : 0.15}]
+    set time [expr {20e-9 - 127 * $ui + 1.3e-9}]
+    set points [list $time $level]
+    for {set i 1} {$i < [llength $bits]} {incr i} {
+        set time [expr {$time + $ui}]
+        set target [expr {[lindex $bits $i] ? 2.1 : 0.15}]
+        if {$target != $level} {
+            set ramp [expr {$target > $level ? $rise_ramp : $fall_ramp}]
+            lappend points [expr {$time - $ramp / 2}] $level [expr {$time + $ramp / 2}] $target
+            set level $target
+        }
     }
+    lappend points [expr {$time + 10 * $ui}] $level
+    return $points
 }
-lappend points [expr {$time + 10 * $ui}] $level
+
+set ui 0.8e-9
+set points [square_light 250e-12 250e-12]
 write_wave [file join $folder light.txt] $points
 
 # Junction current at 1.83 mA with a dip to 0.9 mA in the second period and a deeper one
@@ -103,6 +111,51 @@ harness::case post_spike_leaves_levels {
     expr {[regexp -line {^one_mw = 2\.10000$} $output] && [regexp -line {^zero_mw = 0\.15000$} $output]}
 }
 
+puts "post tests: worse edge"
+
+harness::case post_prints_no_worse_edge_unless_asked {
+    expr {$code == 0 && ![regexp -line {^edge_ps = } $output]}
+}
+
+# Slow fall: 10-90% rise 200 ps, fall 300 ps
+write_wave [file join $folder light.txt] [square_light 250e-12 375e-12]
+lassign [run_post $folder -worst_edge 1] code output
+
+harness::case post_worse_edge_is_slow_fall {
+    expr {$code == 0 && [regexp -line {^edge_ps = 300\.\d+$} $output]
+          && [regexp -line {^tr_ps = 200\.\d+$} $output] && [regexp -line {^tf_ps = 300\.\d+$} $output]}
+}
+
+# Slow rise: 10-90% rise 300 ps, fall 150 ps
+write_wave [file join $folder light.txt] [square_light 375e-12 187.5e-12]
+lassign [run_post $folder -worst_edge 1] code output
+
+harness::case post_worse_edge_is_slow_rise {
+    expr {$code == 0 && [regexp -line {^edge_ps = 300\.\d+$} $output]
+          && [regexp -line {^tr_ps = 300\.\d+$} $output] && [regexp -line {^tf_ps = 150\.\d+$} $output]}
+}
+
+harness::case post_worse_edge_needs_edges {
+    lassign [run_post $folder -worst_edge 1 -edges 0] code output
+    expr {$code != 0 && [string match "*-worst_edge needs the edges*" $output]
+          && ![regexp -line {^edge_ps = } $output]}
+}
+
+harness::case post_refuses_garbled_worse_edge_option {
+    lassign [run_post $folder -worst_edge 2] code output
+    expr {$code != 0 && [string match "*-worst_edge takes 0 or 1*" $output]}
+}
+
+# Flat light has no edge to report
+write_wave [file join $folder light.txt] {0 0.15 300e-9 0.15}
+lassign [run_post $folder -worst_edge 1] code output
+
+harness::case post_fails_on_flat_light {
+    expr {$code != 0 && ![regexp -line {^edge_ps = } $output]}
+}
+
+write_wave [file join $folder light.txt] $spiked
+
 puts "post tests: missing input must fail"
 
 harness::case post_fails_without_junction_current {
@@ -126,8 +179,8 @@ harness::case post_fails_without_threshold {
 
 harness::case post_fails_without_light {
     file delete [file join $folder light.txt]
-    lassign [run_post $folder] code output
-    expr {$code != 0 && [string match "*cannot read*" $output]}
+    lassign [run_post $folder -worst_edge 1] code output
+    expr {$code != 0 && [string match "*cannot read*" $output] && ![regexp -line {^edge_ps = } $output]}
 }
 
 file delete -force $folder
