@@ -163,3 +163,4 @@ Longer runs are make targets, and their results are kept in doc/verification.md.
 | `make r4-codes15` | codes 15 and 15 at ss_cold, with every output device's saturation margin |
 | `make crossings` | every block bench at slow and cold with 3.6 V and at fast and hot with 3.0 V |
 | `make supply-order` | start-up with VCCD before VDDA, and with VCCD left open, at the five corners |
+| `make layout-png` | doc/layout.png, a picture of the drawn output stage from build/gds/sublume_output.gds |

@@ -138,8 +138,31 @@ every supply (the power row is given at typical and nominal codes). At codes 0 a
 carries no current, so the light is flat and the measurement stops (ss_cold and ff_hot), as
 expected.
 
+## Output core on the schematic (signoff/sublume_core.toml, bench core, commit 6141527)
+
+The core bench drives the output stage into the laser model from the channel's own receiver and
+decision stage, fed with PRBS7 at 1.25 Gb/s from 50 ohm per side at 1.2 V common mode, with the
+bias block at codes 10 and 10 and the sense replica on the gate lines and OUT. The output stage is
+not drawn yet, so each corner was run once with `--schematic`, on the circuits of commit 97bd5a6.
+edge_ps is the worse of tr_ps and tf_ps, held by the core_edges row to at most 300 ps.
+
+| Corner | edge_ps | tr_ps | tf_ps | asym_pct | eye_ui | overshoot_pct | min_junction_ma | bit_errors |
+|---|---|---|---|---|---|---|---|---|
+| tt | 138.46 | 129.46 | 138.46 | 6.71 | 0.9503 | 7.30 | 1.826 | 0 |
+| ss_cold | 141.68 | 141.68 | 137.42 | 3.05 | 0.9407 | 9.78 | 1.717 | 0 |
+| ff_hot | 151.70 | 151.70 | 136.42 | 10.61 | 0.9644 | 3.86 | 1.782 | 0 |
+
+prbs at tt with vcm 1.2 on the same circuits gives tr 129.46 ps, tf 138.45 ps, overshoot 7.30%
+and a least junction current of 1.826 mA, so the core bench reproduces the channel's edges
+within 0.01 ps. The light and junction current of the runs at tt and ss_cold were plotted over
+the second pattern period. Both are clean, with the half-step shoulder on the fall that the
+design notes trace to the lag between the push and pull pairs. The operating point converged
+directly at tt and ss_cold and by gmin stepping at ff_hot, without ngspice's transient fallback.
+A run at tt took 32 s of CPU, the PDK load included.
+
 ## Not run yet
 
 - Passives against transistors at the crossings (the kit's resistor and capacitor corners are
   tied to the process corner in every run here).
 - Mismatch on the bias block alone.
+- The core bench on the extracted output stage, which is not drawn yet.
