@@ -3,12 +3,18 @@
 SHELL := /bin/bash
 CONFIG := signoff/sublume.toml
 
-.PHONY: all stimuli cosim channel test unit clean
+.PHONY: all layout stimuli cosim channel test unit clean
 
 VARIANTS := prbs_start_one prbs_settled prbs_codes0 prbs_codes15
-all: stimuli cosim $(VARIANTS:%=build/benches/%.sp)
+all: layout stimuli cosim $(VARIANTS:%=build/benches/%.sp)
 
 stimuli: build/stimuli/prbs7_1g25.spice
+
+# output stage, drawn by Magic from the kit's device generators
+layout: build/gds/sublume_output.gds
+
+build/gds/sublume_output.gds: layout/sublume_output.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
 
 build/stimuli/prbs7_1g25.spice: scripts/stimuli.tcl scripts/eye.tcl
 	tclsh scripts/stimuli.tcl build/stimuli

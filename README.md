@@ -78,7 +78,7 @@ ss_cold applies to the extracted netlist, which does not exist yet.
 ## Getting started
 
 You need a machine with the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its d_cosim Icarus shim,
-Icarus Verilog, OpenROAD-flow-scripts in `FLOW_HOME`, tclsh with tcllib, and the `signoff`
+Icarus Verilog, Magic, OpenROAD-flow-scripts in `FLOW_HOME`, tclsh with tcllib, and the `signoff`
 command. `signoff` is the project's sign-off tool. It runs every bench at every corner and holds
 each figure to the specification, and only its last line `SIGNOFF PASS` means signed off. While
 rows are still open it ends with `SIGNOFF OPEN`, and the open rows are listed in
@@ -92,8 +92,8 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     make test
 
-Both commands build what they need first (`make all`: the PRBS7 stimuli and the sequencer image
-for ngspice's d_cosim). CI runs `.ci/run`, which installs the Debian packages it uses and then
+Both commands build what they need first (`make all`: the output stage's GDS, the PRBS7 stimuli
+and the sequencer image for ngspice's d_cosim). CI runs `.ci/run`, which installs the Debian packages it uses and then
 runs `make test`.
 
 ## Pins
@@ -141,6 +141,7 @@ asynchronously and released on a clock edge.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top-level subcircuit sublume_top that the benches include |
+| layout/ | the Magic script that draws the output stage from the kit's device generators |
 | benches/ | the signed-off ngspice benches, the laser bench model, and block benches under blocks/ |
 | rtl/, tb/ | the sequencer and its testbenches |
 | scripts/ | Tcl: stimuli, the PRBS measurement, the sequencer's bench, reset test and flow |
