@@ -25,14 +25,15 @@ proc via {cut x0 y0 x1 y1} {
     rect $cut $x0 $y0 $x1 $y1
 }
 
-# Current rule: every strap and trunk has at least 1 um of metal per mA it carries, which
-# is far below the kit's electromigration limit. The OUT and dummy paths carry up to 6 mA.
+# Current rule: every strap and trunk has at least 1 um of metal per mA it carries at codes 15,
+# which is far below the kit's electromigration limit. The OUT, dummy and standing source paths
+# carry up to 6 mA, and the vdda trunk feeds the whole stage (15.3 mA).
 
 # Place the met3 trunks (net, centre and width in um)
 set trunks {
-    sl_mid {-78 5} sd_mid {78 5} out {-88 8} dummy {88 8}
+    sl_mid {-78 6} sd_mid {78 6} out {-88 8} dummy {88 8}
     push_d {-98 2} push_db {98 2} pull_d {-102 2} pull_db {102 2}
-    vdda {-111 10} vss {111 10} push_src {-148 4} pull_src {148 4}
+    vdda {-114 16} vss {111 10} push_src {-150 4} pull_src {148 4}
     push_mid {0 4} pull_mid {0 4} vpn {0 2} vb_mod {20 2} vcasp {-20 2}
 }
 
@@ -311,7 +312,7 @@ dict lappend reach pull_db $y
 
 # Place the hold caps on the vdda and vss trunks
 set y [expr {[lindex [lsearch -inline -index 0 $straps vdda] 1] - 30.0}]
-dict lappend reach vdda {*}[cap hold_push 30 30 -124 $y -148]
+dict lappend reach vdda {*}[cap hold_push 30 30 -127 $y -150]
 dict lappend reach push_src [expr {$y + 17}]
 set y [expr {$tailbottom + 25.0}]
 dict lappend reach vss {*}[cap hold_pull 22 22 118 $y 148]
