@@ -209,6 +209,53 @@ light.txt and junction.txt) to the plot script:
 gnuplot -c doc/plots/edges.gp BEFORE_RUN AFTER_RUN edges.png
 ```
 
+## Output stage layout
+
+`make layout` draws the output stage in Magic from the kit's device generators and writes
+build/gds/sublume_output.gds. Every unit is one kit device of two fingers sharing a drain, at the
+sizes of the schematic. From the top, the rows are the bias shares of both standing sources, their
+modulation shares, the push tail, the push cascode, the standing source cascodes and the dummy
+load, all in one n-well at vdda. The push pair is below them in its own n-well on push_src, and
+the pull pair, pull cascode and pull tail sit inside an outer p-tap ring on vss. The pairs and
+standing sources are placed ABBA, and every row has its own tap ring and one dummy unit at each
+end, whose gate, source and drain are shorted to the ring. Horizontal met2 straps collect each net
+along a row and vertical met3 trunks join the rows. The OUT and dummy trunks, their straps and
+their neutralising caps are mirrored about the centre of the rows. Metal is at least 1 um wide
+for each mA it carries at codes 15.
+
+- **Diffusion too far from a tap.** With a tap ring around each row only, the middle of every
+  80 and 88 um finger was about 40 um from a tap. Magic's rules found 285 p-diffusion points more
+  than 15 um from an n-tap (LU.3) and 30 n-diffusion points more than 15 um from a p-tap (LU.2)
+  (`signoff run signoff/sublume_core.toml --only drc`). Tap columns now cross each ring between
+  the ABBA groups, and between groups of two to five units in the other rows. KLayout and Magic
+  report no violation.
+- **Large well on push_src.** The push pair's ring first had the width of the widest rows
+  (136 um), and its n-well put 650 fF between push_src and vss in the extraction. A ring sized to
+  the row (70 um) gives 385 fF, and push_src carries 749 instead of 1026 fF of wiring and well
+  capacitance.
+- **Slower edges on the extracted stage (not fixed).** The extraction adds 344 fF to OUT and
+  483 fF to the dummy node, against the laser's 0.24 pF and its 0.1 pF pad. The largest share on
+  OUT is 80 fF to sl_mid between the interleaved finger columns of the cascode row, and the rest
+  comes from the trunks, the straps and the pull and push pairs. The optical edges are 22 to
+  32 ps slower than on the schematic (prbs, vcm 1.4, schematic at commit 97bd5a6, extracted
+  layout at commit b6f360e). Every row that held on the schematic still holds, and the slicer
+  offset misses on both at ss_cold (11.44 and 11.42 mV).
+
+| Corner | Netlist | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Eye (UI) |
+|---|---|---|---|---|---|---|---|
+| tt | schematic | 128.97 | 138.54 | 7.15 | 7.30 | 1.826 | 0.948 |
+| tt | extracted | 159.00 | 161.29 | 1.43 | 5.65 | 1.828 | 0.975 |
+| ss_cold | schematic | 142.39 | 137.04 | 3.83 | 9.78 | 1.714 | 0.941 |
+| ss_cold | extracted | 174.20 | 159.00 | 9.13 | 7.95 | 1.819 | 0.946 |
+
+- **Simulation time at the limit.** Every drawn finger is one transistor in the extracted netlist,
+  so the output stage goes from 21 instances (with m) to 300, 40 of them end dummies. prbs at
+  ss_cold with vcm 1.4 spent 127 s in ngspice on the extracted netlist, against the 2.5 CPU
+  minutes (150 s) of design review R6. The first layout, with the same transistors, took 160 s while
+  other runs shared the machine, so the margin is small. Magic's extraction adds 32 s once per
+  run. That first deck with its 40 shorted dummies taken out ran in 103 s on one pinned core, but
+  the dummies stay because the matching needs them.
+
 ## Level shifter and VCCD detector
 
 - **Unbuffered latch outputs were slow.** Loaded directly with 20 fF, the latch gave 1.2 ns at tt
