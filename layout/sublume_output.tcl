@@ -31,8 +31,8 @@ proc via {cut x0 y0 x1 y1} {
 
 # Place the met3 trunks (net, centre and width in um)
 set trunks {
-    sl_mid {-78 6} sd_mid {78 6} out {-88 8} dummy {88 8}
-    push_d {-98 2} push_db {98 2} pull_d {-102 2} pull_db {102 2}
+    sl_mid {-78 6} sd_mid {78 6} out {-40 8} dummy {40 8}
+    push_d {-48 2} push_db {48 2} pull_d {-52 2} pull_db {52 2}
     vdda {-114 16} vss {111 10} push_src {-150 4} pull_src {148 4}
     push_mid {0 4} pull_mid {0 4} vpn {0 2} vb_mod {20 2} vcasp {-20 2}
 }
@@ -300,14 +300,14 @@ proc cap {name w l x y topx} {
 puts "sublume_output: placing the caps and trunks"
 set reach {}
 set y [expr {$pairbottom - 10.0}]
-dict lappend reach out {*}[cap neutral_push_laser 6 6 -88 $y -98]
+dict lappend reach out {*}[cap neutral_push_laser 6 6 -40 $y -48]
 dict lappend reach push_d $y
-dict lappend reach dummy {*}[cap neutral_push_dummy 6 6 88 $y 98]
+dict lappend reach dummy {*}[cap neutral_push_dummy 6 6 40 $y 48]
 dict lappend reach push_db $y
 set y [expr {$y - 13.0}]
-dict lappend reach out {*}[cap neutral_pull_laser 6 6 -88 $y -102]
+dict lappend reach out {*}[cap neutral_pull_laser 6 6 -40 $y -52]
 dict lappend reach pull_d $y
-dict lappend reach dummy {*}[cap neutral_pull_dummy 6 6 88 $y 102]
+dict lappend reach dummy {*}[cap neutral_pull_dummy 6 6 40 $y 52]
 dict lappend reach pull_db $y
 
 # Place the hold caps on the vdda and vss trunks
