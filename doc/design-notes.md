@@ -233,28 +233,40 @@ for each mA it carries at codes 15.
   (136 um), and its n-well put 650 fF between push_src and vss in the extraction. A ring sized to
   the row (70 um) gives 385 fF, and push_src carries 749 instead of 1026 fF of wiring and well
   capacitance.
-- **Slower edges on the extracted stage (not fixed).** The extraction adds 344 fF to OUT and
-  483 fF to the dummy node, against the laser's 0.24 pF and its 0.1 pF pad. The largest share on
-  OUT is 80 fF to sl_mid between the interleaved finger columns of the cascode row, and the rest
-  comes from the trunks, the straps and the pull and push pairs. The optical edges are 22 to
-  32 ps slower than on the schematic (prbs, vcm 1.4, schematic at commit 97bd5a6, extracted
-  layout at commit b6f360e). Every row that held on the schematic still holds, and the slicer
-  offset misses on both at ss_cold (11.44 and 11.42 mV).
+- **Long OUT and dummy straps.** The OUT and dummy trunks first ran outside the rings at 88 um
+  from the centre, so the straps of the narrow cascode and pair rows reached 60 to 70 um past
+  their units. With the trunks and the neutralising caps 40 um from the centre, OUT carries 317
+  instead of 344 fF of wiring and the dummy node 435 instead of 483 fF, and the optical edges are
+  about 2 ps faster (prbs at ss_hot, vcm 1.0, commits b6f360e and a872a93).
+- **Slower edges on the extracted stage (not fixed).** The largest share of the extracted
+  capacitance on OUT is 80 fF to sl_mid, between the interleaved finger columns of the cascode
+  row. The rest comes from the pull and push pairs, the trunks and the straps. Against the laser's
+  0.24 pF and its 0.1 pF pad, this slows the optical rise by 28 to 35 ps and the fall by about
+  20 ps (prbs, schematic at commit 97bd5a6, extracted layout at commit a872a93). The edge
+  asymmetry at ss_hot is 19.7% against the specification's 20%, so the balance of the push and
+  pull edges must be revisited once every corner has run on the extracted netlist. At ss_hot with
+  vcm 1.0 the junction floor misses on the schematic (1.492 mA) and holds on the extracted
+  netlist. The slicer offset, set before the output stage, misses on both at ss_cold with vcm 1.4
+  (11.44 and 11.42 mV) and reads 10.17 mV on the extracted netlist at ss_hot with vcm 1.4.
 
-| Corner | Netlist | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Eye (UI) |
-|---|---|---|---|---|---|---|---|
-| tt | schematic | 128.97 | 138.54 | 7.15 | 7.30 | 1.826 | 0.948 |
-| tt | extracted | 159.00 | 161.29 | 1.43 | 5.65 | 1.828 | 0.975 |
-| ss_cold | schematic | 142.39 | 137.04 | 3.83 | 9.78 | 1.714 | 0.941 |
-| ss_cold | extracted | 174.20 | 159.00 | 9.13 | 7.95 | 1.819 | 0.946 |
+| Corner | vcm (V) | Netlist | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Eye (UI) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.4 | schematic | 128.97 | 138.54 | 7.15 | 7.30 | 1.826 | 0.948 |
+| tt | 1.4 | extracted | 156.86 | 158.79 | 1.22 | 5.76 | 1.828 | 0.975 |
+| ss_cold | 1.4 | schematic | 142.39 | 137.04 | 3.83 | 9.78 | 1.714 | 0.941 |
+| ss_cold | 1.4 | extracted | 171.89 | 156.54 | 9.34 | 8.06 | 1.819 | 0.945 |
+| ss_hot | 1.0 | schematic | 181.55 | 157.68 | 14.07 | 7.26 | 1.492 | 0.909 |
+| ss_hot | 1.0 | extracted | 216.09 | 177.29 | 19.73 | 6.78 | 1.689 | 0.918 |
+| ss_hot | 1.4 | extracted | 215.03 | 177.14 | 19.32 | 6.77 | 1.690 | 0.918 |
 
 - **Simulation time at the limit.** Every drawn finger is one transistor in the extracted netlist,
   so the output stage goes from 21 instances (with m) to 300, 40 of them end dummies. prbs at
-  ss_cold with vcm 1.4 spent 127 s in ngspice on the extracted netlist, against the 2.5 CPU
-  minutes (150 s) of design review R6. The first layout, with the same transistors, took 160 s while
-  other runs shared the machine, so the margin is small. Magic's extraction adds 32 s once per
-  run. That first deck with its 40 shorted dummies taken out ran in 103 s on one pinned core, but
-  the dummies stay because the matching needs them.
+  ss_cold with vcm 1.4 spent 106 s in ngspice on the extracted netlist of commit a872a93, against
+  the 2.5 CPU minutes (150 s) of design review R6. The same transistors took 127 and 160 s in
+  earlier runs while other simulations shared the machine, so the margin is small. Magic's
+  extraction adds about 30 s once per run. The first layout's deck with its 40 shorted dummies
+  taken out ran in 103 s on one pinned core, against 160 s with them, but the dummies stay because
+  the matching needs them.
 
 ## Level shifter and VCCD detector
 
