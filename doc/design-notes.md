@@ -247,7 +247,8 @@ for each mA it carries at codes 15.
   pull edges must be revisited once every corner has run on the extracted netlist. At ss_hot with
   vcm 1.0 the junction floor misses on the schematic (1.492 mA) and holds on the extracted
   netlist. The slicer offset, set before the output stage, misses on both at ss_cold with vcm 1.4
-  (11.44 and 11.42 mV) and reads 10.17 mV on the extracted netlist at ss_hot with vcm 1.4.
+  (11.44 and 11.42 mV), and on the extracted netlist it reads 10.17 mV at ss_hot with vcm 1.4
+  and 10.35 mV at ss_cold with vcm 1.0.
 
 | Corner | vcm (V) | Netlist | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Eye (UI) |
 |---|---|---|---|---|---|---|---|---|
@@ -258,6 +259,8 @@ for each mA it carries at codes 15.
 | ss_hot | 1.0 | schematic | 181.55 | 157.68 | 14.07 | 7.26 | 1.492 | 0.909 |
 | ss_hot | 1.0 | extracted | 216.09 | 177.29 | 19.73 | 6.78 | 1.689 | 0.918 |
 | ss_hot | 1.4 | extracted | 215.03 | 177.14 | 19.32 | 6.77 | 1.690 | 0.918 |
+| ss_cold | 1.0 | extracted | 171.69 | 156.87 | 9.03 | 8.06 | 1.819 | 0.945 |
+| ff_hot | 1.4 | extracted | 173.57 | 151.64 | 13.49 | 3.53 | 1.826 | 0.962 |
 
 - **Simulation time at the limit.** Every drawn finger is one transistor in the extracted netlist,
   so the output stage goes from 21 instances (with m) to 300, 40 of them end dummies. prbs at
