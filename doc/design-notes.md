@@ -211,6 +211,18 @@ gnuplot -c doc/plots/edges.gp BEFORE_RUN AFTER_RUN edges.png
 
 ## Output stage layout
 
+`make layout` draws the output stage in Magic from the kit's device generators and writes
+build/gds/sublume_output.gds. Every unit is one kit device of two fingers sharing a drain, at the
+sizes of the schematic. From the top, the rows are the bias shares of both standing sources, their
+modulation shares, the push tail, the push cascode, the standing source cascodes and the dummy
+load, all in one n-well at vdda. The push pair is below them in its own n-well on push_src, and
+the pull pair, pull cascode and pull tail sit inside an outer p-tap ring on vss. The pairs and
+standing sources are placed ABBA, and every row has its own tap ring and one dummy unit at each
+end, whose gate, source and drain are shorted to the ring. Horizontal met2 straps collect each net
+along a row and vertical met3 trunks join the rows. The OUT and dummy trunks, their straps and
+their neutralising caps are mirrored about the centre of the rows. Metal is at least 1 um wide
+for each mA it carries at codes 15.
+
 - **Finger width across the mirror.** A trial netlist drawn with 40 um source fingers, while the
   bias block's diodes and the sense replica kept 10 um fingers, put the two sides of each mirror
   in different width bins of the kit's models. The zero level fell from 0.154 to 0.140 mW and the
@@ -223,6 +235,53 @@ gnuplot -c doc/plots/edges.gp BEFORE_RUN AFTER_RUN edges.png
   step, working copies of commit 93fdbca). The stage is now drawn with about 260 fingers, and the
   prbs benches take a largest step of 10 ps, which moved the rise by 0.13 ps and the fall by
   0.67 ps against 5 ps (146.55 and 141.47 ps, ss_cold, vcm 1.4) in 48 s instead of 96 s.
+- **Diffusion too far from a tap.** With a tap ring around each row only, the middle of every
+  80 and 88 um finger was about 40 um from a tap. Magic's rules found 285 p-diffusion points more
+  than 15 um from an n-tap (LU.3) and 30 n-diffusion points more than 15 um from a p-tap (LU.2)
+  (`signoff run signoff/sublume_core.toml --only drc`). Tap columns now cross each ring between
+  the ABBA groups, and between groups of two to five units in the other rows. KLayout and Magic
+  report no violation.
+- **Large well on push_src.** The push pair's ring first had the width of the widest rows
+  (136 um), and its n-well put 650 fF between push_src and vss in the extraction. A ring sized to
+  the row (70 um) gives 385 fF, and push_src carries 749 instead of 1026 fF of wiring and well
+  capacitance.
+- **Long OUT and dummy straps.** The OUT and dummy trunks first ran outside the rings at 88 um
+  from the centre, so the straps of the narrow cascode and pair rows reached 60 to 70 um past
+  their units. With the trunks and the neutralising caps 40 um from the centre, OUT carries 317
+  instead of 344 fF of wiring and the dummy node 435 instead of 483 fF, and the optical edges are
+  about 2 ps faster (prbs at ss_hot, vcm 1.0, commits b6f360e and a872a93).
+- **Slower edges on the extracted stage (not fixed).** The largest share of the extracted
+  capacitance on OUT is 80 fF to sl_mid, between the interleaved finger columns of the cascode
+  row. The rest comes from the pull and push pairs, the trunks and the straps. Against the laser's
+  0.24 pF and its 0.1 pF pad, this slows the optical rise by 28 to 35 ps and the fall by about
+  20 ps (prbs, schematic at commit 97bd5a6, extracted layout at commit a872a93). The edge
+  asymmetry at ss_hot is 19.7% against the specification's 20%, so the balance of the push and
+  pull edges must be revisited once every corner has run on the extracted netlist. At ss_hot with
+  vcm 1.0 the junction floor misses on the schematic (1.492 mA) and holds on the extracted
+  netlist. The slicer offset, set before the output stage, misses on both at ss_cold with vcm 1.4
+  (11.44 and 11.42 mV), and on the extracted netlist it reads 10.17 mV at ss_hot with vcm 1.4
+  and 10.35 mV at ss_cold with vcm 1.0.
+
+| Corner | vcm (V) | Netlist | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Eye (UI) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.4 | schematic | 128.97 | 138.54 | 7.15 | 7.30 | 1.826 | 0.948 |
+| tt | 1.4 | extracted | 156.86 | 158.79 | 1.22 | 5.76 | 1.828 | 0.975 |
+| ss_cold | 1.4 | schematic | 142.39 | 137.04 | 3.83 | 9.78 | 1.714 | 0.941 |
+| ss_cold | 1.4 | extracted | 171.89 | 156.54 | 9.34 | 8.06 | 1.819 | 0.945 |
+| ss_hot | 1.0 | schematic | 181.55 | 157.68 | 14.07 | 7.26 | 1.492 | 0.909 |
+| ss_hot | 1.0 | extracted | 216.09 | 177.29 | 19.73 | 6.78 | 1.689 | 0.918 |
+| ss_hot | 1.4 | extracted | 215.03 | 177.14 | 19.32 | 6.77 | 1.690 | 0.918 |
+| ss_cold | 1.0 | extracted | 171.69 | 156.87 | 9.03 | 8.06 | 1.819 | 0.945 |
+| ff_hot | 1.4 | extracted | 173.57 | 151.64 | 13.49 | 3.53 | 1.826 | 0.962 |
+
+- **Simulation time at the limit.** Every drawn finger is one transistor in the extracted netlist,
+  so the output stage goes from 21 instances (with m) to 300, 40 of them end dummies. prbs at
+  ss_cold with vcm 1.4 spent 106 s in ngspice on the extracted netlist of commit a872a93, against
+  the 2.5 CPU minutes (150 s) of design review R6. The same transistors took 127 and 160 s in
+  earlier runs while other simulations shared the machine, so the margin is small. Magic's
+  extraction adds about 30 s once per run. The first layout's deck with its 40 shorted dummies
+  taken out ran in 103 s on one pinned core, against 160 s with them, but the dummies stay because
+  the matching needs them.
 
 ## Level shifter and VCCD detector
 
