@@ -262,6 +262,38 @@ for each mA it carries at codes 15.
   (11.44 and 11.42 mV), and on the extracted netlist it reads 10.17 mV at ss_hot with vcm 1.4
   and 10.35 mV at ss_cold with vcm 1.0.
 
+- **Fall tail at ff_cold on the extracted stage (open after three attempts).** The whole run on
+  the extracted stage (signoff run, commit 49cd662) misses the edge asymmetry at ff_cold, where
+  the fall takes 254 ps against a 143 ps rise (56.0% at vcm 1.4, 55.5% at vcm 1.0). The light
+  falls quickly to about a fifth of the swing and then settles for half a nanosecond, just above
+  the 10% point. The cause is the pull common-source node. Its level follows the drain of the
+  switch that is on, and at ff_cold the dummy node in a one sits 82 mV above OUT in a zero
+  (output_tran with pull_src, push_src and the dummy node measured, schematic), so pull_src
+  must fall 78 mV at each fall. Its hold capacitor, now with 0.28 pF of extracted wiring and
+  well beside it, then feeds the pull tail and the laser-side switch draws that much less from
+  OUT. The push node works the other way at a rise. Where it must fall, as at ss_hot, its charge
+  speeds the rise. Three attempts were made, each with prbs on the extracted stage at ff_cold
+  (vcm 1.4) and ss_hot (vcm 1.0).
+  1. Pull hold capacitor of 20 and 18 um instead of 22 um. At 20 um the fall still took 239 ps at
+     ff_cold (50.2%) and ss_hot read 20.4%. At 18 um ff_cold was clean (143.5 and 141.9 ps,
+     1.1%) but ss_hot missed the asymmetry (222.6 and 169.7 ps, 27.0%) and the junction floor
+     (1.460 mA), because the smaller capacitor lets the gate edges' charge pull the laser below
+     its zero level after each fall.
+  2. A wider dummy load, to bring its low level down to OUT's. At 340 um (85 um units) ff_cold
+     read 21.9% and ss_hot 27.6%, and at 400 um 16.1% and 33.8%, because the wider load also
+     lowers its high level, so the push node rises at each rise and slows it at ss_hot.
+  3. A dummy load whose levels follow the laser's at every corner. With the well on its own
+     source (280 um), the levels fell by 0.4 V, and narrower loads that lift them back swing 0.6
+     to 0.8 V against the laser's 0.31 V. With the well on push_src (180 um) the low level sat
+     4 mV above OUT's at ss_cold but 170 mV below at ff_hot. The laser model has no
+     temperature or process dependence, while a PMOS load moves by about 100 mV between the
+     corners, and the well at vdda cancels part of that because the fast corners run at 3.6 V.
+     No PMOS load tried tracks the laser better than the drawn one (schematic levels,
+     output_tran with the three nodes saved, every corner).
+  The stage is kept as drawn, with the 22 um pull capacitor and the 280 um load. A real fix
+  needs the common-source levels to stop depending on the state, for example a dummy load
+  that is regulated to OUT's levels, or pull switches that stay in saturation, and it is open.
+
 | Corner | vcm (V) | Netlist | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Eye (UI) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.4 | schematic | 128.97 | 138.54 | 7.15 | 7.30 | 1.826 | 0.948 |
