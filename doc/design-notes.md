@@ -285,8 +285,8 @@ for each mA it carries at codes 15.
   3. A dummy load whose levels follow the laser's at every corner. With the well on its own
      source (280 um), the levels fell by 0.4 V, and narrower loads that lift them back swing 0.6
      to 0.8 V against the laser's 0.31 V. With the well on push_src (180 um) the low level sat
-     4 mV above OUT's at ss_cold but 170 mV below at ff_hot. The laser model has no
-     temperature or process dependence, while a PMOS load moves by about 100 mV between the
+     5 mV above OUT's at ss_cold but 177 mV below at ff_hot. The laser model has no
+     temperature or process dependence, while the load's low level moves by 120 to 180 mV between the
      corners, and the well at vdda cancels part of that because the fast corners run at 3.6 V.
      No PMOS load tried tracks the laser better than the drawn one (schematic levels,
      output_tran with the three nodes saved, every corner).
