@@ -263,7 +263,7 @@ for each mA it carries at codes 15.
   and 10.35 mV at ss_cold with vcm 1.0.
 
 - **Fall tail at ff_cold on the extracted stage (open after three attempts).** The whole run on
-  the extracted stage (signoff run, commit 49cd662) misses the edge asymmetry at ff_cold, where
+  the extracted stage (signoff run, commit f7c8262) misses the edge asymmetry at ff_cold, where
   the fall takes 254 ps against a 143 ps rise (56.0% at vcm 1.4, 55.5% at vcm 1.0). The light
   falls quickly to about a fifth of the swing and then settles for half a nanosecond, just above
   the 10% point. The cause is the pull common-source node. Its level follows the drain of the
