@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] eye.tcl]
 
 # Read the options
-set options [dict create -ui 0.8e-9 -idle 20e-9 -edges 1 -worst_edge 0 -dir ""]
+set options [dict create -ui 0.8e-9 -idle 20e-9 -edges 1 -worst_edge 0 -offset 1 -dir ""]
 foreach {name value} $argv {
     if {![dict exists $options $name]} {
         puts stderr "prbs_post: unknown option $name"
@@ -12,7 +12,7 @@ foreach {name value} $argv {
     }
     dict set options $name $value
 }
-foreach name {-edges -worst_edge} {
+foreach name {-edges -worst_edge -offset} {
     if {![string is boolean -strict [dict get $options $name]]} {
         puts stderr "prbs_post: $name takes 0 or 1"
         exit 2
@@ -60,7 +60,8 @@ if {[catch {
 }
 
 # Take the slicer-input offset of each chain against the threshold
-if {[catch {
+#   A bench with no slicer, such as the output core's, leaves it out with -offset 0.
+if {[dict get $options -offset] && [catch {
     set offset 0.0
     set threshold [eye::read_wave [file join $folder vth.txt]]
     foreach chain {sp sn} {

@@ -165,6 +165,21 @@ harness::case post_fails_without_junction_current {
     expr {$code != 0 && ![regexp -line {^min_junction_ma = } $output]}
 }
 
+puts "post tests: bench with no slicer"
+
+harness::case post_leaves_offset_out_when_asked {
+    file rename [file join $folder vth.txt] [file join $folder vth.saved]
+    lassign [run_post $folder -worst_edge 1 -offset 0] code output
+    file rename [file join $folder vth.saved] [file join $folder vth.txt]
+    expr {$code == 0 && ![regexp -line {^offset_mv = } $output]
+          && [regexp -line {^tr_ps = 200\.\d+$} $output] && [regexp -line {^min_junction_ma = 0\.9000$} $output]}
+}
+
+harness::case post_refuses_garbled_offset_option {
+    lassign [run_post $folder -offset yes_please] code output
+    expr {$code != 0 && [string match "*-offset takes 0 or 1*" $output]}
+}
+
 harness::case post_fails_on_garbled_junction_current {
     file copy -force [file join $here cases garbled.txt] [file join $folder junction.txt]
     lassign [run_post $folder] code output
