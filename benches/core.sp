@@ -26,7 +26,7 @@ Rhold hold 0 1k
 
 * Bias lines from the bias block
 * The channel's bias block is included as a fixture. It is not a cell of this configuration, so
-* signoff simulates its schematic as written, with no note, and never extracts it.
+* signoff simulates its schematic as written and never extracts it.
 xbias iref bias_code3 bias_code2 bias_code1 bias_code0 mod_code3 mod_code2 mod_code1 mod_code0
 + bias_only hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda 0 sublume_bias
 

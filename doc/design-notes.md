@@ -283,6 +283,27 @@ for each mA it carries at codes 15.
   taken out ran in 103 s on one pinned core, against 160 s with them, but the dummies stay because
   the matching needs them.
 
+## Output core bench
+
+The core bench judges the drawn output stage alone. Its gate lines come from the bench's own
+drivers of kit devices and its bias lines from the channel's bias block, included as a fixture.
+
+- **Row judged on the schematic.** With the receiver, decision stage, bias block and sense
+  replica listed as cells of the core configuration with no layout, signoff judged core_edges on
+  the schematic only ("sublume_bias, sublume_rx, sublume_decision, sublume_sense has no layout
+  yet; met on the schematic"), because a row is judged on extracted netlists alone. Those blocks
+  are now left out of the configuration. A block that is not a cell can still be included by the
+  deck, and signoff then copies its schematic into the run and only notes the count of kit
+  devices that are in no layout. The bias block is included that way. The sense block could not be, because ngspice stops on its level-shift
+  resistor ("unknown parameter (vss)" on Rshift, core at tt), which is written as an R element
+  on the kit's res_high_po subcircuit and works only where signoff reads the block as a cell.
+  The receiver and decision stage were left out in favour of the bench's own drivers.
+- **Skewed bench drivers.** The first buffers had a 3 um input NMOS, and the complement lines
+  led the true lines by 55 ps against the channel's 30 ps on the push pair. The light rose in
+  82.63 ps and fell in 186.91 ps (asymmetry 77.4%, core at tt). A 3.7 um input NMOS delays the
+  buffer's rising output against its falling one, as in the channel, which brings the lags within
+  2 ps of the channel's and gives 146.67 and 154.86 ps (core at tt, commit ab190ca).
+
 ## Level shifter and VCCD detector
 
 - **Unbuffered latch outputs were slow.** Loaded directly with 20 fF, the latch gave 1.2 ns at tt

@@ -138,31 +138,62 @@ every supply (the power row is given at typical and nominal codes). At codes 0 a
 carries no current, so the light is flat and the measurement stops (ss_cold and ff_hot), as
 expected.
 
-## Output core on the schematic (signoff/sublume_core.toml, bench core, commit 6141527)
+## Output core on the extracted layout (signoff/sublume_core.toml, bench core, commit ab190ca)
 
-The core bench drives the output stage into the laser model from the channel's own receiver and
-decision stage, fed with PRBS7 at 1.25 Gb/s from 50 ohm per side at 1.2 V common mode, with the
-bias block at codes 10 and 10 and the sense replica on the gate lines and OUT. The output stage is
-not drawn yet, so each corner was run once with `--schematic`, on the circuits of commit 97bd5a6.
-edge_ps is the worse of tr_ps and tf_ps, held by the core_edges row to at most 300 ps.
+The core bench drives the drawn output stage, as extracted by signoff, into the laser model. It is
+the only cell of that configuration. The gate lines come from the bench's own drivers of kit
+devices on VDDA, fed with the PRBS7 pattern at 1.25 Gb/s as a rail-to-rail pair of sources with
+100 ps edges through 50 ohm. Each polarity has a two-inverter buffer, and each line has a
+predriver and driver of the decision stage's sizes, so the lines see the channel's source
+impedance. One replica-sized switch on each line stands in for the sense block's gate load. The
+bias lines come from the channel's bias block at codes 10 and 10, included in the deck as a
+fixture. signoff simulates an included block that is not a cell as its schematic and only notes
+"decks with kit devices that are in no layout: core (69)", so the printed "extracted netlists"
+covers the output stage alone.
 
-| Corner | edge_ps | tr_ps | tf_ps | asym_pct | eye_ui | overshoot_pct | min_junction_ma | bit_errors |
-|---|---|---|---|---|---|---|---|---|
-| tt | 138.46 | 129.46 | 138.46 | 6.71 | 0.9503 | 7.30 | 1.826 | 0 |
-| ss_cold | 141.68 | 141.68 | 137.42 | 3.05 | 0.9407 | 9.78 | 1.717 | 0 |
-| ff_hot | 151.70 | 151.70 | 136.42 | 10.61 | 0.9644 | 3.86 | 1.782 | 0 |
+Each corner was run once with `signoff sim signoff/sublume_core.toml core --corner CORNER`.
+edge_ps is the worse of tr_ps and tf_ps, and the core_edges row holds it to at most 300 ps. The
+channel's figures come from prbs of signoff/sublume.toml at vcm 1.2, also with the extracted output
+stage, run from a working copy of that bench that also saved the four gate lines.
 
-prbs at tt with vcm 1.2 on the same circuits gives tr 129.46 ps, tf 138.45 ps, overshoot 7.30%
-and a least junction current of 1.826 mA, so the core bench reproduces the channel's edges
-within 0.01 ps. The light and junction current of the runs at tt and ss_cold were plotted over
-the second pattern period. Both are clean, with the half-step shoulder on the fall that the
-design notes trace to the lag between the push and pull pairs. The operating point converged
-directly at tt and ss_cold and by gmin stepping at ff_hot, without ngspice's transient fallback.
-A run at tt took 32 s of CPU, the PDK load included.
+| Corner | Bench | edge_ps | tr_ps | tf_ps | asym_pct | eye_ui | overshoot_pct | min_junction_ma | bit_errors |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | core | 154.86 | 146.67 | 154.86 | 5.43 | 0.9826 | 5.83 | 1.823 | 0 |
+| tt | channel | | 157.25 | 158.71 | 0.93 | 0.9749 | 5.77 | 1.828 | 0 |
+| ss_cold | core | 157.34 | 144.86 | 157.34 | 8.26 | 0.9559 | 8.11 | 1.819 | 0 |
+| ss_cold | channel | | 171.31 | 156.76 | 8.87 | 0.9448 | 8.06 | 1.819 | 0 |
+| ff_hot | core | 152.94 | 148.95 | 152.94 | 2.64 | 0.9788 | 3.48 | 1.821 | 0 |
+| ff_hot | channel | | 174.18 | 151.43 | 13.97 | 0.9615 | 3.56 | 1.826 | 0 |
+
+The gate lines were compared over the second pattern period of the same runs. Edges are 10 to
+90% of VDDA, averaged over the 32 edges of each kind. The crossing is the mean voltage at which the
+two lines of a pair cross. The lag is the time at half VDDA of the laser-side line (push_db or
+pull_db) after push_d, on the rising data edge and then on the falling one.
+
+| Corner | Bench | push rise, fall (ps) | pull rise, fall (ps) | push crossing (V) | pull crossing (V) | push_db lag (ps) | pull_db lag (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | core | 130.0, 90.8 | 123.4 to 124.4, 121.0 to 121.6 | 1.119 | 2.542 | -32.0, 31.5 | 51.6, 7.9 |
+| tt | channel | 130.2, 91.8 | 123.6 to 124.7, 120.7 to 121.3 | 1.125 (1.081 to 1.181) | 2.551 | -30.4, 32.0 | 53.5, 8.3 |
+| ss_cold | core | 140.4, 94.5 | 129.7 to 131.2, 127.1 to 127.7 | 1.070 | 2.358 | -31.2, 30.4 | 59.0, 5.3 |
+| ss_cold | channel | 141.0, 95.1 | 130.0 to 131.4, 126.7 to 127.1 | 1.143 (1.079 to 1.225) | 2.396 | -24.4, 26.4 | 65.3, 1.2 |
+| ff_hot | core | 132.6, 96.8 | 131.8 to 132.4, 128.2 to 128.3 | 1.107 | 2.705 | -37.9, 37.8 | 47.6, 13.6 |
+| ff_hot | channel | 133.6, 97.7 | 132.1 to 133.1, 128.1 to 128.3 | 1.185 (1.128 to 1.252) | 2.762 | -32.4, 34.3 | 54.0, 9.4 |
+
+The bench's edges are within 1 ps of the channel's at every corner, and its crossings and lags
+agree within 2 ps at tt. At ss_cold and ff_hot the channel's laser-side lines lag by 6 to 7 ps
+more on the rising data edge, and its crossings spread by about 0.1 V with the data, which the
+bench does not copy. The optical rise moves by almost 3 ps per ps of that lag, so the channel's
+rise is 11 to 26 ps slower than the bench's, while the fall agrees within 4 ps. The core figure
+is therefore the output stage's own edge with clean gate lines, and the channel's rows in
+signoff/sublume.toml remain the judge of the whole path.
+
+The light and junction current of the run at tt were plotted over the second pattern period
+(`gnuplot -c doc/plots/edges.gp` with that run's folder). Both are clean, with the half-step
+shoulder on the fall and the slow settling of the zero over about 1 ns that the design notes
+describe. The junction current stays above 1.8 mA.
 
 ## Not run yet
 
 - Passives against transistors at the crossings (the kit's resistor and capacitor corners are
   tied to the process corner in every run here).
 - Mismatch on the bias block alone.
-- The core bench on the extracted output stage, which is not drawn yet.
