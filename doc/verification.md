@@ -165,6 +165,11 @@ stage, run from a working copy of that bench that also saved the four gate lines
 | ff_hot | core | 152.94 | 148.95 | 152.94 | 2.64 | 0.9788 | 3.48 | 1.821 | 0 |
 | ff_hot | channel | | 174.18 | 151.43 | 13.97 | 0.9615 | 3.56 | 1.826 | 0 |
 
+`signoff run signoff/sublume_core.toml` on the circuits and configuration of commit 229ae4a,
+run alone, ended SIGNOFF PASS. It passed drc, lvs, pex and the layout fault, and core_edges read
+154.86, 157.34 and 152.94 ps at tt, ss_cold and ff_hot on the extracted layout, the same as the
+single runs above. The run took about 4 minutes of wall time.
+
 The gate lines were compared over the second pattern period of the same runs. Edges are 10 to
 90% of VDDA, averaged over the 32 edges of each kind. The crossing is the mean voltage at which the
 two lines of a pair cross. The lag is the time at half VDDA of the laser-side line (push_db or
@@ -187,10 +192,12 @@ rise is 11 to 26 ps slower than the bench's, while the fall agrees within 4 ps. 
 is therefore the output stage's own edge with clean gate lines, and the channel's rows in
 signoff/sublume.toml remain the judge of the whole path.
 
-The light and junction current of the run at tt were plotted over the second pattern period
-(`gnuplot -c doc/plots/edges.gp` with that run's folder). Both are clean, with the half-step
+The light and junction current of the core runs at tt, ss_cold and ff_hot were plotted over the
+first 12 ns of the second pattern period, the last two beside the channel's runs
+(`gnuplot -c doc/plots/edges.gp CHANNEL_RUN CORE_RUN`). All are clean, with the half-step
 shoulder on the fall and the slow settling of the zero over about 1 ns that the design notes
-describe. The junction current stays above 1.8 mA.
+describe, and the shapes match the channel's apart from its longer latency. The junction current
+stays above 1.8 mA.
 
 ## Not run yet
 
