@@ -64,6 +64,7 @@ xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
 + vdda vccd 0 vpn sublume_top
 
 .control
+set num_threads=1
 save i(vtester) i(vlaser) v(sense_valid) v(vccd)
 tran 1n 2500n
 

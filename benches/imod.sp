@@ -40,6 +40,7 @@ xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
 + vdda vccd 0 vpn sublume_top
 
 .control
+set num_threads=1
 save i(vlaser) i(vtester)
 tran 100p 1000n
 meas tran laser_one avg i(vlaser) from=500n to=600n

@@ -46,6 +46,7 @@ xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
 + vdda vccd 0 vpn sublume_top
 
 .control
+set num_threads=1
 save v(light) i(v.xlaser.vjunction) v(xdut.xdecision.sp) v(xdut.xdecision.sn) v(xdut.xdecision.vth)
 + v(vdda) v(vccd) v(vpn) v(ref_supply) i(vdda) i(vvccd) i(vvpn) i(vref_supply)
 * A 10 ps largest step moved the edges of a run at ss_cold by under 0.7 ps against 5 ps

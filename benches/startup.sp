@@ -37,6 +37,7 @@ xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
 + vdda vccd 0 vpn sublume_top
 
 .control
+set num_threads=1
 save i(vlaser) i(v.xlaser.vjunction) v(xdut.xdecision.vth) v(sense) i(vtester) v(vccd) v(vdda)
 tran 1n 5u
 
