@@ -28,52 +28,67 @@ laser's cathode sits at -0.4 V (VPN).
 
 ## Results
 
-Every figure below is from `signoff run signoff/sublume.toml` at commit 9b0f0b8, run outside CI
-on an 8-core machine, on the schematic, over the five corners (tt at 3.3 V and 27 C, ss_cold and
-ss_hot at 3.0 V and 0 and 85 C, ff_cold and ff_hot at 3.6 V and 0 and 85 C) and both input common
-modes (1.0 and 1.4 V). The run ended SIGNOFF OPEN. No block is drawn yet, so no figure comes from
-an extracted layout. The CI run of each landing repeats the same configuration.
+Every channel figure below is from `signoff run signoff/sublume.toml` at commit f7c8262, run
+outside CI on an 8-core machine over the five corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at
+3.0 V and 0 and 85 C, ff_cold and ff_hot at 3.6 V and 0 and 85 C) and both input common modes
+(1.0 and 1.4 V). The output stage is simulated as extracted from its Magic layout (capacitance
+only), and the other blocks as schematics, which signoff reports as "met on the schematic" because
+they have no layout. The sequencer rows come from Icarus and the routed flow. The run ended
+SIGNOFF FAIL only because the edge asymmetry at ff_cold is not on the pending list at that commit;
+it is listed now.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| rise_time | at most 300 ps | 186.8 ps | ss_hot, vcm 1.0 |
-| fall_time | at most 300 ps | 161.5 ps | ss_hot, vcm 1.0 |
-| edge_asymmetry | at most 20% | 14.5% | ss_hot, vcm 1.0 |
-| eye_width | at least 0.6 UI | 0.912 UI | ss_hot, vcm 1.0 |
-| function_typical, function_corners | 0 bit errors | 0 | every corner |
-| power | at most 90 mW | 59.3 mW | tt, vcm 1.0 |
-| sense_one | 293.1 to 323.9 uA | 307.42 to 308.75 uA | ff_cold to ss_hot |
-| sense_zero | 86.9 to 96.1 uA | 91.12 to 91.53 uA | ff_cold to ss_hot |
-| imod_sigma | at most 0.130 mA | 0.027 mA | ss_cold, 40 samples |
-| sense_loop_margin | at least 60 deg | 79.7 deg | ff_cold, codes 15, forced one |
-| startup | at most 1000 ns | 137 ns | ss_cold |
-| rise_typical | at most 300 ps | 134.1 ps | tt, vcm 1.2 |
-| sequencer_bench, sequencer_checks | 0 failures, at least 1 check | 0 failures in 57317 checks | Icarus |
-| sequencer_reset | 0 unknown outputs | 0 | Icarus |
-| sequencer_setup, sequencer_hold | at least 0 ns | 13.97 ns, 0.089 ns | slow and fast Liberty, routed |
-| sequencer_route | 0 violations | 0 | routed |
-| overshoot (project row) | at most 20% | 9.2% | ss_cold, vcm 1.0 |
-| junction_floor (project row) | at least 1.5 mA | 1.544 mA | ss_hot, vcm 1.4 |
-| sense_one_mismatch (project row) | mean ± 3 sigma in 293.1 to 323.9 uA | 303.36 to 313.67 uA | ss_cold, 40 samples |
-| sense_zero_mismatch (project row) | mean ± 3 sigma in 86.9 to 96.1 uA | 87.80 to 94.60 uA | ss_cold, 40 samples |
-| slicer_offset (project row) | at most 10 mV | 11.43 mV, not met | ss_cold, vcm 1.4 |
-| model_rise | at most 300 ps, within 15% of rise_typical | not built | |
-| rise and fall stretch | at most 230 ps | 186.8 ps | ss_hot |
-| eye_width_2g5 (stretch) | at least 0.52 UI | 0.176 UI, not met | ff_hot (0.18 to 0.74 UI over the corners) |
+| Row | Limit | Worst figure | Where | Netlist |
+|---|---|---|---|---|
+| rise_time | at most 300 ps | 216.1 ps | ss_hot, vcm 1.0 | extracted output stage |
+| fall_time | at most 300 ps | 254.1 ps | ff_cold, vcm 1.4 | extracted output stage |
+| edge_asymmetry | at most 20% | 56.0%, not met | ff_cold, vcm 1.4 (19.7% at ss_hot next) | extracted output stage |
+| eye_width | at least 0.6 UI | 0.918 UI | ss_hot, vcm 1.0 | extracted output stage |
+| function_typical, function_corners | 0 bit errors | 0 | every corner | extracted output stage |
+| power | at most 90 mW | 59.8 mW | tt, vcm 1.0 | extracted output stage |
+| sense_one | 293.1 to 323.9 uA | 307.42 to 308.75 uA | ff_cold to ss_hot | extracted output stage |
+| sense_zero | 86.9 to 96.1 uA | 91.12 to 91.53 uA | ff_cold to ss_hot | extracted output stage |
+| imod_sigma | at most 0.130 mA | 0.027 mA | ss_cold, 40 samples | extracted output stage |
+| sense_loop_margin | at least 60 deg | 79.7 deg | ff_cold | extracted output stage |
+| startup | at most 1000 ns | 147 ns | ss_cold | extracted output stage |
+| rise_typical | at most 300 ps | 157.3 ps | tt, vcm 1.2 | extracted output stage |
+| sequencer_bench, sequencer_checks | 0 failures, at least 1 check | 0 failures in 57317 checks | Icarus | RTL |
+| sequencer_reset | 0 unknown outputs | 0 | Icarus | RTL |
+| sequencer_setup, sequencer_hold | at least 0 ns | 13.97 ns, 0.089 ns | slow and fast Liberty | routed |
+| sequencer_route | 0 violations | 0 | routed | routed |
+| overshoot (project row) | at most 20% | 8.1% | ss_cold, vcm 1.4 | extracted output stage |
+| junction_floor (project row) | at least 1.5 mA | 1.689 mA | ss_hot, vcm 1.0 | extracted output stage |
+| sense_one_mismatch (project row) | mean ± 3 sigma in 293.1 to 323.9 uA | 303.13 to 313.98 uA | ss_cold, 40 samples | extracted output stage |
+| sense_zero_mismatch (project row) | mean ± 3 sigma in 86.9 to 96.1 uA | 88.50 to 94.25 uA | ss_cold, 40 samples | extracted output stage |
+| slicer_offset (project row) | at most 10 mV | 11.42 mV, not met | ss_cold, vcm 1.4 | extracted output stage |
+| model_rise | at most 300 ps, within 15% of rise_typical | not built | | |
+| rise and fall stretch | at most 230 ps | 254.1 ps, not met | ff_cold, vcm 1.4 | extracted output stage |
+| eye_width_2g5 (stretch) | at least 0.52 UI | 0.168 UI, not met | ff_hot (0.17 to 0.78 UI over the corners) | extracted output stage |
 
-The planted faults (a swapped pair of push lines in the top level, and a step edge detector that
-reads the first synchroniser flop) each turn their row from pass to fail in the same run. The
-open items, with their reasons, are listed in `signoff/pending`. Every prbs, prbs_fast and
-dctest run of that run found its operating point by gmin or source stepping, without ngspice's
-transient fallback.
+On the schematic (commit 97bd5a6) the edges at tt, ss_cold and ss_hot were 28 to 35 ps faster on
+the rise and about 20 ps faster on the fall. The extracted wiring adds about 0.32 pF to OUT, 80 fF of it to the standing
+source's cascode node, beside the laser's 0.34 pF. The design notes (Output stage layout) give
+both netlists side by side, and the cause of the ff_cold miss with three attempts at it.
+
+The drawn output stage also has its own configuration, `signoff/sublume_core.toml`, at tt,
+ss_cold and ff_hot. Its run at commit 229ae4a ended SIGNOFF PASS: KLayout and Magic DRC with no
+error, an LVS match, the planted layout fault caught, and core_edges (the stage alone, fed by
+bench line drivers of kit devices) at 154.9, 157.3 and 152.9 ps against 300 ps. The stage is
+178,610 um², with 260 fingers and 40 end dummies (doc/layout.png, drawn by `make layout-png`).
+
+The planted faults (a swapped pair of push lines in the top level, a step edge detector that
+reads the first synchroniser flop, and one push unit of the common-centroid row wired to the
+dummy side) each turn their check from pass to fail in the same run. The open items, with their
+reasons, are listed in `signoff/pending`.
 
 The light and junction current at tt before and after the output stage's common-source nodes
-were held are in doc/edges.png (prbs at tt, vcm 1.2, commits 215410f and f8839ec, drawn by
-doc/plots/edges.gp).
+were held are in doc/edges.png (prbs at tt, vcm 1.2, commits 215410f and f8839ec, schematic, drawn
+by doc/plots/edges.gp).
 
-That run took 7.5 minutes of wall time and 42 CPU minutes on 8 cores, faults included. A prbs run
-takes about 100 s of CPU on the schematic. The design review's 2.5 CPU minute cap for prbs at
-ss_cold applies to the extracted netlist, which does not exist yet.
+A prbs run at ss_cold with vcm 1.4 on the extracted stage takes 90 s of CPU in ngspice on one
+thread (its deck from the run at commit f7c8262, rerun alone), against the 2.5 CPU minutes of
+design review R6, and Magic's extraction adds about 30 s once per run. The run of
+`signoff/sublume.toml` took 10.3 minutes of wall time and 60 CPU minutes on 8 cores, faults
+included, and the run of `signoff/sublume_core.toml` at commit 49cd662 took 2.4 minutes.
 
 ## Getting started
 
