@@ -67,8 +67,10 @@ test is still to come.
      - A prbs run at ss_cold on the extracted netlist may take at most 2.5 CPU minutes. Circuit
        faults aim at rows that run at tt alone. The analog configuration runs at tt, ss_cold and
        ff_hot.
-     - The CPU time of each bench, read from the signoff report of the CI run, is kept in the
-       README. The extracted netlist does not exist yet.
+     - prbs at ss_cold on the extracted output stage takes 90 s of CPU on one thread (commit
+       f7c8262), and the README keeps it with the wall time of both configurations' runs. The
+       stage is drawn with 80 um source fingers, 300 transistors instead of about 1300, and the
+       prbs benches take a 10 ps largest step. sublume_core.toml runs at tt, ss_cold and ff_hot.
    * - S1
      - test_en comes from the tester with no relation to the 50 MHz clock. An edge inside a
        clock's setup window, with test_en used directly, can leave no state active or raise FORCE a
@@ -102,7 +104,12 @@ The first channel was reviewed in the same way once it ran. Its findings were sh
      - The overshoot (at most 20%) and junction_floor (at least 1.5 mA) rows on prbs at every
        corner and both common modes. ``make codes-corners`` runs codes 0 and 0 and codes 15 and
        15 at ss_cold and ff_hot. At the crossings (ss_cold with 3.6 V, ff_hot with 3.0 V) the
-       edge asymmetry is still missed, and that case is listed as open.
+       edge asymmetry is still missed, and that case is listed as open. The drawn stage places
+       the push, pull and standing source pairs ABBA with end dummies, wired mirrored to OUT and
+       the dummy node. On its extracted netlist (commit f7c8262) the overshoot is at most 8.1% and
+       the least junction current 1.689 mA, but the fall at ff_cold has a tail from the pull
+       common-source node and misses the edge asymmetry (56.0%), which is listed as open after
+       three attempts. doc/verification.md gives the extracted figures against the schematic's.
    * - M1
      - Forced zero at tt with local mismatch. SENSE has a sigma of 4.2% and 11 of 30 samples
        fall outside its ±5% window, because each replica and the pull reference is one small unit.

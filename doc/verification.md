@@ -138,6 +138,43 @@ every supply (the power row is given at typical and nominal codes). At codes 0 a
 carries no current, so the light is flat and the measurement stops (ss_cold and ff_hot), as
 expected.
 
+## Channel on the extracted output stage (signoff run, commit f7c8262)
+
+`signoff run signoff/sublume.toml` simulated every channel bench with the output stage as Magic
+extracted it from build/gds/sublume_output.gds (capacitance only) and the other blocks as
+schematics. The prbs figures at every corner and common mode were these.
+
+| Corner | vcm (V) | tr (ps) | tf (ps) | Asymmetry (%) | Eye (UI) | Overshoot (%) | Least junction (mA) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.0 | 158.22 | 158.31 | 0.06 | 0.975 | 5.77 | 1.827 | 59.79 |
+| tt | 1.2 | 157.25 | 158.71 | 0.93 | 0.975 | 5.77 | 1.828 | 59.71 |
+| tt | 1.4 | 156.86 | 158.79 | 1.22 | 0.975 | 5.76 | 1.828 | 59.62 |
+| ss_cold | 1.0 | 171.69 | 156.87 | 9.03 | 0.945 | 8.06 | 1.819 | 52.10 |
+| ss_cold | 1.4 | 171.89 | 156.54 | 9.34 | 0.945 | 8.06 | 1.819 | 51.85 |
+| ss_hot | 1.0 | 216.09 | 177.29 | 19.73 | 0.918 | 6.78 | 1.689 | 52.63 |
+| ss_hot | 1.4 | 215.03 | 177.14 | 19.32 | 0.918 | 6.77 | 1.690 | 52.41 |
+| ff_cold | 1.0 | 143.63 | 253.83 | 55.45 | 0.980 | 4.41 | 1.824 | 68.08 |
+| ff_cold | 1.4 | 142.96 | 254.11 | 55.99 | 0.980 | 4.40 | 1.824 | 67.92 |
+| ff_hot | 1.0 | 175.01 | 150.99 | 14.74 | 0.961 | 3.60 | 1.826 | 69.09 |
+| ff_hot | 1.4 | 173.57 | 151.64 | 13.49 | 0.962 | 3.53 | 1.826 | 68.94 |
+
+On the schematic of the same circuits (commit 97bd5a6, single prbs runs) tt at vcm 1.4 read
+128.97 and 138.54 ps, ss_cold at vcm 1.4 142.39 and 137.04 ps, and ss_hot at vcm 1.0 181.55 and
+157.68 ps with a least junction current of 1.492 mA. Extraction slows the rise by 28 to 35 ps and
+the fall by about 20 ps there, and the junction floor at ss_hot moves from a miss to 1.689 mA.
+At ff_cold the fall has a tail from the pull common-source node, and the asymmetry misses (the
+design notes, Output stage layout, give the cause and three attempts). The same run gave
+sense_one 307.42 to 308.75 uA, sense_zero 91.12 to 91.53 uA, the sense loop's margin at least
+79.7 deg, startup at most 147 ns, and over 40 mismatch samples at ss_cold imod_sigma 0.027 mA,
+SENSE one 303.13 to 313.98 uA and zero 88.50 to 94.25 uA as mean ± 3 sigma.
+
+The drawn stage's matching is by placement. The bias and modulation shares of both standing
+sources, their cascodes, and the push and pull pairs are rows placed ABBA (laser side A, dummy
+side B) with one shorted dummy unit at each end, and the OUT and dummy straps, trunks and
+neutralising caps are mirrored about the rows' centre. The extracted wiring gives OUT 317 fF and
+the dummy node 435 fF (the dummy node also carries the load's drain and the vpn strap beside it,
+at commit a872a93 of the layout, which the run above draws unchanged).
+
 ## Output core on the extracted layout (signoff/sublume_core.toml, bench core, commit ab190ca)
 
 The core bench drives the drawn output stage, as extracted by signoff, into the laser model. It is
