@@ -1,7 +1,7 @@
 # Verification records
 
-These runs sit outside CI. Each was run once with `signoff sim` on the schematic, from the make
-target named in its heading, at commit 49ea5a0 of this repository unless the heading names another
+These runs sit outside CI. Each was run once with `signoff sim` on the schematic, unless its
+heading names the extracted layout, from the make target named in its heading, at commit 49ea5a0 of this repository unless the heading names another
 (the bias block has not changed since 92ba2b5).
 
 ## Pattern start (make r2-start, design review R2)
@@ -172,8 +172,8 @@ The drawn stage's matching is by placement. The bias and modulation shares of bo
 sources, their cascodes, and the push and pull pairs are rows placed ABBA (laser side A, dummy
 side B) with one shorted dummy unit at each end, and the OUT and dummy straps, trunks and
 neutralising caps are mirrored about the rows' centre. The extracted wiring gives OUT 317 fF and
-the dummy node 435 fF (the dummy node also carries the load's drain and the vpn strap beside it,
-at commit a872a93 of the layout, which the run above draws unchanged).
+the dummy node 435 fF, 68 fF of it to vpn around the dummy load (layout of commit a872a93, which
+the run above draws unchanged).
 
 ## Output core on the extracted layout (signoff/sublume_core.toml, bench core, commit ab190ca)
 
