@@ -88,7 +88,9 @@ A prbs run at ss_cold with vcm 1.4 on the extracted stage takes 90 s of CPU in n
 thread (its deck from the run at commit f7c8262, rerun alone), against the 2.5 CPU minutes of
 design review R6, and Magic's extraction adds about 30 s once per run. The run of
 `signoff/sublume.toml` took 10.3 minutes of wall time and 60 CPU minutes on 8 cores, faults
-included, and the run of `signoff/sublume_core.toml` at commit 49cd662 took 2.4 minutes.
+included, and the run of `signoff/sublume_core.toml` at commit 49cd662 took 2.4 minutes. The
+whole of CI (`.ci/run` on a clean clone at commit 3b021bd) took 13.7 minutes of wall time and 74
+CPU minutes on 8 cores, against the 30 minutes of design review R6.
 
 ## Getting started
 
