@@ -168,6 +168,11 @@ sense_one 307.42 to 308.75 uA, sense_zero 91.12 to 91.53 uA, the sense loop's ma
 79.7 deg, startup at most 147 ns, and over 40 mismatch samples at ss_cold imod_sigma 0.027 mA,
 SENSE one 303.13 to 313.98 uA and zero 88.50 to 94.25 uA as mean ± 3 sigma.
 
+prbs at the supply crossings on the extracted stage (single runs at commit e7087d9, vcm 1.4)
+gave tr 135.9 ps and tf 377.5 ps (asymmetry 94.1%, overshoot 13.8%) at ss_cold with 3.6 V, and
+tr 205.0 ps and tf 147.6 ps (asymmetry 32.6%, least junction current 1.647 mA) at ff_hot with
+3.0 V, with no bit error in either.
+
 The drawn stage's matching is by placement. The bias and modulation shares of both standing
 sources, their cascodes, and the push and pull pairs are rows placed ABBA (laser side A, dummy
 side B) with one shorted dummy unit at each end, and the OUT and dummy straps, trunks and
