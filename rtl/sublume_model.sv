@@ -5,7 +5,7 @@
 // Every parameter is in SI units. The model bench overrides them from block simulations at its
 // corner, and the defaults are the figures at tt.
 module sublume_model #(
-    // decision delay, data input to the gate lines
+    // decision delay, data input to the gate line that turns each branch on
     parameter real DECISION_DELAY_RISE = 290e-12,
     parameter real DECISION_DELAY_FALL = 290e-12,
 
@@ -17,7 +17,7 @@ module sublume_model #(
     parameter real ZERO_STEP   = 0.0,
     parameter real ZERO_OFFSET = 0.0,
 
-    // laser current edges, gate lines to the laser
+    // laser current edges, from the gate line that turns each branch on
     parameter real PUSH_DELAY = 20e-12,
     parameter real PUSH_TAU   = 50e-12,
     parameter real PULL_DELAY = 20e-12,
@@ -53,7 +53,6 @@ module sublume_model #(
 );
 
     logic steer;
-    logic decided = 1'b0;
     logic switched = 1'b0;
     real  bias_current;
     real  mod_current;
@@ -77,16 +76,17 @@ module sublume_model #(
     // Choose the bit that the output stage steers
     assign steer = (\force === 1'b1) ? (force_data === 1'b1) : (data === 1'b1);
 
-    // Delay it through the receiver and decision stage
+    // Delay it through the receiver, the decision stage and the output stage
+    //   The output stage's part is timed from the gate line that turns the edge's branch on, and is
+    //   negative where the laser current starts to move before that line crosses mid-rail.
     always @(steer) begin
-        if (steer) decided <= #(DECISION_DELAY_RISE * 1e9) 1'b1;
-        else       decided <= #(DECISION_DELAY_FALL * 1e9) 1'b0;
+        if (steer) switched <= #((DECISION_DELAY_RISE + PUSH_DELAY) * 1e9) 1'b1;
+        else       switched <= #((DECISION_DELAY_FALL + PULL_DELAY) * 1e9) 1'b0;
     end
 
-    // Delay it again to the start of the laser current's edge
-    always @(decided) begin
-        if (decided) switched <= #(PUSH_DELAY * 1e9) 1'b1;
-        else         switched <= #(PULL_DELAY * 1e9) 1'b0;
+    initial begin
+        if (DECISION_DELAY_RISE + PUSH_DELAY < 0.0 || DECISION_DELAY_FALL + PULL_DELAY < 0.0)
+            $fatal(1, "sublume_model: an edge starts before its data");
     end
 
     // Set the levels from the codes
