@@ -41,7 +41,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc rx_ac rx_tran decision_force ls_delay vccd_ok_trip seq_cosim
 STARTS := startup_vccd_first startup_vccd_open
 
-.PHONY: blocks bias-corners r2-start r2-settle r4-codes15 codes-corners crossings supply-order layout-png
+.PHONY: blocks bias-corners r2-start r2-settle r4-codes15 codes-corners crossings supply-order layout-png model-long
 
 # Layout picture of the drawn output stage
 PYTHON_EXE ?= python3
@@ -112,3 +112,11 @@ supply-order: all
 	mkdir -p build/results
 	for bench in $(STARTS); do for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done 2>&1 | tee build/results/supply_order.txt
+
+# Model alone on PRBS15 at 1.25 and 2.5 Gb/s, with the parameters of a model bench run at tt
+MODEL_TT := build/signoff/sublume.sim.model/spec/model/tt
+model-long: all
+	mkdir -p build/results
+	signoff sim $(CONFIG) model --corner tt 2>&1 | tee build/results/model_tt.txt
+	tclsh scripts/model_long.tcl -params $(MODEL_TT)/model_params.svh -dir build/model_long -order 15 2>&1 \
+	    | tee build/results/model_long.txt

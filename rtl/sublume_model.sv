@@ -54,6 +54,7 @@ module sublume_model #(
 
     logic steer;
     logic switched = 1'b0;
+    logic modulated;
     real  bias_current;
     real  mod_current;
     real  zero_current;
@@ -91,17 +92,11 @@ module sublume_model #(
 
     // Set the levels from the codes
     //   BIAS_ONLY and a modulation code of 0 both switch every modulation DAC bit off.
-    always @* begin
-        bias_current = (bias_code == 4'd0) ? 0.0 : BIAS_OFFSET + BIAS_STEP * bias_code;
-        if (bias_only === 1'b1 || mod_code == 4'd0) begin
-            mod_current  = 0.0;
-            zero_current = bias_current;
-        end else begin
-            mod_current  = MOD_OFFSET + MOD_STEP * mod_code;
-            zero_current = bias_current + ZERO_OFFSET + ZERO_STEP * mod_code;
-        end
-        one_current = zero_current + mod_current;
-    end
+    assign bias_current = (bias_code == 4'd0) ? 0.0 : BIAS_OFFSET + BIAS_STEP * bias_code;
+    assign modulated = (bias_only !== 1'b1) && (mod_code != 4'd0);
+    assign mod_current = modulated ? MOD_OFFSET + MOD_STEP * mod_code : 0.0;
+    assign zero_current = bias_current + (modulated ? ZERO_OFFSET + ZERO_STEP * mod_code : 0.0);
+    assign one_current = zero_current + mod_current;
 
     // Step the drive current and the laser
     //   The drive follows its target with the push pair's time constant when it rises and the
