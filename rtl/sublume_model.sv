@@ -2,12 +2,13 @@
 
 `timescale 1ns / 1fs
 
-// Every parameter is in SI units. The model bench overrides them from block simulations at its
-// corner, and the defaults are the figures at tt.
+// Every parameter is in SI units. The model bench sets them from block simulations at its corner.
+// The levels default to the nominal steps, the timing to the figures that the bench gave at tt,
+// and the laser to its bench model.
 module sublume_model #(
     // decision delay, data input to the gate line that turns each branch on
-    parameter real DECISION_DELAY_RISE = 290e-12,
-    parameter real DECISION_DELAY_FALL = 290e-12,
+    parameter real DECISION_DELAY_RISE = 1.032e-9,
+    parameter real DECISION_DELAY_FALL = 1.049e-9,
 
     // levels, zero = bias + zero error, one = zero + modulation
     parameter real BIAS_STEP   = 183e-6,
@@ -18,10 +19,10 @@ module sublume_model #(
     parameter real ZERO_OFFSET = 0.0,
 
     // laser current edges, from the gate line that turns each branch on
-    parameter real PUSH_DELAY = 20e-12,
-    parameter real PUSH_TAU   = 50e-12,
-    parameter real PULL_DELAY = 20e-12,
-    parameter real PULL_TAU   = 50e-12,
+    parameter real PUSH_DELAY = -34e-12,
+    parameter real PUSH_TAU   = 68e-12,
+    parameter real PULL_DELAY = -55e-12,
+    parameter real PULL_TAU   = 68e-12,
 
     // sense replica
     parameter real SENSE_RATIO = 20.0,
@@ -65,7 +66,6 @@ module sublume_model #(
     real  pad = 0.0;
     real  node = 0.0;
     real  diode;
-    real  conductance;
 
     initial begin
         junction = 0.0;

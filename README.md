@@ -153,15 +153,44 @@ sense_valid is asserted 32 clock cycles after each state is entered. When test_e
 returns to normal. test_en and step each pass a two-flop synchroniser, and rst_n is asserted
 asynchronously and released on a clock edge.
 
+## Model
+
+rtl/sublume_model.sv is a timed real-number SystemVerilog model of the channel with its laser,
+for Icarus. The data bit reaches the output stage after the decision delay, and the laser
+current then moves to its new level as a first-order edge with a delay, with the push pair's
+time constant on a rise and the pull pair's on a fall. The levels follow the codes as a step and
+an offset for each DAC. The laser is the bench model's pad capacitance, series resistance and
+junction with its capacitance, so the junction current and the light follow from the drive
+current. The model also has the DC test modes and SENSE.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| data | input | logic | the channel's input bit |
+| bias_code[3:0], mod_code[3:0] | input | logic | BIAS_CODE and MOD_CODE |
+| \force, force_data, bias_only | input | logic | FORCE, FORCE_DATA and BIAS_ONLY (force is a reserved word) |
+| junction | output | real | laser junction current (A) |
+| light | output | real | light (W) |
+| out | output | real | OUT voltage (V) |
+| sense | output | real | SENSE current (A) |
+
+Its parameters are set by the model bench (`signoff sim signoff/sublume.toml model --corner tt`),
+which characterises the blocks at the run's corner in one ngspice run (the extracted output
+stage, with the other blocks as schematics). It takes the decision delay and both edges from the
+data path in normal mode, and the levels from forced and bias-only states at codes 10 and 5. It
+then runs the model on the PRBS7 as the prbs bench does and measures the light with the same
+script. Its rise time is held within 15% of the transistors' at tt. The edges of the laser
+current are not truly first order. The bench prints each fit's 50% point beside the simulated one
+so that you can see the difference.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top-level subcircuit sublume_top that the benches include |
 | layout/ | the Magic script that draws the output stage from the kit's device generators |
-| benches/ | the signed-off ngspice benches, the laser bench model, and block benches under blocks/ |
-| rtl/, tb/ | the sequencer and its testbenches |
-| scripts/ | Tcl: stimuli, the PRBS measurement, the sequencer's bench, reset test and flow |
+| benches/ | the signed-off ngspice benches, the laser bench model, the model's PRBS testbench, and block benches under blocks/ |
+| rtl/, tb/ | the sequencer, the channel model and their testbenches |
+| scripts/ | Tcl: stimuli, the PRBS measurement, the model bench and its long runs, the sequencer's bench, reset test and flow |
 | flow/ | the sequencer's OpenROAD configuration and constraints |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | measurement tests, their cases, and the planted faults |
@@ -182,3 +211,4 @@ Longer runs are make targets, and their results are kept in doc/verification.md.
 | `make crossings` | every block bench at slow and cold with 3.6 V and at fast and hot with 3.0 V |
 | `make supply-order` | start-up with VCCD before VDDA, and with VCCD left open, at the five corners |
 | `make layout-png` | doc/layout.png, a picture of the drawn output stage from build/gds/sublume_output.gds |
+| `make model-long` | the model bench at tt, then the model alone on PRBS15 at 1.25 and 2.5 Gb/s with its parameters |

@@ -357,6 +357,34 @@ drivers of kit devices and its bias lines from the channel's bias block, include
 - **force is a reserved word.** The output port is written as the escaped identifier \force, which
   Icarus, Yosys and d_cosim accept.
 
+## Channel model
+
+- **Levels at 0 mA until a control moved.** The level equations sat in an `always @*` block, which
+  Icarus first runs on an input event. With the codes tied off from time zero the drive stayed at
+  0 mA in normal mode until BIAS_ONLY changed (model mode test, against 1.83 mA). The levels are
+  now continuous assignments, which are evaluated at time zero.
+- **Levels still moving after a code or BIAS_ONLY change.** The first characterisation deck
+  stepped through the forced and bias-only states in one transient, 10 ns a state. After
+  BIAS_ONLY was set the laser current drifted from 1.83 to 2.1 mA and was still moving 10 ns
+  later, and after the codes went from 10 to 5 it was still falling (characterisation deck, tt),
+  because the bias lines carry several pF of gates. Each state is now its own operating point
+  and a 3 ns transient (alterparam and reset in one ngspice run), and the bench stops if a level
+  moves by more than 0.2% between the second and third nanosecond.
+- **Edges that start before their gate line.** The laser current starts to move 34 ps before
+  push_db crosses mid-rail on a rise and 55 ps before pull_db does on a fall (model bench, tt),
+  because each switch turns on well away from mid-rail. An intra-assignment delay cannot be
+  negative, so the model delays the bit once by the sum of the decision delay and the stage
+  delay, and stops if that sum is negative.
+- **Edge shape.** The drain currents of the laser-side push and pull switches, summed over the 20
+  fingers of each in the extracted stage, showed each branch switching in about 40 ps, with the
+  push branch overshooting to 2.75 mA and settling over 1 ns (a 36 ns run at tt, outside the
+  bench). The 10-90% time of the current into the laser is about 150 ps, so it is set by the OUT
+  node and not by the switches, and the edge time constants are fitted to the current into the
+  laser. A first order fitted at 10 and 90% puts the 50% point 43 ps early on the rise and 47 ps
+  early on the fall (model bench, tt), because the push pair turns on before the pull pair turns
+  off and the real edge is S-shaped. The model also leaves out the 5% overshoot of the one, which
+  settles over about 1 ns. The rise time reads 147.0 ps against 157.25 ps on the transistors.
+
 ## Benches
 
 - **Comparisons in ngspice's control language.** Inside let and if, > is not a comparison. The
