@@ -46,11 +46,11 @@ proc input_pwl {bits ui idle} {
 
 # Write the characterisation deck
 #   One ngspice run holds every analysis, because loading the kit's models costs about 12 s.
-#   The edges come from the data path in normal mode at the nominal codes, four equal bits each
-#   side of the edge. The levels come from forced and bias-only states at two code pairs, each its
+#   The edges come from the data path in normal mode at the nominal codes, with four equal bits
+#   before each edge and at least four after it. The levels come from forced and bias-only states at two code pairs, each its
 #   own operating point, because a code or BIAS_ONLY change settles over tens of ns on the bias
 #   lines.
-set bits {0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0 0}
+set bits {0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0 0 0 0 0 0}
 set rise_input [expr {$idle + 12 * $ui}]
 set fall_input [expr {$idle + 16 * $ui}]
 set edge_stop [expr {$idle + [llength $bits] * $ui + 0.4e-9}]
@@ -154,8 +154,8 @@ let low_from = push_line - 500p
 let low_to = push_line - 200p
 let high_from = pull_line - 500p
 let high_to = pull_line - 200p
-let late_from = pull_line + 2.4n
-let late_to = pull_line + 2.7n
+let late_from = pull_line + 2.6n
+let late_to = pull_line + 2.9n
 meas tran low avg i(vlaser) from=$&low_from to=$&low_to
 meas tran high avg i(vlaser) from=$&high_from to=$&high_to
 meas tran late avg i(vlaser) from=$&late_from to=$&late_to
