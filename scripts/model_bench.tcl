@@ -10,7 +10,7 @@ proc bench_stop {message} {
     exit 1
 }
 
-# Read the run's setting
+# Read the run's settings
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
     if {![info exists env($name)] || $env($name) eq ""} {
         bench_stop "$name is not set"

@@ -60,7 +60,7 @@ it is listed now.
 | sense_one_mismatch (project row) | mean ± 3 sigma in 293.1 to 323.9 uA | 303.13 to 313.98 uA | ss_cold, 40 samples | extracted output stage |
 | sense_zero_mismatch (project row) | mean ± 3 sigma in 86.9 to 96.1 uA | 88.50 to 94.25 uA | ss_cold, 40 samples | extracted output stage |
 | slicer_offset (project row) | at most 10 mV | 11.42 mV, not met | ss_cold, vcm 1.4 | extracted output stage |
-| model_rise | at most 300 ps, within 15% of rise_typical | not built | | |
+| model_rise | at most 300 ps, within 15% of rise_typical | 147.0 ps, 6.5% below rise_typical (`signoff sim` at commit 1d91baf, not yet in a signoff run) | tt | model, characterised on the extracted output stage |
 | rise and fall stretch | at most 230 ps | 254.1 ps, not met | ff_cold, vcm 1.4 | extracted output stage |
 | eye_width_2g5 (stretch) | at least 0.52 UI | 0.168 UI, not met | ff_hot (0.17 to 0.78 UI over the corners) | extracted output stage |
 

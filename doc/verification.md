@@ -236,6 +236,43 @@ shoulder on the fall and the slow settling of the zero over about 1 ns that the 
 describe, and the shapes match the channel's apart from its longer latency. The junction current
 stays above 1.8 mA.
 
+## Channel model against the transistors (signoff sim, commit 1d91baf)
+
+The model bench (`signoff sim signoff/sublume.toml model`) characterised the blocks with the
+output stage as extracted and the other blocks as schematics, then ran the model on the PRBS7.
+The transistors' figures come from the prbs bench, run at tt with vcm 1.2 at commit 72aaf6d
+(the circuits of commit f7c8262, whose figures it reproduced exactly), and at ss_cold from the
+signoff run at commit f7c8262.
+
+| Corner | Netlist | tr (ps) | tf (ps) | Eye (UI) | One (mW) | Zero (mW) |
+|---|---|---|---|---|---|---|
+| tt | model | 147.00 | 156.19 | 0.9944 | 2.0985 | 0.1474 |
+| tt | extracted output stage, vcm 1.2 | 157.25 | 158.71 | 0.9749 | 2.1116 | 0.1558 |
+| ss_cold | model | 148.08 | 154.80 | 0.9822 | 2.1042 | 0.1490 |
+| ss_cold | extracted output stage, vcm 1.0 and 1.4 | 171.69 to 171.89 | 156.54 to 156.87 | 0.945 | | |
+
+At tt the model's rise is 6.5% below the transistors', against the specification's 15%, and its
+fall 1.6% below. At ss_cold, which no row compares, the rise is 13.8% below. The bench fits each
+edge on a single edge after four equal bits, while the prbs bench reports the worst edge of the
+pattern with levels taken as medians, and the model leaves out the overshoot of the one and the
+slow settling of the zero. The ss_cold characterisation also noted an operating point that
+converged only by ngspice's transient fallback.
+
+The model's light and junction current were plotted over the transistors' at tt
+(doc/model.png, `gnuplot -c doc/plots/model.gp PRBS_RUN MODEL_RUN`). The latencies agree within
+0.05 UI (1.317 against 1.363 UI). The model's edges are smooth first-order curves, where the
+transistors show the half-step shoulder on the fall, the 5% overshoot of the one and the slow
+settling of the zero.
+
+The bench's own work at tt (one ngspice run of the characterisation, Icarus and the measurement)
+took about 45 s of CPU, and the whole `signoff sim` run 100 s of wall time with the extraction of
+the output stage.
+
+The planted fault tests/faults/push_driver_narrow.patch was applied to a copy of commit 1d91baf,
+and `signoff sim signoff/sublume.toml model --corner tt` there gave tr 510.24 ps, tf 151.81 ps and
+an eye of 0.8503 UI, so model_rise misses its 300 ps. The fault has not been through
+`signoff run` yet.
+
 ## Not run yet
 
 - Passives against transistors at the crossings (the kit's resistor and capacitor corners are
