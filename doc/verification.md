@@ -273,6 +273,25 @@ and `signoff sim signoff/sublume.toml model --corner tt` there gave tr 510.24 ps
 an eye of 0.8503 UI, so model_rise misses its 300 ps. The fault has not been through
 `signoff run` yet.
 
+## Long PRBS on the model (make model-long, commit 1d91baf)
+
+The target runs the model bench at tt and then the model alone in Icarus on one period of PRBS15
+(32767 bits) at each rate, with the parameters of that run and a 1 ps step. The eye width and the
+bit errors are measured over the whole period, as the prbs bench measures the second PRBS7
+period.
+
+| Rate (Gb/s) | Bits | Eye (UI) | Bit errors | One (mW) | Zero (mW) |
+|---|---|---|---|---|---|
+| 1.25 | 32766 | 0.9929 | 0 | 2.0985 | 0.1474 |
+| 2.5 | 32766 | 0.9853 | 0 | 2.0983 | 0.1476 |
+
+Both runs together took about 5 minutes on one core, most of it reading the 2.6 million samples
+of the 1.25 Gb/s light. The model has no AC coupling in the decision stage, so the baseline
+wander that the 150 ns coupling gives over the runs of up to 15 equal bits is not in these eyes.
+At 2.5 Gb/s the model's edges are those fitted at 1.25 Gb/s, while the transistors' line drivers
+were sized for 1.25 Gb/s and the prbs_fast bench reads 0.168 to 0.78 UI over the corners, so the
+model's 0.985 UI is no estimate of the channel at that rate.
+
 ## Not run yet
 
 - Passives against transistors at the crossings (the kit's resistor and capacitor corners are
