@@ -180,7 +180,9 @@ data path in normal mode, and the levels from forced and bias-only states at cod
 then runs the model on the PRBS7 as the prbs bench does and measures the light with the same
 script. Its rise time is held within 15% of the transistors' at tt. The edges of the laser
 current are not truly first order. The bench prints each fit's 50% point beside the simulated one
-so that you can see the difference.
+so that you can see the difference. The model leaves out the decision stage's AC coupling and the
+speed limit of its line drivers, so it shows no baseline wander and says nothing about the
+channel above 1.25 Gb/s.
 
 ## Layout of the repository
 
