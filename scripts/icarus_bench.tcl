@@ -1,8 +1,8 @@
 # Icarus bench runner
 
-# Compile the sequencer with one testbench, run it, and print the named figures
+# Compile the sequencer and any other sources with one testbench, run it, and print the named figures
 #   A failed compile or run, or a missing figure, exits non-zero.
-proc run_icarus_bench {name testbench figures} {
+proc run_icarus_bench {name testbench figures {sources {}}} {
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
         set build $::env(SIGNOFF_DIR)
     } else {
@@ -13,8 +13,9 @@ proc run_icarus_bench {name testbench figures} {
     file delete -force $image
 
     # compile
-    puts "$name: compiling $testbench into $build"
-    if {[catch {exec iverilog -g2012 -o $image rtl/sublume_seq.sv $testbench 2>@1} output]} {
+    set files [list rtl/sublume_seq.sv {*}$sources $testbench]
+    puts "$name: compiling [join $files {, }] into $build"
+    if {[catch {exec iverilog -g2012 -o $image {*}$files 2>@1} output]} {
         puts $output
         bench_stop $name "compile failed"
     }

@@ -14,6 +14,18 @@ module sublume_seq_tb;
     localparam logic [2:0] FORCED_ONE  = 3'b110;
     localparam logic [2:0] FORCED_ZERO = 3'b100;
 
+    // Channel currents, from the pin table
+    localparam real BIAS_STEP   = 0.183e-3;
+    localparam real MOD_STEP    = 0.434e-3;
+    localparam real SENSE_RATIO = 20.0;
+    localparam int  PAIRS       = 7;
+    localparam int  DWELL       = 32;
+
+    // Hold both currents within the 5% window of the sense rows. Below one bias step the window stays at 5% of
+    // that step, because 5% of a zero current would demand an exact zero.
+    localparam real TOLERANCE = 0.05;
+    localparam real FLOOR     = TOLERANCE * BIAS_STEP;
+
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic test_en = 1'b0;
@@ -24,6 +36,20 @@ module sublume_seq_tb;
         .clk(clk), .rst_n(rst_n), .test_en(test_en), .step(step),
         .\force (force_out), .force_data(force_data), .bias_only(bias_only),
         .sense_valid(sense_valid)
+    );
+
+    // Channel model on the sequencer's DC test outputs
+    logic       data = 1'b0;
+    logic [3:0] bias_code = 4'd10;
+    logic [3:0] mod_code = 4'd10;
+    real        junction_current, light, out_voltage, sense_current;
+
+    // Step the model at 100 ps instead of 0.5 ps. Only settled levels are checked here, and the
+    // fine step would stretch this run from half a minute to over an hour.
+    sublume_model #(.TIME_STEP(100e-12)) channel (
+        .data(data), .bias_code(bias_code), .mod_code(mod_code),
+        .\force (force_out), .force_data(force_data), .bias_only(bias_only),
+        .junction(junction_current), .light(light), .out(out_voltage), .sense(sense_current)
     );
 
     integer seed = 42;
@@ -50,6 +76,15 @@ module sublume_seq_tb;
     integer near_edge = 0;
     integer late_window = 0;
 
+    // Channel state, with its own seed so that the tester events stay as they were
+    integer code_seed = 7;
+    integer pair_index = 0;
+    integer window_start = 0;
+    logic   valid_before = 1'b0;
+    integer channel_checks [0:4][0:PAIRS-1];
+    real    worst_current = 0.0;
+    real    worst_sense = 0.0;
+
     always #(PERIOD / 2) clk = ~clk;
 
     function automatic integer random_range(input integer low, input integer high);
@@ -62,6 +97,19 @@ module sublume_seq_tb;
             FORCED_ONE:  advance = FORCED_ZERO;
             FORCED_ZERO: advance = BIAS_ONLY;
             default:     advance = mode;
+        endcase
+    endfunction
+
+    // Code pairs, bias code in the high nibble
+    function automatic logic [7:0] code_pair(input integer index);
+        case (index)
+            0:       code_pair = {4'd0, 4'd0};
+            1:       code_pair = {4'd15, 4'd15};
+            2:       code_pair = {4'd0, 4'd15};
+            3:       code_pair = {4'd15, 4'd0};
+            4:       code_pair = {4'd10, 4'd10};
+            5:       code_pair = {4'd1, 4'd1};
+            default: code_pair = {4'd5, 4'd12};
         endcase
     endfunction
 
@@ -88,6 +136,84 @@ module sublume_seq_tb;
     task automatic fail(input string message);
         failures = failures + 1;
         if (failures <= 20) $display("FAIL at %0t ps, edge %0d: %s", $time, edge_index, message);
+    endtask
+
+    function automatic real magnitude(input real value);
+        magnitude = value < 0.0 ? -value : value;
+    endfunction
+
+    function automatic integer channel_state(input logic [2:0] mode, input logic one);
+        case (mode)
+            BIAS_ONLY:   channel_state = 0;
+            FORCED_ONE:  channel_state = 1;
+            FORCED_ZERO: channel_state = 2;
+            default:     channel_state = one ? 4 : 3;
+        endcase
+    endfunction
+
+    function automatic string state_name(input integer state);
+        case (state)
+            0:       state_name = "bias only";
+            1:       state_name = "forced one";
+            2:       state_name = "forced zero";
+            3:       state_name = "normal, zero";
+            default: state_name = "normal, one";
+        endcase
+    endfunction
+
+    // Check the model's laser and sense currents against the codes
+    task automatic check_channel(input logic [2:0] mode);
+        logic  one;
+        real   expected;
+        real   window;
+        string state;
+        one = mode == FORCED_ONE || (mode == NORMAL && data);
+        expected = bias_code * BIAS_STEP + (one ? mod_code * MOD_STEP : 0.0);
+        window = TOLERANCE * expected > FLOOR ? TOLERANCE * expected : FLOOR;
+        state = mode_name(mode);
+        if (mode == NORMAL) state = {state, data ? " with a one" : " with a zero"};
+        state = $sformatf("%s, codes %0d and %0d", state, bias_code, mod_code);
+        channel_checks[channel_state(mode, one)][pair_index] += 1;
+        if (magnitude(junction_current - expected) / window > worst_current)
+            worst_current = magnitude(junction_current - expected) / window;
+        if (magnitude(sense_current * SENSE_RATIO - expected) / window > worst_sense)
+            worst_sense = magnitude(sense_current * SENSE_RATIO - expected) / window;
+
+        checks = checks + 1;
+        if (magnitude(junction_current - expected) > window)
+            fail($sformatf("%s: laser current %.4f mA, expected %.4f mA within %.4f mA",
+                           state, junction_current * 1e3, expected * 1e3, window * 1e3));
+        checks = checks + 1;
+        if (magnitude(sense_current - expected / SENSE_RATIO) > window / SENSE_RATIO)
+            fail($sformatf("%s: SENSE %.2f uA, expected %.2f uA within %.2f uA",
+                           state, sense_current * 1e6, expected / SENSE_RATIO * 1e6,
+                           window / SENSE_RATIO * 1e6));
+    endtask
+
+    // Apply new codes and data when a state is entered
+    task automatic start_window();
+        logic [7:0] pair;
+        pair_index = $unsigned($random(code_seed)) % PAIRS;
+        pair = code_pair(pair_index);
+        bias_code = pair[7:4];
+        mod_code = pair[3:0];
+        data = $random(code_seed);
+        window_start = edge_index;
+    endtask
+
+    // Check the test states once sense_valid rises and normal after each dwell. Data takes a new
+    // random value on every edge of a test state, so a model that followed it there would fail.
+    task automatic update_channel();
+        if (current_mode == NORMAL) begin
+            if (edge_index - window_start >= DWELL) begin
+                check_channel(NORMAL);
+                start_window();
+            end
+        end else begin
+            if (sense_valid && !valid_before) check_channel(current_mode);
+            data = $random(code_seed);
+        end
+        valid_before = sense_valid;
     endtask
 
     // Queue a transition that the synchronisers delay by a number of edges
@@ -119,6 +245,8 @@ module sublume_seq_tb;
         if (in_reset) begin
             if (actual != NORMAL || sense_valid) fail("outputs not cleared in reset");
             current_mode = NORMAL;
+            start_window();
+            valid_before = 1'b0;
             return;
         end
         if (pending_mode.size() > 0 && edge_index >= pending_first[0]) begin
@@ -126,6 +254,7 @@ module sublume_seq_tb;
                 current_mode = pending_mode[0];
                 entered_edge = edge_index;
                 entered[current_mode] = entered[current_mode] + 1;
+                start_window();
                 if (edge_index > pending_first[0]) late_window = late_window + 1;
                 void'(pending_mode.pop_front());
                 void'(pending_first.pop_front());
@@ -134,6 +263,7 @@ module sublume_seq_tb;
                 fail($sformatf("%s not entered by edge %0d", mode_name(pending_mode[0]), pending_last[0]));
                 current_mode = pending_mode[0];
                 entered_edge = edge_index;
+                start_window();
                 void'(pending_mode.pop_front());
                 void'(pending_first.pop_front());
                 void'(pending_last.pop_front());
@@ -148,6 +278,7 @@ module sublume_seq_tb;
                            sense_valid, expected_valid, edge_index - entered_edge,
                            mode_name(current_mode)));
         if (sense_valid && edge_index == entered_edge + 32) valid_seen = valid_seen + 1;
+        update_channel();
     endtask
 
     // Outputs may change only on a clock edge or when reset is asserted
@@ -222,9 +353,14 @@ module sublume_seq_tb;
 
     initial begin
         integer index;
+        integer pair;
         integer choice;
         time    at;
+        string  line;
+        $timeformat(-12, 0, "", 0);
         for (index = 0; index < 8; index = index + 1) entered[index] = 0;
+        for (index = 0; index < 5; index = index + 1)
+            for (pair = 0; pair < PAIRS; pair = pair + 1) channel_checks[index][pair] = 0;
         $display("sequencer bench: %0d random events, seed %0d", EVENTS, seed);
 
         // Release the power-on reset
@@ -248,6 +384,25 @@ module sublume_seq_tb;
         $display("entered: bias only %0d, forced one %0d, forced zero %0d, normal %0d",
                  entered[BIAS_ONLY], entered[FORCED_ONE], entered[FORCED_ZERO], entered[NORMAL]);
         $display("sense_valid asserted on time %0d times", valid_seen);
+
+        // Report the model readings of each state and code pair, and fail on any left out
+        $display("model readings by state and code pair (bias/mod):");
+        line = "                ";
+        for (pair = 0; pair < PAIRS; pair = pair + 1)
+            line = {line, $sformatf("%6s", $sformatf("%0d/%0d", code_pair(pair) >> 4, code_pair(pair) & 8'hf))};
+        $display("%s", line);
+        for (index = 0; index < 5; index = index + 1) begin
+            line = $sformatf("  %-14s", state_name(index));
+            for (pair = 0; pair < PAIRS; pair = pair + 1) begin
+                line = {line, $sformatf("%6d", channel_checks[index][pair])};
+                if (channel_checks[index][pair] == 0)
+                    fail($sformatf("no model check in %s at codes %0d and %0d", state_name(index),
+                                   code_pair(pair) >> 4, code_pair(pair) & 8'hf));
+            end
+            $display("%s", line);
+        end
+        $display("largest model error as a share of its window: laser current %.4f, SENSE %.4f",
+                 worst_current, worst_sense);
         $display("input edges on a clock edge %0d, within 20 ps of one %0d, transitions on the later edge %0d",
                  on_edge, near_edge, late_window);
         $display("failures = %0d", failures);

@@ -153,6 +153,15 @@ sense_valid is asserted 32 clock cycles after each state is entered. When test_e
 returns to normal. test_en and step each pass a two-flop synchroniser, and rst_n is asserted
 asynchronously and released on a clock edge.
 
+The sequencer's testbench (tb/sublume_seq_tb.sv) also drives the channel model
+(rtl/sublume_model.sv) from the sequencer's FORCE, FORCE_DATA and BIAS_ONLY. In each test state it
+checks the model's laser current and SENSE once sense_valid is asserted, and in normal mode after
+32 cycles of steady data. Seven code pairs are applied at random, from 0 and 0 to 15 and 15, and the
+bench fails if any pair is missed in any state. The expected laser current is IBIAS, or IBIAS + IMOD
+in forced one and in normal with a one, and SENSE is a twentieth of it. Both must lie within 5% of
+the expected value, the window of the specification's sense rows, but the window is never narrower
+than 5% of one bias step (9.15 uA of laser current), so that codes 0 and 0 can be checked.
+
 ## Layout of the repository
 
 | Folder | Contents |

@@ -356,6 +356,14 @@ drivers of kit devices and its bias lines from the channel's bias block, include
   reduction XOR compared with 1'bx instead.
 - **force is a reserved word.** The output port is written as the escaped identifier \force, which
   Icarus, Yosys and d_cosim accept.
+- **Testbench run time with the channel model.** The model steps the laser every 0.5 ps, so 20
+  tester events (21 us) took 206 s in Icarus, and the whole 600 events would have taken about an
+  hour and a half. The testbench now sets the model's time step to 100 ps, because it checks only
+  settled levels. The largest error was 0.3% of its window at both steps (12 events), and the
+  whole bench runs in 33 s (seq_tb, model at commit 6d50bcb).
+- **Failure times printed in femtoseconds.** The model's timescale of 1 ns / 1 fs sets the
+  simulation precision, so %t gave femtoseconds under a "ps" label. The testbench sets
+  $timeformat to picoseconds.
 
 ## Benches
 
