@@ -42,6 +42,7 @@ BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc rx_ac rx_tra
 STARTS := startup_vccd_first startup_vccd_open
 
 .PHONY: blocks bias-corners r2-start r2-settle r4-codes15 codes-corners crossings supply-order layout-png
+.PHONY: dac-records datasheet-plots
 
 # Layout picture of the drawn output stage
 PYTHON_EXE ?= python3
@@ -112,3 +113,24 @@ supply-order: all
 	mkdir -p build/results
 	for bench in $(STARTS); do for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done 2>&1 | tee build/results/supply_order.txt
+
+# DAC transfer, codes 0 to 15, one corner a run
+DAC_CORNERS := tt ss_cold ff_hot
+dac-records: all
+	mkdir -p build/results
+	set -o pipefail; for corner in $(DAC_CORNERS); do \
+	    signoff sim $(CONFIG) dac_sweep --corner $$corner --out build/signoff/dac_sweep_$$corner \
+	        || exit 1; done 2>&1 | tee build/results/dac_sweep.txt
+	set -o pipefail; tclsh scripts/dac_records.tcl build/results \
+	    $(foreach corner,$(DAC_CORNERS),$(corner) build/signoff/dac_sweep_$(corner)/spec/dac_sweep/$(corner)/run.log) \
+	    | tee build/results/dac_records.txt
+
+# Datasheet curves from prbs run folders and the DAC records
+PRBS_RUNS ?= build/signoff/sublume/spec/prbs
+DAC_RESULTS ?= build/results
+datasheet-plots:
+	@command -v gnuplot > /dev/null || { echo "datasheet-plots: gnuplot is not installed (Debian package gnuplot-nox)"; exit 1; }
+	@echo "datasheet-plots: prbs runs in $(PRBS_RUNS), DAC records in $(DAC_RESULTS)"
+	gnuplot -c doc/plots/eye.gp doc/eye.png $(PRBS_RUNS)/tt_vcm_1.2 $(PRBS_RUNS)/ss_hot_vcm_1.0 $(PRBS_RUNS)/ff_cold_vcm_1.4
+	gnuplot -c doc/plots/power.gp $(PRBS_RUNS) doc/power.png
+	gnuplot -c doc/plots/dac.gp $(DAC_RESULTS) doc/dac_transfer.png doc/dac_linearity.png
