@@ -79,7 +79,7 @@ let first = 1300n
 let settle = 0
 let settle_window = 0
 let count = -2
-while count < 32
+while count lt 32
   let stop = first + (count + 1) * window
   let start = stop - 50n
   let early = stop - 100n
@@ -97,7 +97,7 @@ while count < 32
     echo "forced_one_ma_0 = $&laser_ma"
     echo "sense_one_ua_0 = $&sense_ua"
   end
-  if count >= 0 & count < 15
+  if count ge 0 & count lt 15
     let code = 15 - count
     echo "bias_only_ma_$&code = $&laser_ma"
     echo "sense_bias_ua_$&code = $&sense_ua"
@@ -105,7 +105,7 @@ while count < 32
   if count = 15
     echo "bias_only_after_one_ma = $&laser_ma"
   end
-  if count >= 16 & count < 31
+  if count ge 16 & count lt 31
     let code = 31 - count
     echo "forced_one_ma_$&code = $&laser_ma"
     echo "sense_one_ua_$&code = $&sense_ua"
@@ -113,7 +113,7 @@ while count < 32
   if count = 31
     echo "forced_one_after_one_ma = $&laser_ma"
   end
-  if count ne 15 & count ne 31 & moved > settle
+  if count ne 15 & count ne 31 & moved gt settle
     let settle = moved
     let settle_window = count
   end
