@@ -39,10 +39,11 @@ plot for [i = 1:3] records."/dac_".word(corners, i).".dat" using 1:3 with lines 
 unset multiplot
 
 # Plot DNL and INL of both DACs
+set terminal pngcairo size 760,400 font ",9" noenhanced
 set output ARG3
 set multiplot layout 1,2
 set ylabel "LSB"
-set key top left
+set key below maxrows 2 height 1.5
 set title "bias DAC (IBIAS)"
 plot for [i = 1:3] records."/dac_".word(corners, i).".dat" using 1:8 with linespoints pt 7 ps 0.5 lc rgb word(colours, i) title word(corners, i)." INL", \
      for [i = 1:3] records."/dac_".word(corners, i).".dat" using ($1 > 0 ? $1 : NaN):7 with linespoints dt 2 pt 6 ps 0.5 lc rgb word(colours, i) title word(corners, i)." DNL"

@@ -75,6 +75,9 @@ error, an LVS match, the planted layout fault caught, and core_edges (the stage 
 bench line drivers of kit devices) at 154.9, 157.3 and 152.9 ps against 300 ps. The stage is
 178,610 um², with 260 fingers and 40 end dummies (doc/layout.png, drawn by `make layout-png`).
 
+The datasheet (doc/datasheet.md) gives the pins, modes, DC test sequence and per-corner
+characteristics for integration, with the main curves.
+
 The planted faults (a swapped pair of push lines in the top level, a step edge detector that
 reads the first synchroniser flop, and one push unit of the common-centroid row wired to the
 dummy side) each turn their check from pass to fail in the same run. The open items, with their
@@ -165,7 +168,7 @@ asynchronously and released on a clock edge.
 | flow/ | the sequencer's OpenROAD configuration and constraints |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | measurement tests, their cases, and the planted faults |
-| doc/ | design review, design notes and verification records |
+| doc/ | design review, design notes, verification records, and the datasheet with its plot scripts |
 
 ## Runs outside CI
 
@@ -182,3 +185,5 @@ Longer runs are make targets, and their results are kept in doc/verification.md.
 | `make crossings` | every block bench at slow and cold with 3.6 V and at fast and hot with 3.0 V |
 | `make supply-order` | start-up with VCCD before VDDA, and with VCCD left open, at the five corners |
 | `make layout-png` | doc/layout.png, a picture of the drawn output stage from build/gds/sublume_output.gds |
+| `make dac-records` | the bias and modulation DAC transfer, codes 0 to 15, at tt, ss_cold and ff_hot, with DNL and INL |
+| `make datasheet-plots` | the datasheet's curves from prbs run folders (PRBS_RUNS) and the DAC records, with gnuplot |

@@ -376,6 +376,14 @@ drivers of kit devices and its bias lines from the channel's bias block, include
   2 us was 0.3 uA (startup, ss_cold). With the smaller neutralising capacitors and the held
   common-source nodes the peak is 0.30 to 0.40 mA, below threshold (startup, every corner,
   commit 9b0f0b8). The startup bench prints both.
+- **DAC sweep read before the bias lines settled.** Stepping both codes up from 0 in 200 ns
+  windows read 0.05 uA at code 1 in bias only, and forced one below bias only at code 3
+  (dac_sweep, tt). From code 0 every bias line is off, and the DAC's 18 uA at code 1 must slew
+  several pF of gate capacitance by about a volt. The sweep now reads code 0 first, while the
+  lines are still off from the supply ramp, and then steps down from 15. Forced one at code 15,
+  entered from bias only at code 0, still read 0.13% high with 300 ns windows, so every window is
+  500 ns. The trapezoidal rule also rang the laser's series inductance from step to step by about
+  10 uA at 2 ns steps, so the bench uses Gear integration.
 - **Slicer offset at the slow corners (three attempts, not met).** The mean of each slicer input
   against vth over the second pattern period read 14.9 mV at ss_cold with 1.4 V common mode
   (prbs), against a 10 mV target. It depends on the pattern's start (11.8 mV on a zero, 6.4 mV on

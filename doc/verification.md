@@ -236,6 +236,63 @@ shoulder on the fall and the slow settling of the zero over about 1 ns that the 
 describe, and the shapes match the channel's apart from its longer latency. The junction current
 stays above 1.8 mA.
 
+## DAC transfer on the extracted output stage (make dac-records, commit 0279fd9)
+
+dac_sweep runs the whole channel with the output stage as extracted from its layout and the other
+blocks as schematics, one `signoff sim` run a corner at tt, ss_cold and ff_hot. Both codes step
+together. Code 0 is read first, in bias only and then forced one, while the bias lines are still
+off from the supply ramp. The codes then step down from 15 to 1 in bias only and again in forced
+one, one 500 ns window a code, and every current is the mean over the last 50 ns of its window.
+IMOD is the forced-one current less the bias-only current at the same code. The step is the
+endpoint fit from code 0 to code 15, and DNL and INL are in LSB of that fit, worst by magnitude
+(scripts/dac_records.tcl, tested in tests/test_dac.tcl). The full tables are in
+build/results/dac_records.txt and build/results/dac_CORNER.dat.
+
+| Corner | Transfer | Step (mA) | Against nominal | DNL (LSB) | INL (LSB) | At code 10 (mA) |
+|---|---|---|---|---|---|---|
+| tt | IBIAS | 0.18399 | +0.54% of 0.183 | 0.007 | -0.016 | 1.8370 |
+| tt | IMOD | 0.43035 | -0.84% of 0.434 | -0.019 | 0.054 | 4.3263 |
+| tt | 20 x SENSE, bias only | 0.18399 | +0.54% | 0.007 | -0.016 | 1.8370 |
+| tt | 20 x SENSE, one less bias only | 0.43011 | -0.90% | -0.021 | 0.059 | 4.3258 |
+| ss_cold | IBIAS | 0.18409 | +0.60% | 0.003 | -0.007 | 1.8397 |
+| ss_cold | IMOD | 0.43064 | -0.77% | -0.023 | 0.065 | 4.3340 |
+| ss_cold | 20 x SENSE, bias only | 0.18410 | +0.60% | 0.003 | -0.007 | 1.8398 |
+| ss_cold | 20 x SENSE, one less bias only | 0.43005 | -0.91% | -0.029 | 0.076 | 4.3328 |
+| ff_hot | IBIAS | 0.18420 | +0.66% | 0.013 | -0.031 | 1.8364 |
+| ff_hot | IMOD | 0.43025 | -0.86% | -0.016 | 0.046 | 4.3219 |
+| ff_hot | 20 x SENSE, bias only | 0.18376 | +0.41% | 0.009 | -0.019 | 1.8326 |
+| ff_hot | 20 x SENSE, one less bias only | 0.43042 | -0.82% | -0.017 | 0.045 | 4.3249 |
+
+Both DACs are monotonic at every corner. Against code times the nominal step, IBIAS is within
+0.79% at every code (ss_cold, code 1), inside the bias block's 1.5% budget, and IMOD within
+0.86% (ff_hot, code 15). The modulation step shrinks by about 3% from code 1 to code 15, which
+gives the INL bow of 0.05 to 0.07 LSB; its cause has not been traced. 20 x SENSE is within 0.04%
+of the laser current at tt and 0.10% at ss_cold at every code from 1 to 15. At ff_hot it reads
+0.88% low at code 1 in bias only and within 0.31% from code 3, because SENSE carries about
+-0.08 uA at 85 C (its reading at code 0).
+
+The bench prints settle_ua, the largest change of the laser current between the last two 50 ns
+means of a window, and the window it came from. It reads 0.31, 0.23 and 0.51 uA at tt, ss_cold
+and ff_hot, each in the forced-one window at code 1, where the lines' small-signal time constant
+is longest. Two earlier forms
+of the bench did not settle, and their figures were discarded:
+
+- Stepping both codes up from 0 with 200 ns windows (tt) read 0.05 uA at code 1 in bias only
+  against 0.18 mA, and forced one below bias only at code 3. From code 0 every bias line is off,
+  and at code 1 the DAC's 18 uA must slew several pF of gate capacitance by about a volt.
+- Stepping down from 15 with 250 and 300 ns windows (tt) settled every code but forced one at
+  code 15, which is entered from bias only at code 0. It read 9.2583 and 9.2289 mA (settle_ua
+  482 and 30 uA), against 9.2173 mA with 600 ns windows in ngspice run directly on a copy of the
+  signoff deck. With 500 ns it reads 9.2156 mA.
+- That copy also showed the laser current and SENSE ringing from step to step by about 10 uA in
+  opposite phase, from the trapezoidal rule on the laser's series inductance at 2 ns steps. The
+  bench now uses Gear integration.
+
+Code 0 reached from code 1 still carries 13.1, 12.4 and 15.1 uA in bias only and 52.3, 48.7
+and 60.7 uA forced one after 500 ns (tt, ss_cold, ff_hot), because the bias lines decay slowly
+once their DAC current is gone. The bench prints these apart (bias_only_after_one_ma,
+forced_one_after_one_ma) and takes code 0 from the start of the run, where it reads under 1 uA.
+
 ## Not run yet
 
 - Passives against transistors at the crossings (the kit's resistor and capacitor corners are

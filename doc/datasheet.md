@@ -1,0 +1,267 @@
+# Sublume datasheet
+
+Sublume is a push-pull VCSEL driver hard macro for a short-reach optical transmitter on SKY130.
+It takes a 1.25 Gb/s differential input and drives the anode of a common-cathode VCSEL with a
+programmable bias current and modulation current. It is built from g5v0d10v5 devices on a
+3.3 V analog supply, with a 1.8 V logic supply for its control pins.
+
+The output stage pushes current into the laser on a rising edge and pulls it out on a falling
+edge, so both edges of the laser's junction capacitance are driven. A PMOS dummy load takes the
+complementary current, and the current drawn from VDDA stays constant with the data. A DC test
+mode lets a production tester read the laser current through a 1:20 sense pin without optics,
+and a small sequencer on VCCD steps the test states.
+
+At the nominal codes (10 and 10) the laser carries 1.83 mA at a zero and 6.17 mA at a one. With
+a laser of 0.45 mW/mA slope above a 1.5 mA threshold this gives 0.15 mW and 2.10 mW.
+
+## Block diagram
+
+```
+ IN_P/IN_N   +----------+         +------------+  push_d, push_db  +-------------+  OUT
+ ---[100R]-->| receiver |-------->|  decision  |------------------>|   output    |-----> laser --> VPN
+             +----------+         |   stage    |  pull_d, pull_db  |   stage     |
+                                  +-----^------+------------------->+-------------+
+                                        | force, force_data         ^ vb_bias, vb_mod, vcasp,
+ BIAS_CODE, MOD_CODE,  --> level  +-----+-------+                   |  vb_pull, vcasn
+ FORCE, FORCE_DATA,        shifters| bias and   |-------------------+--> sense replica --> SENSE
+ BIAS_ONLY                 (hold) | DACs       |
+                                  +-----^-------+
+                                        IREF
+ sequencer (VCCD logic): clk, rst_n, test_en, step --> force, force_data, bias_only, sense_valid
+ vccd_ok (VDDA): holds every level shifter at its safe value while VCCD is absent
+```
+
+| Block | Function |
+|---|---|
+| receiver | on-die 100 ohm termination and a resistively loaded PMOS differential pair |
+| decision stage | AC-coupled inverter chains that restore rail-to-rail levels, the forcing gates of the DC test mode, and the four gate-line drivers |
+| output stage | the push PMOS pair, the pull NMOS pair, the standing sources of the laser and dummy branches, and the PMOS dummy load to VPN |
+| bias and DACs | the IREF mirror and two 4-bit binary DACs, the bias lines of the output stage and the sense replica |
+| sense replica | 1:20 replicas of the laser branch with a loop that holds their drain at V(OUT), feeding SENSE |
+| level shifters and vccd_ok | VCCD to VDDA shifters for every control pin, held at their safe values while VCCD is below about 1.2 V |
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply |
+| VCCD | supply | 1.62 to 1.98 V | logic supply, low side of the level shifters |
+| VSS | supply | 0 V | ground |
+| VPN | supply | -0.4 V | laser cathode and dummy-load return |
+| IN_P, IN_N | input | 400 mVpp differential, common mode 1.0 to 1.4 V | data, from 50 ohm per side into the on-die 100 ohm termination |
+| IREF | input | 100 uA into the pin | reference current |
+| BIAS_CODE[3:0] | input | VCCD | bias current, 0.183 mA a step, nominal code 10 (1.83 mA) |
+| MOD_CODE[3:0] | input | VCCD | modulation current, 0.434 mA a step, nominal code 10 (4.34 mA) |
+| FORCE, FORCE_DATA, BIAS_ONLY | input | VCCD | DC test controls, normally driven by the sequencer |
+| OUT | output | 1.2 to 1.8 V | laser anode |
+| SENSE | output | held at 1.2 V by the tester | laser current divided by 20 |
+
+The sequencer is a separate synthesised block on VCCD with these pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz clock |
+| rst_n | input | reset, asserted asynchronously and released on a clock edge |
+| test_en | input | enters the DC test mode when high, asynchronous to clk |
+| step | input | each rising edge advances to the next test state, asynchronous to clk |
+| force, force_data, bias_only | output | to FORCE, FORCE_DATA and BIAS_ONLY of the driver |
+| sense_valid | output | asserted 32 clock cycles after each test state is entered |
+
+## Modes
+
+| Mode | FORCE | FORCE_DATA | BIAS_ONLY | Laser current |
+|---|---|---|---|---|
+| normal | 0 | x | 0 | follows the data |
+| bias only | 1 | 0 | 1 | IBIAS |
+| forced one | 1 | 1 | 0 | IBIAS + IMOD |
+| forced zero | 1 | 0 | 0 | IBIAS |
+
+In normal mode the laser carries IBIAS at a zero and IBIAS + IMOD at a one. The forcing gates
+sit after the decision stage's AC coupling, so a forced state holds for as long as you need.
+BIAS_ONLY turns every modulation DAC bit off, while forced zero keeps the modulation current
+flowing in the dummy branch, so the two states give the same laser current by different paths.
+
+While VCCD is below about 1.2 V, vccd_ok holds every level shifter output at 0. The codes then
+read 0, FORCE reads 0, the bias block turns the modulation off, and the laser stays below
+threshold while VDDA ramps. Bring VCCD up after VDDA. With VCCD up first the codes are live as
+VDDA rises, and the junction current overshoots to 7 to 11 mA for about 100 ns while the
+decision stage resolves its idle state.
+
+Hold SENSE only once VDDA is up. With VDDA at 0 V a tester holding the pin at 1.2 V drives a
+few microamperes into it through the pass device's drain-to-well diode.
+
+## DC test sequence
+
+The tester holds SENSE at 1.2 V and reads the current into the pin. The sequencer steps the
+driver through three states, and each reading is taken once sense_valid is high.
+
+1. Hold the inputs idle, release rst_n, and raise test_en. The driver enters bias only.
+2. Wait for sense_valid (32 cycles, 640 ns at 50 MHz) and read SENSE, which is IBIAS / 20.
+3. Give step a rising edge. It passes a two-flop synchroniser, and the driver enters forced one.
+   Wait for sense_valid and read (IBIAS + IMOD) / 20.
+4. Give step another rising edge for forced zero, wait for sense_valid and read IBIAS / 20
+   again. This reading is the standing source less the pull tail, so it also screens the pull
+   branch.
+5. A third edge of step returns to bias only. Lower test_en to return to normal mode.
+
+At the nominal codes the readings are 91.5 uA, 308.5 uA and 91.5 uA, and the specification's
+screen is ±5% on the forced-one and forced-zero readings. The testbench that checks this
+(dctest) raises test_en 100 ns after reset, steps at 900 and 1700 ns, and reads each state over
+the 80 ns before the next step.
+
+## Electrical characteristics
+
+Every figure in this section is from `signoff run signoff/sublume.toml` at commit f7c8262, its
+run folder's spec/values.csv, and the prbs, dctest and startup run logs of the same run. The
+output stage was simulated as extracted from its layout (capacitance only), and the other blocks
+as schematics. The laser is the bench model of the specification (no temperature dependence).
+Unless a row says otherwise, the codes are 10 and 10, IREF is 100 uA, and the input is PRBS7 at
+1.25 Gb/s, 400 mVpp differential from 50 ohm sources with 100 ps edges.
+
+| Corner | Process | VDDA | VCCD | Temperature |
+|---|---|---|---|---|
+| tt (typical) | typical | 3.3 V | 1.8 V | 27 C |
+| ss_cold | slow, high R and C | 3.0 V | 1.62 V | 0 C |
+| ss_hot | slow, high R and C | 3.0 V | 1.62 V | 85 C |
+| ff_cold | fast, low R and C | 3.6 V | 1.98 V | 0 C |
+| ff_hot | fast, low R and C | 3.6 V | 1.98 V | 85 C |
+
+Where a figure was taken at both input common modes (1.0 and 1.4 V), each corner's column gives
+the worse of the two, and min and max are over all ten runs. The typical value is the tt column.
+Power is a locked row at tt only, so its other corners are read from the prbs run logs of the
+same run.
+
+| Parameter | Unit | tt (typ) | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Specification |
+|---|---|---|---|---|---|---|---|---|---|
+| optical one level | mW | 2.112 | 2.126 | 2.127 | 2.097 | 2.100 | 2.097 | 2.127 | |
+| optical zero level | mW | 0.156 | 0.157 | 0.151 | 0.156 | 0.152 | 0.151 | 0.157 | |
+| optical rise, 10 to 90% | ps | 158.2 | 171.9 | 216.1 | 143.6 | 175.0 | 143.0 | 216.1 | at most 300 |
+| optical fall, 90 to 10% | ps | 158.8 | 156.9 | 177.3 | 254.1 | 151.6 | 151.0 | 254.1 | at most 300 |
+| edge asymmetry, \|tr − tf\| / mean | % | 1.2 | 9.3 | 19.7 | 56.0 (unmet) | 14.7 | 0.1 | 56.0 | at most 20 |
+| eye width at the mean level | UI | 0.975 | 0.945 | 0.918 | 0.980 | 0.961 | 0.918 | 0.980 | at least 0.6 |
+| bit errors over one PRBS7 period | bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| overshoot of the light above the one | % of swing | 5.8 | 8.1 | 6.8 | 4.4 | 3.6 | 3.5 | 8.1 | at most 20 (project) |
+| least junction current | mA | 1.827 | 1.819 | 1.689 | 1.824 | 1.826 | 1.689 | 1.828 | at least 1.5 (project) |
+| slicer input offset | mV | 9.0 | 11.4 (unmet) | 10.2 (unmet) | 7.2 | 6.7 | 6.4 | 11.4 | at most 10 (project) |
+| power from every supply, laser included | mW | 59.8 | 52.1 | 52.6 | 68.1 | 69.1 | 51.8 | 69.1 | at most 90 at tt |
+| SENSE, bias only | uA | 91.85 | 91.99 | 92.01 | 91.66 | 91.63 | 91.63 | 92.01 | |
+| SENSE, forced one | uA | 308.14 | 308.63 | 308.75 | 307.42 | 307.87 | 307.42 | 308.75 | 293.1 to 323.9 |
+| SENSE, forced zero | uA | 91.32 | 91.47 | 91.53 | 91.12 | 91.24 | 91.12 | 91.53 | 86.9 to 96.1 |
+| sense loop phase margin, worst state | deg | 80.9 | 82.2 | 82.3 | 79.7 | 80.1 | 79.7 | 82.3 | at least 60 |
+| start-up, later supply at 90% to settled | ns | 60.2 | 147.4 | 68.5 | 36.1 | 0.0 | 0.0 | 147.4 | at most 1000 |
+| eye width at 2.5 Gb/s | UI | 0.235 | 0.778 | 0.748 | 0.343 | 0.168 | 0.168 | 0.778 | at least 0.52 (stretch, unmet) |
+
+The slicer offset at ss_hot misses at vcm 1.4 only (9.35 mV at vcm 1.0). Start-up at ff_hot
+reads 0 because the laser current, SENSE and the decision threshold had settled before VCCD
+reached 90%. Power is specified at tt alone, and the other corners are given for your supply
+budget.
+
+Mismatch is specified at ss_cold (3.0 V, slow, 0 C). Over 40 fixed-seed samples of the same run
+the modulation current has a sigma of 0.027 mA against the specification's 0.130 mA (3% of
+4.34 mA), untrimmed. SENSE spans 303.13 to 313.98 uA forced one and 88.50 to 94.25 uA forced zero
+as mean ± 3 sigma, inside both ±5% windows.
+
+### DAC transfer
+
+These figures are from `make dac-records` (bench dac_sweep) at commit 0279fd9, on the same
+netlists (extracted output stage, other blocks as schematics), at tt, ss_cold and ff_hot. Both
+codes were stepped together, so the forced-one current at code N is IBIAS and IMOD both at code
+N. The step is the endpoint fit from code 0 to code 15, and DNL and INL are in LSB of that fit.
+IMOD is the forced-one current less the bias-only current.
+
+| Parameter | Unit | tt (typ) | ss_cold | ff_hot | Specification |
+|---|---|---|---|---|---|
+| IBIAS at code 10 | mA | 1.8370 | 1.8397 | 1.8364 | 1.83 |
+| IMOD at code 10 | mA | 4.3263 | 4.3340 | 4.3219 | 4.34 |
+| bias step | mA | 0.18399 | 0.18409 | 0.18420 | 0.183 |
+| modulation step | mA | 0.43035 | 0.43064 | 0.43025 | 0.434 |
+| bias DAC DNL, worst | LSB | 0.007 | 0.003 | 0.013 | |
+| bias DAC INL, worst | LSB | -0.016 | -0.007 | -0.031 | |
+| modulation DAC DNL, worst | LSB | -0.019 | -0.023 | -0.016 | |
+| modulation DAC INL, worst | LSB | 0.054 | 0.065 | 0.046 | |
+| 20 x SENSE against the laser current, worst over codes 1 to 15 | % | -0.04 | -0.10 | -0.88 | |
+
+Both DACs are monotonic at every code at all three corners. At ff_hot the worst SENSE error is at
+code 1 in bias only, where SENSE carries an offset of about -0.08 uA at 85 C (seen at code 0),
+and it is within 0.31% from code 3 upwards. The modulation step shrinks by about 3% from code 1
+(0.436 mA at tt) to code 15 (0.422 mA), which gives its INL a bow of about 0.06 LSB. Its cause has
+not been traced.
+
+A code change settles within 500 ns when you step down, and at tt it takes about 350 ns from bias
+only at code 0 to forced one at code 15. Stepping up from code 0 is slower, because the bias lines must
+first slew on a few tens of uA, and a code of 0 reached from code 1 still leaves 13 to 15 uA of
+bias current (50 to 61 uA forced one) after 500 ns. The level shifters hold every code at 0
+until VCCD is up, so code 0 after power-up is clean (under 1 uA).
+
+## Curves
+
+### Optical eye
+
+![Optical eye at tt, ss_hot and ff_cold](eye.png)
+
+Light from the laser model over the second PRBS7 period, folded on two UI around the mean-level
+crossings, from the prbs runs of the signoff run at commit f7c8262 with the output stage
+extracted from its layout and the other blocks as schematics. tt (vcm 1.2 V) is the typical eye,
+ss_hot (vcm 1.0 V) the narrowest, and ff_cold (vcm 1.4 V) the slowest fall, with its tail just
+above the 10% point that makes the asymmetry miss. The dashed line is the mean level.
+
+### Laser current and SENSE against the codes
+
+![Laser current and 20 x SENSE against the codes](dac_transfer.png)
+
+Laser current in bias only and forced one (lines) and 20 x SENSE (circles) at tt, ss_cold and
+ff_hot, from the DAC records above (extracted output stage, other blocks as schematics, commit
+0279fd9).
+
+### DAC linearity
+
+![DNL and INL of both DACs](dac_linearity.png)
+
+DNL and INL of the bias and modulation DACs, endpoint fit, from the same records.
+
+### Power against corner
+
+![Power against corner](power.png)
+
+Mean power from every supply over the second PRBS7 period, laser and IREF included, at both
+input common modes, from the prbs runs of the signoff run at commit f7c8262 (extracted output
+stage, other blocks as schematics). The 90 mW limit applies at tt.
+
+### Layout
+
+![Output stage layout](layout.png)
+
+The drawn output stage, 178,610 um², with the laser and dummy branches of the push pair, the
+pull pair and the standing sources placed common-centroid (ABBA with dummies at the ends). This
+is the extracted layout used for every figure above. The other blocks have no layout in this
+edition.
+
+## Model
+
+The timed real-number SystemVerilog model of the channel is not built yet, so the model's
+characteristics are not in this edition.
+
+## Open items
+
+These rows are still open in the signoff pending list at this edition.
+
+| Item | State |
+|---|---|
+| edge asymmetry | 56.0% at ff_cold against 20%, from the slow tail of the fall |
+| slicer offset | 11.4 mV at ss_cold against 10 mV, cause not traced yet |
+| model and its rise-time row | the model is not built yet, nor the circuit fault that moves one of its figures |
+| crossings of passives and transistors | slow devices with low R and C, and the reverse, not run yet |
+| crossings of supply and temperature | at ss_cold with 3.6 V and ff_hot with 3.0 V (schematic) the edge asymmetry misses, and at ff_hot with 3.0 V the junction floor reads 1.497 mA |
+| VCCD before VDDA | the junction current overshoots to 7 to 11 mA for about 100 ns |
+| 2.5 Gb/s stretch row | 0.168 UI at ff_hot against 0.52 UI |
+
+## Regenerating the curves
+
+You need gnuplot (Debian's gnuplot-nox). `make dac-records` reruns the DAC sweep at tt, ss_cold
+and ff_hot and writes build/results/dac_CORNER.dat. `make datasheet-plots` draws eye.png,
+power.png, dac_transfer.png and dac_linearity.png from the prbs run folders in PRBS_RUNS (by
+default build/signoff/sublume/spec/prbs, which every signoff run empties and refills) and the
+records in DAC_RESULTS (by default build/results), and prints the folders it read. The curves in
+this edition were drawn by `make datasheet-plots PRBS_RUNS=FOLDER`, where FOLDER held a copy of
+light.txt, post.log and run.log from every prbs run folder of the signoff run at commit f7c8262,
+and from the DAC records of commit 0279fd9. doc/layout.png is drawn by `make layout-png`.
