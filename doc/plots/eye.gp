@@ -18,6 +18,15 @@ stop = start + 127 * ui
 figure(run, name) = system(sprintf("sed -n 's/^%s = //p' %s/post.log | head -1", name, run))
 delay(run) = system(sprintf("sed -n 's/.*latency \\([-0-9.]*\\) UI.*/\\1/p' %s/post.log | head -1", run))
 
+# Check every run before the picture is opened
+do for [index = 1:count] {
+    run = word(runs, index)
+    if (delay(run) eq "" || figure(run, "eye_ui") eq "") {
+        print sprintf("eye: %s/post.log has no latency or eye_ui", run)
+        exit status 1
+    }
+}
+
 set terminal pngcairo size 360 * count,320 font ",9" noenhanced
 set output picture
 set multiplot layout 1,count
@@ -33,10 +42,6 @@ do for [index = 1:count] {
     run = word(runs, index)
     latency = delay(run)
     eye = figure(run, "eye_ui")
-    if (latency eq "" || eye eq "") {
-        print sprintf("eye: %s/post.log has no latency or eye_ui", run)
-        exit status 1
-    }
     name = system(sprintf("basename %s | sed -e 's/_vcm_/, vcm /' -e 's/$/ V/'", run))
     print sprintf("eye: %s, eye %s UI", run, eye)
 
