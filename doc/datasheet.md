@@ -1,8 +1,8 @@
 # Sublume datasheet
 
 Sublume is a push-pull VCSEL driver hard macro for a short-reach optical transmitter on SKY130.
-It takes a 1.25 Gb/s differential input and drives the anode of a common-cathode VCSEL with a
-programmable bias current and modulation current. It is built from g5v0d10v5 devices on a
+It takes a 1.25 Gb/s differential input and drives the anode of a VCSEL, whose cathode sits at
+VPN (-0.4 V), with a programmable bias current and modulation current. It is built from g5v0d10v5 devices on a
 3.3 V analog supply, with a 1.8 V logic supply for its control pins.
 
 The output stage pushes current into the laser on a rising edge and pulls it out on a falling
@@ -203,7 +203,8 @@ Light from the laser model over the second PRBS7 period, folded on two UI around
 crossings, from the prbs runs of the signoff run at commit f7c8262 with the output stage
 extracted from its layout and the other blocks as schematics. tt (vcm 1.2 V) is the typical eye,
 ss_hot (vcm 1.0 V) the narrowest, and ff_cold (vcm 1.4 V) the slowest fall, with its tail just
-above the 10% point that makes the asymmetry miss. The dashed line is the mean level.
+above the 10% point that makes the asymmetry miss. The dashed line is the mean level. ngspice's
+devices are silent in transient, so the eye holds the deterministic jitter alone.
 
 ### Laser current and SENSE against the codes
 
