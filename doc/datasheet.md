@@ -239,8 +239,27 @@ edition.
 
 ## Model
 
-The timed real-number SystemVerilog model of the channel is not built yet, so the model's
-characteristics are not in this edition.
+rtl/sublume_model.sv is a timed real-number SystemVerilog model of the channel with its laser,
+for Icarus, with the same DC test modes and SENSE. Its levels, delays and edge time constants are
+characterised at the corner by the model bench (`signoff sim signoff/sublume.toml model`), which
+simulates the channel with the extracted output stage and writes the model's parameters. The
+model's figures below are from that bench at commit 1d91baf, against the transistors' prbs runs on
+the same netlists (tt at vcm 1.2 at commit 72aaf6d, ss_cold at vcm 1.0 and 1.4 from the signoff
+run at commit f7c8262).
+
+| Parameter | Unit | Model, tt | Transistors, tt | Model, ss_cold | Transistors, ss_cold |
+|---|---|---|---|---|---|
+| optical rise, 10 to 90% | ps | 147.00 | 157.25 | 148.08 | 171.69 to 171.89 |
+| optical fall, 90 to 10% | ps | 156.19 | 158.71 | 154.80 | 156.54 to 156.87 |
+| eye width | UI | 0.994 | 0.975 | 0.982 | 0.945 |
+| light at a one | mW | 2.099 | 2.112 | 2.104 | |
+| light at a zero | mW | 0.147 | 0.156 | 0.149 | |
+
+The model's rise is 6.5% below the transistors' at tt, within the 15% that the specification
+allows, and 13.8% below at ss_cold, where no row compares them. Its edges are first order, so it
+leaves out the shoulder on the fall, the overshoot of the one and the slow settling of the zero,
+and it has no AC coupling, so it says nothing about baseline wander or about the channel above
+1.25 Gb/s.
 
 ## Open items
 
@@ -250,9 +269,8 @@ These rows are still open in the signoff pending list at this edition.
 |---|---|
 | edge asymmetry | 56.0% at ff_cold against 20%, from the slow tail of the fall |
 | slicer offset | 11.4 mV at ss_cold against 10 mV, cause not traced yet |
-| model and its rise-time row | the model is not built yet, nor the circuit fault that moves one of its figures |
 | crossings of passives and transistors | slow devices with low R and C, and the reverse, not run yet |
-| crossings of supply and temperature | at ss_cold with 3.6 V and ff_hot with 3.0 V (schematic) the edge asymmetry misses, and at ff_hot with 3.0 V the junction floor reads 1.497 mA |
+| crossings of supply and temperature | on the extracted stage, at ss_cold with 3.6 V the fall takes 377.5 ps (94.1% asymmetry) and at ff_hot with 3.0 V the asymmetry is 32.6% |
 | VCCD before VDDA | the junction current overshoots to 7 to 11 mA for about 100 ns |
 | 2.5 Gb/s stretch row | 0.168 UI at ff_hot against 0.52 UI |
 
