@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by hand, and each finding below was shown with a failing case. No limit was eased
-for any of them. The last column names the test or run that covers the case, and says where that
-test is still to come.
+for any of them. The last column names the test or run that covers the case, and says what is
+still open.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,9 @@ test is still to come.
        offset (at most 10 mV).
      - prbs prints offset_mv at every corner. ``make r2-start`` runs prbs at ss_cold with the
        pattern starting on a one and on a zero, and ``make r2-settle`` runs prbs at ss_hot after
-       1.2 us of settling.
+       1.2 us of settling. The offset still misses at vcm 1.4 (11.42 mV at ss_cold and 10.17 mV
+       at ss_hot on the extracted stage, commit f7c8262), and most of it is not the coupling's
+       settling, so that row is open.
    * - R3
      - The channel latency moves by over 100 ps across corners, so crossings at 0.97 and 0.03 UI
        read as a closed eye when folded from a fixed origin.
@@ -61,7 +63,8 @@ test is still to come.
        VCCD is below about 1.2 V, and the bias block turns the modulation off on hold itself. The
        startup bench ramps VDDA first and VCCD 1 us later.
      - startup prints ipeak_vccd_off_ma and settle_ns at every corner. ``make supply-order`` runs
-       the channel with VCCD first and with VCCD open at every corner.
+       the channel with VCCD first and with VCCD open at every corner. With VCCD first the
+       junction current still overshoots to 7.0 to 10.7 mA for about 100 ns, which is open.
    * - R6
      - Forty long runs at the 5-minute cap, plus mismatch, faults and the layout's checks, exceed
        240 core-minutes.
