@@ -35,7 +35,9 @@ outside CI on an 8-core machine over the five corners (tt at 3.3 V and 27 C, ss_
 only), and the other blocks as schematics, which signoff reports as "met on the schematic" because
 they have no layout. The sequencer rows come from Icarus and the routed flow. The run ended
 SIGNOFF FAIL only because the edge asymmetry at ff_cold is not on the pending list at that commit;
-it is listed now.
+it is listed now. The CI run at commit 6cc4084 (clean clone) gave every one of these figures
+again exactly, added the model rows and the sequencer bench around the model, and ended
+SIGNOFF OPEN.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
@@ -51,7 +53,7 @@ it is listed now.
 | sense_loop_margin | at least 60 deg | 79.7 deg | ff_cold | extracted output stage |
 | startup | at most 1000 ns | 147 ns | ss_cold | extracted output stage |
 | rise_typical | at most 300 ps | 157.3 ps | tt, vcm 1.2 | extracted output stage |
-| sequencer_bench, sequencer_checks | 0 failures, at least 1 check | 0 failures in 57317 checks | Icarus | RTL |
+| sequencer_bench, sequencer_checks | 0 failures, at least 1 check | 0 failures in 58293 checks (CI run at 6cc4084) | Icarus | RTL and model |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | RTL |
 | sequencer_setup, sequencer_hold | at least 0 ns | 13.97 ns, 0.089 ns | slow and fast Liberty | routed |
 | sequencer_route | 0 violations | 0 | routed | routed |
@@ -60,7 +62,7 @@ it is listed now.
 | sense_one_mismatch (project row) | mean ± 3 sigma in 293.1 to 323.9 uA | 303.13 to 313.98 uA | ss_cold, 40 samples | extracted output stage |
 | sense_zero_mismatch (project row) | mean ± 3 sigma in 86.9 to 96.1 uA | 88.50 to 94.25 uA | ss_cold, 40 samples | extracted output stage |
 | slicer_offset (project row) | at most 10 mV | 11.42 mV, not met | ss_cold, vcm 1.4 | extracted output stage |
-| model_rise | at most 300 ps, within 15% of rise_typical | 147.0 ps, 6.5% below rise_typical (`signoff sim` at commit 1d91baf, not yet in a signoff run) | tt | model, characterised on the extracted output stage |
+| model_rise | at most 300 ps, within 15% of rise_typical | 147.0 ps, 6.5% below rise_typical (CI run at 6cc4084) | tt | model, characterised on the extracted output stage |
 | rise and fall stretch | at most 230 ps | 254.1 ps, not met | ff_cold, vcm 1.4 | extracted output stage |
 | eye_width_2g5 (stretch) | at least 0.52 UI | 0.168 UI, not met | ff_hot (0.17 to 0.78 UI over the corners) | extracted output stage |
 
@@ -92,8 +94,9 @@ thread (its deck from the run at commit f7c8262, rerun alone), against the 2.5 C
 design review R6, and Magic's extraction adds about 30 s once per run. The run of
 `signoff/sublume.toml` took 10.3 minutes of wall time and 60 CPU minutes on 8 cores, faults
 included, and the run of `signoff/sublume_core.toml` at commit 49cd662 took 2.4 minutes. The
-whole of CI (`.ci/run` on a clean clone at commit 3b021bd) took 13.7 minutes of wall time and 74
-CPU minutes on 8 cores, against the 30 minutes of design review R6.
+whole of CI (`.ci/run` on a clean clone at commit 6cc4084, with the model bench and its fault)
+took 15.4 minutes of wall time and 88 CPU minutes on 8 cores, against the 30 minutes of design
+review R6.
 
 ## Getting started
 

@@ -115,7 +115,8 @@ Every figure in this section is from `signoff run signoff/sublume.toml` at commi
 run folder's spec/values.csv, and the prbs, dctest and startup run logs of the same run. The
 output stage was simulated as extracted from its layout (capacitance only), and the other blocks
 as schematics. The laser is the bench model of the specification (no temperature dependence).
-Unless a row says otherwise, the codes are 10 and 10, IREF is 100 uA, and the input is PRBS7 at
+The CI run at commit 6cc4084 (`.ci/run` on a clean clone) gave every value of that spec/values.csv
+again exactly. Unless a row says otherwise, the codes are 10 and 10, IREF is 100 uA, and the input is PRBS7 at
 1.25 Gb/s, 400 mVpp differential from 50 ohm sources with 100 ps edges.
 
 | Corner | Process | VDDA | VCCD | Temperature |
