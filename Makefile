@@ -142,3 +142,17 @@ datasheet-plots:
 	gnuplot -c doc/plots/eye.gp doc/eye.png $(PRBS_RUNS)/tt_vcm_1.2 $(PRBS_RUNS)/ss_hot_vcm_1.0 $(PRBS_RUNS)/ff_cold_vcm_1.4
 	gnuplot -c doc/plots/power.gp $(PRBS_RUNS) doc/power.png
 	gnuplot -c doc/plots/dac.gp $(DAC_RESULTS) doc/dac_transfer.png doc/dac_linearity.png
+
+# Passives against the transistors: slow devices with low R and C at 3.0 V and 85 C, fast devices
+# with high R and C at 3.6 V and 0 C
+CROSS_CONFIG := build/crossings/sublume_crossings.toml
+CROSS_CORNERS := ss_hot_lowrc ff_cold_highrc
+.PHONY: crossings-passives
+crossings-passives: all
+	mkdir -p build/results
+	tclsh scripts/crossings_config.tcl $(CROSS_CONFIG)
+	set -o pipefail; for corner in $(CROSS_CORNERS); do \
+	    signoff sim $(CROSS_CONFIG) prbs --corner $$corner --at vcm=1.4 || exit 1; \
+	    for bench in dctest imod sense_loop startup; do \
+	        signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; \
+	done 2>&1 | tee build/results/crossings_passives.txt

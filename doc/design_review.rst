@@ -24,9 +24,10 @@ still open.
        share and pull within 0.5% of IMOD/2 of each other, each replica ratio within 0.5%.
      - The bias block bench (``make bias-corners``) prints the share, the pull tail and their
        difference at every corner. dctest runs at every corner in signoff. ``make crossings`` runs
-       the block benches slow and cold at 3.6 V and fast and hot at 3.0 V. The passives against
-       the transistors (slow devices with low resistance and capacitance, and the reverse) are
-       still to come.
+       the block benches slow and cold at 3.6 V and fast and hot at 3.0 V, and ``make
+       crossings-passives`` the channel with the passives against the transistors, where SENSE
+       holds (307.4 to 308.9 uA and 91.1 to 91.5 uA) but the edge asymmetry and the slicer offset
+       miss, which is open.
    * - R2
      - prbs at ss_cold with the pattern running from t = 0. The coupling capacitors start 0.3 V
        away from the pattern mean and still hold 0.16 V at the second period.

@@ -226,6 +226,7 @@ Longer runs are make targets, and their results are kept in doc/verification.md.
 | `make codes-corners` | prbs at codes 0 and 0 and at codes 15 and 15, at ss_cold and ff_hot |
 | `make r4-codes15` | codes 15 and 15 at ss_cold, with every output device's saturation margin |
 | `make crossings` | every block bench at slow and cold with 3.6 V and at fast and hot with 3.0 V |
+| `make crossings-passives` | the channel benches with slow devices and low R and C at 3.0 V and 85 C, and the reverse at 3.6 V and 0 C |
 | `make supply-order` | start-up with VCCD before VDDA, and with VCCD left open, at the five corners |
 | `make layout-png` | doc/layout.png, a picture of the drawn output stage from build/gds/sublume_output.gds |
 | `make model-long` | the model bench at tt, then the model alone on PRBS15 at 1.25 and 2.5 Gb/s with its parameters |

@@ -180,6 +180,24 @@ neutralising caps are mirrored about the rows' centre. The extracted wiring give
 the dummy node 435 fF, 68 fF of it to vpn around the dummy load (layout of commit a872a93, which
 the run above draws unchanged).
 
+## Passives against the transistors (make crossings-passives, commit 4ffb299)
+
+The target writes a configuration with two more corners from signoff/sublume.toml
+(scripts/crossings_config.tcl) and runs prbs at vcm 1.4, dctest, imod, sense_loop and startup at
+each, on the extracted output stage. ss_hot_lowrc has slow devices with low resistance and
+capacitance at 3.0 V and 85 C, and ff_cold_highrc fast devices with high resistance and
+capacitance at 3.6 V and 0 C.
+
+| Corner | tr (ps) | tf (ps) | Asymmetry (%) | Eye (UI) | Offset (mV) | Overshoot (%) | Least junction (mA) | SENSE one, zero (uA) | Loop margin (deg) | Start-up (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_lowrc | 219.55 | 175.70 | 22.19 | 0.894 | 6.17 | 6.25 | 1.826 | 308.79, 91.54 | 81.4 | 38.4 |
+| ff_cold_highrc | 137.91 | 147.32 | 6.60 | 0.953 | 11.31 | 5.49 | 1.823 | 307.39, 91.11 | 80.6 | 98.8 |
+
+Neither run had a bit error. The asymmetry misses at ss_hot_lowrc, where the rise is slow as at
+ss_hot, and the slicer offset misses at ff_cold_highrc. The fall at ff_cold_highrc has no tail
+(147.3 ps against 254.1 ps at ff_cold with its own resistance and capacitance), which was not
+traced further.
+
 ## Output core on the extracted layout (signoff/sublume_core.toml, bench core, commit ab190ca)
 
 The core bench drives the drawn output stage, as extracted by signoff, into the laser model. It is
@@ -356,6 +374,4 @@ forced_one_after_one_ma) and takes code 0 from the start of the run, where it re
 
 ## Not run yet
 
-- Passives against transistors at the crossings (the kit's resistor and capacitor corners are
-  tied to the process corner in every run here).
 - Mismatch on the bias block alone.
