@@ -270,7 +270,7 @@ These rows are still open in the signoff pending list at this edition.
 |---|---|
 | edge asymmetry | 56.0% at ff_cold against 20%, from the slow tail of the fall |
 | slicer offset | 11.4 mV at ss_cold against 10 mV, cause not traced yet |
-| crossings of passives and transistors | slow devices with low R and C, and the reverse, not run yet |
+| crossings of passives and transistors | slow devices with low R and C at 3.0 V and 85 C miss the edge asymmetry (22.2%), and fast devices with high R and C at 3.6 V and 0 C the slicer offset (11.3 mV) |
 | crossings of supply and temperature | on the extracted stage, at ss_cold with 3.6 V the fall takes 377.5 ps (94.1% asymmetry) and at ff_hot with 3.0 V the asymmetry is 32.6% |
 | VCCD before VDDA | the junction current overshoots to 7 to 11 mA for about 100 ns |
 | 2.5 Gb/s stretch row | 0.168 UI at ff_hot against 0.52 UI |
