@@ -143,6 +143,13 @@ datasheet-plots:
 	gnuplot -c doc/plots/power.gp $(PRBS_RUNS) doc/power.png
 	gnuplot -c doc/plots/dac.gp $(DAC_RESULTS) doc/dac_transfer.png doc/dac_linearity.png
 
+# Characteristics table of the datasheet from a whole signoff run
+SHEET_RUN ?= build/signoff/sublume
+SHEET_RUN_NAME ?= the signoff run in $(SHEET_RUN)
+.PHONY: datasheet-table
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl $(SHEET_RUN) doc/datasheet.md "$(SHEET_RUN_NAME)"
+
 # Passives against the transistors: slow devices with low R and C at 3.0 V and 85 C, fast devices
 # with high R and C at 3.6 V and 0 C
 CROSS_CONFIG := build/crossings/sublume_crossings.toml

@@ -132,25 +132,30 @@ the worse of the two, and min and max are over all ten runs. The typical value i
 Power is a locked row at tt only, so its other corners are read from the prbs run logs of the
 same run.
 
+<!-- characteristics: begin -->
+<!-- written by scripts/datasheet_table.tcl from the signoff run at commit f7c8262; edit the script, not the table -->
+
 | Parameter | Unit | tt (typ) | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Specification |
 |---|---|---|---|---|---|---|---|---|---|
-| optical one level | mW | 2.112 | 2.126 | 2.127 | 2.097 | 2.100 | 2.097 | 2.127 | |
-| optical zero level | mW | 0.156 | 0.157 | 0.151 | 0.156 | 0.152 | 0.151 | 0.157 | |
+| optical one level | mW | 2.112 | 2.126 | 2.127 | 2.097 | 2.100 | 2.097 | 2.127 |  |
+| optical zero level | mW | 0.156 | 0.157 | 0.151 | 0.156 | 0.152 | 0.151 | 0.157 |  |
 | optical rise, 10 to 90% | ps | 158.2 | 171.9 | 216.1 | 143.6 | 175.0 | 143.0 | 216.1 | at most 300 |
 | optical fall, 90 to 10% | ps | 158.8 | 156.9 | 177.3 | 254.1 | 151.6 | 151.0 | 254.1 | at most 300 |
-| edge asymmetry, \|tr − tf\| / mean | % | 1.2 | 9.3 | 19.7 | 56.0 (unmet) | 14.7 | 0.1 | 56.0 | at most 20 |
+| edge asymmetry, \|tr − tf\| / mean | % | 1.2 | 9.3 | 19.7 | 56.0 | 14.7 | 0.1 | 56.0 | at most 20, unmet in 2 of 10 runs |
 | eye width at the mean level | UI | 0.975 | 0.945 | 0.918 | 0.980 | 0.961 | 0.918 | 0.980 | at least 0.6 |
-| bit errors over one PRBS7 period | bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bit errors over one PRBS7 period | bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | at most 0 |
 | overshoot of the light above the one | % of swing | 5.8 | 8.1 | 6.8 | 4.4 | 3.6 | 3.5 | 8.1 | at most 20 (project) |
-| least junction current | mA | 1.827 | 1.819 | 1.689 | 1.824 | 1.826 | 1.689 | 1.828 | at least 1.5 (project) |
-| slicer input offset | mV | 9.0 | 11.4 (unmet) | 10.2 (unmet) | 7.2 | 6.7 | 6.4 | 11.4 | at most 10 (project) |
+| least junction current | mA | 1.827 | 1.819 | 1.689 | 1.824 | 1.826 | 1.689 | 1.827 | at least 1.5 (project) |
+| slicer input offset | mV | 9.0 | 11.4 | 10.2 | 7.2 | 6.7 | 6.4 | 11.4 | at most 10 (project), unmet in 3 of 10 runs |
 | power from every supply, laser included | mW | 59.8 | 52.1 | 52.6 | 68.1 | 69.1 | 51.8 | 69.1 | at most 90 at tt |
-| SENSE, bias only | uA | 91.85 | 91.99 | 92.01 | 91.66 | 91.63 | 91.63 | 92.01 | |
-| SENSE, forced one | uA | 308.14 | 308.63 | 308.75 | 307.42 | 307.87 | 307.42 | 308.75 | 293.1 to 323.9 |
-| SENSE, forced zero | uA | 91.32 | 91.47 | 91.53 | 91.12 | 91.24 | 91.12 | 91.53 | 86.9 to 96.1 |
+| SENSE, bias only | uA | 91.85 | 91.99 | 92.01 | 91.66 | 91.63 | 91.63 | 92.01 |  |
+| SENSE, forced one | uA | 308.14 | 308.63 | 308.75 | 307.42 | 307.87 | 307.42 | 308.75 | 293.075 to 323.925 |
+| SENSE, forced zero | uA | 91.32 | 91.47 | 91.53 | 91.12 | 91.24 | 91.12 | 91.53 | 86.925 to 96.075 |
 | sense loop phase margin, worst state | deg | 80.9 | 82.2 | 82.3 | 79.7 | 80.1 | 79.7 | 82.3 | at least 60 |
 | start-up, later supply at 90% to settled | ns | 60.2 | 147.4 | 68.5 | 36.1 | 0.0 | 0.0 | 147.4 | at most 1000 |
-| eye width at 2.5 Gb/s | UI | 0.235 | 0.778 | 0.748 | 0.343 | 0.168 | 0.168 | 0.778 | at least 0.52 (stretch, unmet) |
+| eye width at 2.5 Gb/s | UI | 0.235 | 0.778 | 0.748 | 0.343 | 0.168 | 0.168 | 0.778 | at least 0.52 (stretch), unmet in 3 of 5 runs |
+
+<!-- characteristics: end -->
 
 The slicer offset at ss_hot misses at vcm 1.4 only (9.35 mV at vcm 1.0). Start-up at ff_hot
 reads 0 because the laser current, SENSE and the decision threshold had settled before VCCD
