@@ -36,7 +36,7 @@ unit:
 clean:
 	rm -rf build
 
-# Runs outside CI, one corner a bench; results are kept in doc/verification.md
+# Runs outside CI, one corner a bench; results are kept in Verification records
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc rx_ac rx_tran decision_force ls_delay vccd_ok_trip seq_cosim
 STARTS := startup_vccd_first startup_vccd_open

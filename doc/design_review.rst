@@ -115,7 +115,7 @@ The first channel was reviewed in the same way once it ran. Its findings were sh
        the dummy node. On its extracted netlist (commit f7c8262) the overshoot is at most 8.1% and
        the least junction current 1.689 mA, but the fall at ff_cold has a tail from the pull
        common-source node and misses the edge asymmetry (56.0%), which is listed as open after
-       three attempts. doc/verification.md gives the extracted figures against the schematic's.
+       three attempts. Verification records give the extracted figures against the schematic's.
    * - M1
      - Forced zero at tt with local mismatch. SENSE has a sigma of 4.2% and 11 of 30 samples
        fall outside its ±5% window, because each replica and the pull reference is one small unit.

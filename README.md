@@ -77,7 +77,7 @@ error, an LVS match, the planted layout fault caught, and core_edges (the stage 
 bench line drivers of kit devices) at 154.9, 157.3 and 152.9 ps against 300 ps. The stage is
 178,610 um², with 260 fingers and 40 end dummies (doc/layout.png, drawn by `make layout-png`).
 
-The datasheet (doc/datasheet.md) gives the pins, modes, DC test sequence and per-corner
+The Sublume datasheet (in doc) gives the pins, modes, DC test sequence and per-corner
 characteristics for integration, with the main curves.
 
 The planted faults (a swapped pair of push lines in the top level, a step edge detector that
@@ -148,7 +148,7 @@ While VCCD is below about 1.2 V, vccd_ok holds every level shifter output at 0, 
 0 and FORCE reads 0, and the bias block turns the modulation off on hold. The laser then stays
 below threshold while VDDA ramps. With VCCD up first the codes are live as VDDA rises, and the
 junction current overshoots the programmed one level for a few hundred nanoseconds while the
-decision stage resolves its idle state (doc/verification.md gives the peaks).
+decision stage resolves its idle state (Verification records give the peaks).
 
 Hold SENSE only once VDDA is up. With VDDA at 0 V a tester holding the pin at 1.2 V drives a few
 microamperes into it through the pass device's drain-to-well diode.
@@ -215,7 +215,7 @@ channel above 1.25 Gb/s.
 
 ## Runs outside CI
 
-Longer runs are make targets, and their results are kept in doc/verification.md.
+Longer runs are make targets, and their results are kept in Verification records (in doc).
 
 | Target | What it runs |
 |---|---|
