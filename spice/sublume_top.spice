@@ -4,8 +4,9 @@
 + mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense
 + vdda vccd vss vpn
 
-* supply detector
-xvccd_ok vccd hold vdda vss sublume_vccd_ok
+* supply detectors
+xvccd_ok vccd vccd_absent vdda vss sublume_vccd_ok
+xpor vccd_absent hold vdda vss sublume_por
 
 * level shifters
 xls_bias3 bias_code3 bias_h3 bias_hb3 hold vccd vdda vss sublume_ls
@@ -21,7 +22,7 @@ xls_data force_data force_data_h force_data_hb hold vccd vdda vss sublume_ls
 xls_bias_only bias_only bias_only_h bias_only_hb hold vccd vdda vss sublume_ls
 
 * bias and DACs
-xbias iref bias_h3 bias_h2 bias_h1 bias_h0 mod_h3 mod_h2 mod_h1 mod_h0 bias_only_h hold
+xbias iref bias_h3 bias_h2 bias_h1 bias_h0 mod_h3 mod_h2 mod_h1 mod_h0 bias_only_h vccd_absent
 + vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
 
 * data path

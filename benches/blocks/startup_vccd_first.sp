@@ -56,6 +56,12 @@ echo "ipeak_ramp_ma = $&ipeak_ramp_ma"
 echo "ipeak_after_ma = $&ipeak_after_ma"
 echo "tpeak_after_ns = $&tpeak_after_ns"
 
+* release of hold after VDDA reaches 90%
+let hold_rel = v(xdut.hold) - 0.5 * v(vdda)
+meas tran t_release when hold_rel=0 fall=1 td=2.5u
+let release_ns = 1e9 * (t_release - 2.9u)
+echo "release_ns = $&release_ns"
+
 * last departure from within 1% of the final value, after VDDA reaches 90%
 let vdda_ready = 2u + 0.9 * 1u
 meas tran laser_final avg i(vlaser) from=5.9u to=6u
@@ -64,9 +70,9 @@ meas tran sense_final avg i(vtester) from=5.9u to=6u
 let laser_error = abs(i(vlaser) / laser_final - 1)
 let vth_error = abs(v(xdut.xdecision.vth) / vth_final - 1)
 let sense_error = abs(i(vtester) / sense_final - 1)
-meas tran laser_settled when laser_error=0.01 cross=LAST
-meas tran vth_settled when vth_error=0.01 cross=LAST
-meas tran sense_settled when sense_error=0.01 cross=LAST
+meas tran laser_settled when laser_error=0.01 cross=LAST td=2.5u
+meas tran vth_settled when vth_error=0.01 cross=LAST td=2.5u
+meas tran sense_settled when sense_error=0.01 cross=LAST td=2.5u
 let laser_settle_ns = 1e9 * (laser_settled - vdda_ready)
 let vth_settle_ns = 1e9 * (vth_settled - vdda_ready)
 let sense_settle_ns = 1e9 * (sense_settled - vdda_ready)
@@ -87,5 +93,15 @@ echo "sense_settle_ns = $&sense_settle_ns"
 echo "settle_ns = $&settle_ns"
 let laser_final_ma = 1000 * laser_final
 echo "laser_final_ma = $&laser_final_ma"
+
+* peak junction current from the start of the VDDA ramp, against the settled one
+* The zero level of codes 10 is the specified 1.83 mA, because this run never settles a zero.
+let ipeak_ma = ipeak_ramp_ma
+if ipeak_after_ma gt ipeak_ma
+  let ipeak_ma = ipeak_after_ma
+end
+let overshoot_pct = 100 * (ipeak_ma - laser_final_ma) / (laser_final_ma - 1.83)
+echo "ipeak_ma = $&ipeak_ma"
+echo "overshoot_pct = $&overshoot_pct"
 .endc
 .end
