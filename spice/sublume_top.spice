@@ -22,6 +22,8 @@ xls_data force_data force_data_h force_data_hb hold vccd vdda vss sublume_ls
 xls_bias_only bias_only bias_only_h bias_only_hb hold vccd vdda vss sublume_ls
 
 * bias and DACs
+* The bias block takes the VCCD hold alone. Enabling its modulation path late, together with the
+* codes, kicks IREF and every mirror of it, which upsets the decision stage as the laser turns on.
 xbias iref bias_h3 bias_h2 bias_h1 bias_h0 mod_h3 mod_h2 mod_h1 mod_h0 bias_only_h vccd_absent
 + vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
 

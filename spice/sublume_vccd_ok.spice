@@ -21,8 +21,8 @@ Rdegen source vss vss sky130_fd_pr__res_high_po w=0.35 l=70
 Xfirstp present detect vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xfirstn present detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Drive hold into every level shifter
-* 2:1 ratio for about 50 fF of shifter gates and wiring
+* Drive the bias block and the power-on hold
+* 2:1 ratio for about 50 fF of gates and wiring
 Xholdp hold present vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xholdn hold present vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -349,6 +349,44 @@ drivers of kit devices and its bias lines from the channel's bias block, include
   source degeneration resistor (res_high_po, 0.35 by 70 um, about 70 kohm and 64 to 77 kohm over
   the corners) gives 1.14 to 1.37 V (vccd_ok_trip, every corner). An earlier comment had put it at
   400 kohm.
+- **Codes live while VDDA rises after VCCD.** With VCCD up first, vccd_ok released hold as soon
+  as VDDA could drive it, so the codes were on while VDDA, the bias lines and the decision stage
+  were still coming up. The junction current reached 9.44 mA during the ramp and 7.00 mA when the
+  decision stage resolved its idle state, against a settled one of 6.16 mA (startup_vccd_first, tt,
+  commit 22efd26). The second peak was 10.50 mA at ss_cold, 9.85 mA at ss_hot, 7.28 mA at ff_cold
+  and 7.05 mA at ff_hot. A VDDA power-on hold (sublume_por) now keeps the level shifters held until
+  VDDA is above a level detector's trip point and an RC delay after it has elapsed. The detector is
+  the vccd_ok sensing stage on a res_high_po divider of VDDA, with the hysteresis from a switched
+  divider segment. The delay is a 750 kohm res_high_po charging a 2 pF MIM capacitor through a
+  PMOS switch, started by the detector and cleared at once when it falls, so a slow ramp cannot
+  release early. The block draws 2.3 to 4.4 uA once released, on top of the 1.0 to 2.4 uA of
+  vccd_ok (por_trip and vccd_ok_trip, every corner, commit ea2a6f9).
+
+  | corner | rising trip | falling trip | delay, 1 us ramp | delay, 50 us ramp | static |
+  |--------|-------------|--------------|------------------|-------------------|--------|
+  | tt      | 2.52 V | 2.21 V | 844 ns  | 890 ns  | 3.17 uA |
+  | ss_cold | 2.80 V | 2.47 V | 1049 ns | 1070 ns | 2.56 uA |
+  | ss_hot  | 2.73 V | 2.35 V | 1109 ns | 1136 ns | 2.29 uA |
+  | ff_cold | 2.35 V | 2.08 V | 659 ns  | 692 ns  | 4.37 uA |
+  | ff_hot  | 2.25 V | 1.96 V | 700 ns  | 731 ns  | 3.87 uA |
+
+  The spike during the ramp is gone (0.29 mA at tt). The overshoot after the release is not yet
+  within 20% of the modulation amplitude at every corner, and the cause lies outside the supply
+  detectors. The decision stage had resolved its idle state during the hold, but the release
+  itself upsets it. Turning the modulation on charges the DAC gate line from IREF, and switching
+  the DAC bits kicks IREF, so every mirror of IREF, the receiver's bias among them, steps at once.
+  The common-mode step reaches both slicers through the coupling capacitors, both chains take
+  the same state for 100 to 400 ns, and their later resolution into the live channel makes the
+  peak.
+  1. With one hold for the level shifters and the bias block, the peak rose to 13.63 mA at tt and
+     13.52 mA at ff_cold (startup_vccd_first, commit ea2a6f9 with the common hold).
+  2. With the bias block left on the vccd_ok hold, so that only the codes wait for VDDA, the peak
+     is 6.84 mA (15.6%) at tt, 7.23 mA (24.4%) at ss_cold, 8.41 mA (51.3%) at ss_hot, 6.88 mA
+     (16.9%) at ff_cold and 6.97 mA (18.7%) at ff_hot (startup_vccd_first, commit ea2a6f9). The
+     laser settles within 1% 0.71 to 1.68 us after VDDA reaches 90%. The peak is a spike well under a nanosecond, and the
+     same deck with more nodes saved read 7.26 mA at tt, so its value depends on the time steps.
+  A third attempt inside the detectors was not made, because the kick comes from the bias block
+  and is amplified by the decision stage.
 
 ## Sequencer
 
