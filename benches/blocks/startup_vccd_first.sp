@@ -70,9 +70,9 @@ meas tran sense_final avg i(vtester) from=5.9u to=6u
 let laser_error = abs(i(vlaser) / laser_final - 1)
 let vth_error = abs(v(xdut.xdecision.vth) / vth_final - 1)
 let sense_error = abs(i(vtester) / sense_final - 1)
-meas tran laser_settled when laser_error=0.01 cross=LAST td=2.5u
-meas tran vth_settled when vth_error=0.01 cross=LAST td=2.5u
-meas tran sense_settled when sense_error=0.01 cross=LAST td=2.5u
+meas tran laser_settled when laser_error=0.01 cross=LAST
+meas tran vth_settled when vth_error=0.01 cross=LAST
+meas tran sense_settled when sense_error=0.01 cross=LAST
 let laser_settle_ns = 1e9 * (laser_settled - vdda_ready)
 let vth_settle_ns = 1e9 * (vth_settled - vdda_ready)
 let sense_settle_ns = 1e9 * (sense_settled - vdda_ready)
