@@ -3,8 +3,9 @@ Sublume modulation current bench
 .include spice/sublume_top.spice
 
 * supplies and reference, ramped from zero
-* Some mismatch samples find no operating point at full supply, so the run starts from zero
-* and the currents are read after 300 ns or more of settling.
+* Some mismatch samples find no operating point at full supply, so the run starts from zero.
+* The power-on hold and its forced-one interval end by about 1.1 us at the slowest corner, so the
+* currents are read from 1.3 us.
 Vdda vdda 0 PWL(0 0 100n {vdd})
 Vvccd vccd 0 PWL(0 0 100n 0 200n {vccd})
 Vvpn vpn 0 {-0.4 + 0}
@@ -26,7 +27,7 @@ Rmod2 mod_code2 0 1k
 Rmod1 vccd mod_code1 1k
 Rmod0 mod_code0 0 1k
 Rforce vccd force 1k
-Vforce_data data_source 0 PWL(0 {vccd} 600n {vccd} 600.2n 0)
+Vforce_data data_source 0 PWL(0 {vccd} 1400n {vccd} 1400.2n 0)
 Rforce_data data_source force_data 1k
 Rbias_only bias_only 0 1k
 
@@ -42,11 +43,11 @@ xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
 .control
 set num_threads=1
 save i(vlaser) i(vtester)
-tran 100p 1000n
-meas tran laser_one avg i(vlaser) from=500n to=600n
-meas tran laser_zero avg i(vlaser) from=900n to=1000n
-meas tran sense_one avg i(vtester) from=500n to=600n
-meas tran sense_zero avg i(vtester) from=900n to=1000n
+tran 100p 1900n
+meas tran laser_one avg i(vlaser) from=1300n to=1400n
+meas tran laser_zero avg i(vlaser) from=1800n to=1900n
+meas tran sense_one avg i(vtester) from=1300n to=1400n
+meas tran sense_zero avg i(vtester) from=1800n to=1900n
 let imod_ma = 1000 * (laser_one - laser_zero)
 let sense_one_ua = 1e6 * sense_one
 let sense_zero_ua = 1e6 * sense_zero

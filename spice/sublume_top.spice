@@ -6,7 +6,7 @@
 
 * supply detectors
 xvccd_ok vccd vccd_absent vdda vss sublume_vccd_ok
-xpor vccd_absent hold vdda vss sublume_por
+xpor vccd_absent force_h force_data_h hold force_gated force_data_gated vdda vss sublume_por
 
 * level shifters
 xls_bias3 bias_code3 bias_h3 bias_hb3 hold vccd vdda vss sublume_ls
@@ -29,7 +29,7 @@ xbias iref bias_h3 bias_h2 bias_h1 bias_h0 mod_h3 mod_h2 mod_h1 mod_h0 bias_only
 
 * data path
 xrx in_p in_n rx_p rx_n vbp vdda vss sublume_rx
-xdecision rx_p rx_n force_h force_data_h push_d push_db pull_d pull_db vdda vss sublume_decision
+xdecision rx_p rx_n force_gated force_data_gated push_d push_db pull_d pull_db vdda vss sublume_decision
 
 * output stage and sense replica
 xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn sublume_output

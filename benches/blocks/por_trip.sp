@@ -5,7 +5,7 @@ Vdda vdda 0 PWL(0 0 1u {vdd} 4u {vdd} 54u 0 58u 0 108u {vdd} 116u {vdd})
 Vabsent absent 0 0
 
 * Device under test, hold loaded with eleven level shifters and the bias block
-Xdut absent hold vdda 0 sublume_por
+Xdut absent 0 0 hold force_out data_out vdda 0 sublume_por
 Chold hold 0 60f
 
 .control

@@ -39,7 +39,7 @@ xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
 .control
 set num_threads=1
 save i(vlaser) i(v.xlaser.vjunction) v(xdut.xdecision.vth) v(xdut.hold) i(vtester) v(vccd) v(vdda)
-tran 1n 6u
+tran 1n 6u 0 0.2n
 
 * hold must be low once VCCD is up, before VDDA starts
 meas tran hold_before_vdda max v(xdut.hold) from=1.5u to=2u
