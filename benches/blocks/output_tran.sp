@@ -42,7 +42,7 @@ Vsense sense 0 1.2
 
 .control
 set num_threads=1
-save light out xoutput.dummy i(Vdda) i(Vpn) i(v.xlaser.vjunction)
+save light out xoutput.dummy xoutput.pull_src xoutput.push_src i(Vdda) i(Vpn) i(v.xlaser.vjunction)
 tran 5p 15.2n
 
 * Levels from the middle of the 111 and 000 runs
@@ -78,6 +78,21 @@ meas tran idd_one find i(Vdda) at=8.8n
 meas tran idd_zero find i(Vdda) at=11.2n
 meas tran ipn_mean avg i(Vpn) from=2n to=14.8n
 
+* Common-source levels in each state, and the dummy node against OUT in the other state
+* The pull node settles near the drain of its conducting switch, so a dummy low level above OUT's
+* zero level leaves charge on the pull hold capacitor that must leave through OUT at each fall.
+meas tran out_one find v(out) at=8.8n
+meas tran out_zero find v(out) at=11.2n
+meas tran dummy_zero find v(xoutput.dummy) at=11.2n
+meas tran pull_src_one find v(xoutput.pull_src) at=8.8n
+meas tran pull_src_zero find v(xoutput.pull_src) at=11.2n
+meas tran push_src_one find v(xoutput.push_src) at=8.8n
+meas tran push_src_zero find v(xoutput.push_src) at=11.2n
+let pull_src_step = 1000 * (pull_src_one - pull_src_zero)
+let push_src_step = 1000 * (push_src_one - push_src_zero)
+let dummy_low_offset = 1000 * (dummy_one - out_zero)
+let dummy_high_offset = 1000 * (dummy_zero - out_one)
+
 let laser_one_ma = 1000 * laser_one
 let laser_zero_ma = 1000 * laser_zero
 let idd_ma = -1000 * idd_mean
@@ -101,6 +116,10 @@ echo "idd_one_ma = $&idd_one_ma"
 echo "idd_zero_ma = $&idd_zero_ma"
 echo "idd_pp_ma = $&idd_pp_ma"
 echo "ipn_ma = $&ipn_ma"
+echo "pull_src_step_mv = $&pull_src_step"
+echo "push_src_step_mv = $&push_src_step"
+echo "dummy_low_offset_mv = $&dummy_low_offset"
+echo "dummy_high_offset_mv = $&dummy_high_offset"
 .endc
 
 .end

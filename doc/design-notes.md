@@ -196,11 +196,12 @@ and ss_hot with 1.4 V), so this change neither causes nor mends them. dctest at 
   the tail at ff_cold (asymmetry 18.4%) and the 20 um that left 1.507 mA at ss_hot (prbs with the
   replica filter, working copies of commit de8c926).
 
-- **Edge asymmetry missed at the crossings (open, no attempt yet).** prbs at ss_cold with 3.6 V
+- **Edge asymmetry missed at the crossings (open).** prbs at ss_cold with 3.6 V
   gives tf 298.4 ps against tr 115.8 ps (88.2%), and at ff_hot with 3.0 V tr 182.8 ps against
   tf 135.0 ps (30.0%) with a least junction current of 1.497 mA (vcm 1.4, commit 9b0f0b8). Both
   look like the pull hold capacitor's tail of the entry above, at the supplies where the dummy
-  load and the laser differ most. No fix has been tried yet.
+  load and the laser differ most. The pull snubber of the entry on the pull hold capacitor in
+  "Output stage layout" brings ss_cold with 3.6 V to 18.6% and ff_hot with 3.0 V to 22.3%.
 
 To draw the light and junction current of two prbs runs, give their run folders (each holding
 light.txt and junction.txt) to the plot script:
@@ -305,6 +306,64 @@ for each mA it carries at codes 15.
 | ss_hot | 1.4 | extracted | 215.03 | 177.14 | 19.32 | 6.77 | 1.690 | 0.918 |
 | ss_cold | 1.0 | extracted | 171.69 | 156.87 | 9.03 | 8.06 | 1.819 | 0.945 |
 | ff_hot | 1.4 | extracted | 173.57 | 151.64 | 13.49 | 3.53 | 1.826 | 0.962 |
+
+- **Pull hold capacitor behind a snubber resistor, with later pull predrivers (proposed).** Plots
+  of prbs on the extracted stage at ff_cold show that the tail after each fall lasts about 1.5 ns,
+  with pull_src and the hold capacitor falling 78 mV together. The capacitor follows OUT's final
+  settling through the conducting switch, so the fix has to keep it from following OUT while it
+  still takes the gate-edge charge. output_tran now prints the common-source steps and the dummy
+  node's offsets from OUT (pull_src_step_mv, push_src_step_mv, dummy_low_offset_mv,
+  dummy_high_offset_mv). At ff_cold they read 78, -24, 82 and 33 mV, at ss_cold with 3.6 V 183,
+  -107, 193 and 157 mV, and at ff_hot with 3.0 V -71, 60, -79 and -82 mV (schematic). Three
+  attempts were made after those of the entry above.
+  1. A res_generic_po resistor between pull_src and its 22 um capacitor, with the decision stage
+     unchanged (prbs, extracted, ff_cold with vcm 1.4 and ss_hot with vcm 1.0). At 30 ohm the
+     capacitor still followed OUT (54.3% and 21.9%). At 150 ohm ff_cold read 144.5 and 141.2 ps
+     (2.3%), but ss_hot read 222.3 and 171.9 ps (25.6%) with a junction floor of 1.522 mA, and at
+     300 ohm 3.9%, 26.6% and 1.482 mA. The figures at 150 and 300 ohm come from the drawn
+     30 ohm netlist with the resistor's length changed. ss_hot is limited by a foot on the rise,
+     where the pull pair lets go of OUT before the push pair takes over.
+  2. Cascodes between the pull switches and OUT and the dummy node, so that the switch drains no
+     longer follow OUT (output_tran, schematic, ideal 2.1 V cascode gate). The pull_src step fell
+     from 78 to 8 mV at ff_cold, but the switch drain node now lags at every rise and the 6 um
+     pull neutralising capacitors no longer balance it. ff_cold read 161.7 and 130.1 ps (21.6%)
+     and ss_hot 157.2 and 127.3 ps (21.0%). With 5 um capacitors ff_cold read 135.8 and 238.5 ps.
+     The cascodes would also need their own bias line and 20 more units, so they were not drawn.
+  3. A lower high level on the pull lines, so that the pull switches stay in saturation
+     (output_tran, schematic, ideal gate edges). At 2.3 V the pull_src step fell to 20 mV at
+     ff_cold, but the rise became the fast edge (89.8 and 135.8 ps, 40.7%), and at 2.0 V pull_src
+     sat at 0.62 V at ss_hot and ss_cold. The pull neutralising capacitors would have to be
+     re-sized with the decision stage, so this was not taken further.
+
+  The 150 ohm resistor of attempt 1 together with 12 um pull predriver NMOS devices (instead of
+  12.5 um) in the decision stage holds every corner. The later pull predrivers remove the foot on
+  the rise at ss_hot and slow the fall a little everywhere. Note that at ff_cold a short shelf
+  remains after each fall at about 9% of the swing, just under the 10% point, so the margin there
+  is small. At ff_hot with 3.0 V the rise still misses, because the push node must rise 60 mV at
+  every rise there, and the push hold capacitor and the 0.75 pF of well and wiring on push_src
+  feed that from the push current. The stage keeps the direct 22 um capacitor until the decision
+  stage takes the 12 um predrivers, because the resistor alone moves the miss from ff_cold to
+  ss_hot. The figures are from prbs on the extracted stage with the resistor drawn, and a copy of
+  the decision stage with the 12 um predrivers. dctest at tt with the resistor reads 308.14 uA
+  forced one and 91.32 uA forced zero, and imod at tt reads 4.3365 mA.
+
+| Corner | vcm (V) | VDDA (V) | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Eye (UI) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 3.3 | 150.87 | 154.49 | 2.37 | 6.00 | 1.827 | 0.971 |
+| ff_cold | 1.4 | 3.6 | 135.84 | 151.53 | 10.92 | 4.65 | 1.824 | 0.972 |
+| ff_cold | 1.0 | 3.6 | 136.71 | 151.50 | 10.26 | 4.66 | 1.824 | 0.972 |
+| ss_hot | 1.0 | 3.0 | 211.54 | 178.28 | 17.06 | 6.73 | 1.550 | 0.916 |
+| ss_hot | 1.4 | 3.0 | 210.68 | 178.44 | 16.57 | 6.72 | 1.552 | 0.916 |
+| ss_cold | 1.4 | 3.0 | 167.42 | 150.52 | 10.63 | 8.28 | 1.701 | 0.943 |
+| ff_hot | 1.4 | 3.6 | 164.31 | 153.51 | 6.80 | 3.52 | 1.825 | 0.968 |
+| ss_cold | 1.4 | 3.6 | 129.34 | 155.88 | 18.61 | 14.29 | 1.831 | 0.948 |
+| ff_hot | 1.4 | 3.0 | 195.48 | 156.27 | 22.30 | 1.75 | 1.646 | 0.944 |
+
+  Against the stage as drawn (commit f7c8262), the fall at ff_cold with vcm 1.4 goes from 254.1
+  to 151.5 ps, the crossing at ss_cold with 3.6 V from 94.1% to 18.6%, and the crossing at
+  ff_hot with 3.0 V from 32.6% to 22.3%. The typical rise is 150.87 ps against the 157.25 ps that rise_typical holds,
+  4% faster. Every run has 0 bit errors. The slicer offset at ss_cold with vcm 1.4 still reads
+  11.42 mV, as before.
 
 - **Simulation time at the limit.** Every drawn finger is one transistor in the extracted netlist,
   so the output stage goes from 21 instances (with m) to 300, 40 of them end dummies. prbs at
