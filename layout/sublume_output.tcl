@@ -310,13 +310,49 @@ dict lappend reach pull_d $y
 dict lappend reach dummy {*}[cap neutral_pull_dummy 6 6 40 $y 52]
 dict lappend reach pull_db $y
 
+# Place a snubber resistor beside a trunk, from a cap's top plate tab down to the trunk
+# The upper terminal sits under the tab's via, and a met3 jog takes the lower one to the trunk.
+set rescells {}
+proc snubber {name w l x ytab trunkx} {
+    global rescells
+    set key ${w}x$l
+    if {![dict exists $rescells $key]} {
+        set before [cellname list children sublume_output]
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__res_generic_po $name w $w l $l guard 0
+        foreach cell [cellname list children sublume_output] {
+            if {[lsearch $before $cell] < 0} {dict set rescells $key $cell}
+        }
+        select cell $name
+        delete
+    }
+    set pad [expr {$l / 2.0 + 1.0775}]
+    set y [expr {$ytab - $pad}]
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell [dict get $rescells $key] child 0 0
+
+    # Stack the vias on both terminals
+    foreach middle [list $ytab [expr {$y - $pad}]] {
+        via via1 [expr {$x - 2.2}] [expr {$middle - 0.8}] [expr {$x - 1.0}] [expr {$middle + 0.8}]
+        rect m2 [expr {$x - 2.26}] [expr {$middle - 0.86}] [expr {$x + 0.66}] [expr {$middle + 0.86}]
+        via via2 [expr {$x - 0.6}] [expr {$middle - 0.8}] [expr {$x + 0.6}] [expr {$middle + 0.8}]
+    }
+    rect m3 [expr {$x - 0.66}] [expr {$ytab - 0.86}] [expr {$x + 2.26}] [expr {$ytab + 0.86}]
+
+    # Jog the lower terminal over to the trunk
+    set low [expr {$y - $pad}]
+    rect m3 [expr {min($x - 0.66, $trunkx)}] [expr {$low - 0.86}] [expr {max($x + 0.66, $trunkx)}] \
+        [expr {$low + 0.86}]
+    return $low
+}
+
 # Place the hold caps on the vdda and vss trunks
 set y [expr {[lindex [lsearch -inline -index 0 $straps vdda] 1] - 30.0}]
 dict lappend reach vdda {*}[cap hold_push 30 30 -127 $y -150]
 dict lappend reach push_src [expr {$y + 17}]
 set y [expr {$tailbottom + 25.0}]
-dict lappend reach vss {*}[cap hold_pull 22 22 118 $y 148]
-dict lappend reach pull_src [expr {$y + 12}]
+dict lappend reach vss {*}[cap hold_pull 22 22 118 $y 161.6]
+dict lappend reach pull_src [snubber snub_pull 5 15.5 160 [expr {$y + 12.8}] 148]
 
 # Run each trunk over its straps, with a via at each strap of its own net
 dict for {net place} $trunks {

@@ -33,11 +33,19 @@ Xpush_dummy dummy push_d push_src push_src sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0
 * Hold the common-source nodes
 * Each gate edge couples charge into push_src and pull_src through the switches turning off,
 * and the nodes used to swing 0.3 to 0.4 V and return it to OUT over 0.5 ns as overshoot. About
-* 1.8 and 1 pF keep them within tens of mV. The pull node gets less because its settled level
-* differs between a one (dummy drain) and a zero (OUT drain), so its capacitor leaves a tail on
-* the fall at ff_cold, while a smaller one lets the laser dip after the fall at ss_hot.
+* 1.8 and 1 pF keep them within tens of mV. A pull capacitor smaller than 22 um lets the laser dip
+* after the fall at ss_hot.
 Xhold_push push_src vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xhold_pull pull_src vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xhold_pull hold_pull vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Pull hold capacitor through 150 ohm
+* pull_src settles near the drain of the conducting switch, 80 mV higher in a one than in a zero at
+* ff_cold, and a capacitor tied straight to it gave that charge back through OUT as a slow tail on
+* every fall. Through 150 ohm (about 160 ps with the capacitor) it still takes most of the gate-edge
+* charge but no longer follows OUT's final settling. Smaller resistors leave the tail, and 300 ohm
+* lets the last pull line edge take the laser down to 1.48 mA at ss_hot. The faster fall needs the
+* 12 um pull predrivers of the decision stage, or the rise becomes the slow edge at ss_hot.
+Xsnub_pull pull_src hold_pull sky130_fd_pr__res_generic_po w=5 l=15.5
 
 * Pull tail, IMOD/2, ten units of two 88 x 4 um fingers at about 1.2 uA/um
 * L = 4 for the replica's matching, as in the standing sources. W/L = 22 keeps the overdrive

@@ -307,7 +307,7 @@ for each mA it carries at codes 15.
 | ss_cold | 1.0 | extracted | 171.69 | 156.87 | 9.03 | 8.06 | 1.819 | 0.945 |
 | ff_hot | 1.4 | extracted | 173.57 | 151.64 | 13.49 | 3.53 | 1.826 | 0.962 |
 
-- **Pull hold capacitor behind a snubber resistor, with later pull predrivers (proposed).** Plots
+- **Pull hold capacitor behind a snubber resistor, with later pull predrivers.** Plots
   of prbs on the extracted stage at ff_cold show that the tail after each fall lasts about 1.5 ns,
   with pull_src and the hold capacitor falling 78 mV together. The capacitor follows OUT's final
   settling through the conducting switch, so the fix has to keep it from following OUT while it
@@ -341,11 +341,12 @@ for each mA it carries at codes 15.
   remains after each fall at about 9% of the swing, just under the 10% point, so the margin there
   is small. At ff_hot with 3.0 V the rise still misses, because the push node must rise 60 mV at
   every rise there, and the push hold capacitor and the 0.75 pF of well and wiring on push_src
-  feed that from the push current. The stage keeps the direct 22 um capacitor until the decision
-  stage takes the 12 um predrivers, because the resistor alone moves the miss from ff_cold to
-  ss_hot. The figures are from prbs on the extracted stage with the resistor drawn, and a copy of
+  feed that from the push current. The resistor must land together with the 12 um predrivers,
+  because the resistor alone moves the miss from ff_cold to ss_hot. The figures are from prbs on the extracted stage with the resistor drawn, and a copy of
   the decision stage with the 12 um predrivers. dctest at tt with the resistor reads 308.14 uA
-  forced one and 91.32 uA forced zero, and imod at tt reads 4.3365 mA.
+  forced one and 91.32 uA forced zero, and imod at tt reads 4.3365 mA. The resistor is drawn
+  beside the pull_src trunk, and the core configuration passes DRC, LVS and core_edges with it
+  (150.51 ps at worst, ff_hot).
 
 | Corner | vcm (V) | VDDA (V) | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Eye (UI) |
 |---|---|---|---|---|---|---|---|---|
