@@ -341,7 +341,10 @@ for each mA it carries at codes 15.
   remains after each fall at about 9% of the swing, just under the 10% point, so the margin there
   is small. At ff_hot with 3.0 V the rise still misses, because the push node must rise 60 mV at
   every rise there, and the push hold capacitor and the 0.75 pF of well and wiring on push_src
-  feed that from the push current. The resistor must land together with the 12 um predrivers,
+  feed that from the push current. A second 150 ohm resistor in front of the push hold capacitor
+  brings ff_hot with 3.0 V to 8.5% and ss_hot with vcm 1.0 to 8.7% (1.530 mA), but makes the
+  rise the fast edge at ff_cold (123.7 and 155.9 ps, 23.1% with vcm 1.4), at tt (15.6%) and at
+  ss_cold with 3.6 V (28.6%), so it is not used (resistor added to the extracted netlist). The resistor must land together with the 12 um predrivers,
   because the resistor alone moves the miss from ff_cold to ss_hot. The figures are from prbs on the extracted stage with the resistor drawn, and a copy of
   the decision stage with the 12 um predrivers. dctest at tt with the resistor reads 308.14 uA
   forced one and 91.32 uA forced zero, and imod at tt reads 4.3365 mA. The resistor is drawn
