@@ -342,14 +342,15 @@ for each mA it carries at codes 15.
   is small. At ff_hot with 3.0 V the rise still misses, because the push node must rise 60 mV at
   every rise there, and the push hold capacitor and the 0.75 pF of well and wiring on push_src
   feed that from the push current. A second 150 ohm resistor in front of the push hold capacitor
-  brings ff_hot with 3.0 V to 8.5% and ss_hot with vcm 1.0 to 8.7% (1.530 mA), but makes the
-  rise the fast edge at ff_cold (123.7 and 155.9 ps, 23.1% with vcm 1.4), at tt (15.6%) and at
-  ss_cold with 3.6 V (28.6%), so it is not used (resistor added to the extracted netlist). The resistor must land together with the 12 um predrivers,
-  because the resistor alone moves the miss from ff_cold to ss_hot. The figures are from prbs on the extracted stage with the resistor drawn, and a copy of
-  the decision stage with the 12 um predrivers. dctest at tt with the resistor reads 308.14 uA
-  forced one and 91.32 uA forced zero, and imod at tt reads 4.3365 mA. The resistor is drawn
-  beside the pull_src trunk, and the core configuration passes DRC, LVS and core_edges with it
-  (150.51 ps at worst, ff_hot).
+  brings ff_hot with 3.0 V to 8.5% and ss_hot with vcm 1.0 to 8.7% (1.530 mA), but makes the rise
+  the fast edge at ff_cold (123.7 and 155.9 ps, 23.1% with vcm 1.4), at tt (15.6%) and at ss_cold
+  with 3.6 V (28.6%), so it is not used (resistor added to the extracted netlist). The resistor
+  must land together with the 12 um predrivers, because the resistor alone moves the miss from
+  ff_cold to ss_hot. The figures are from prbs on the extracted stage with the resistor drawn, and
+  a copy of the decision stage with the 12 um predrivers. dctest at tt with the resistor reads
+  308.14 uA forced one and 91.32 uA forced zero, and imod at tt reads 4.3365 mA. The resistor is
+  drawn beside the pull_src trunk, and the core configuration passes DRC, LVS and core_edges with
+  it (150.51 ps at worst, ff_hot).
 
 | Corner | vcm (V) | VDDA (V) | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Eye (UI) |
 |---|---|---|---|---|---|---|---|---|
@@ -363,11 +364,11 @@ for each mA it carries at codes 15.
 | ss_cold | 1.4 | 3.6 | 129.34 | 155.88 | 18.61 | 14.29 | 1.831 | 0.948 |
 | ff_hot | 1.4 | 3.0 | 195.48 | 156.27 | 22.30 | 1.75 | 1.646 | 0.944 |
 
-  Against the stage as drawn (commit f7c8262), the fall at ff_cold with vcm 1.4 goes from 254.1
-  to 151.5 ps, the crossing at ss_cold with 3.6 V from 94.1% to 18.6%, and the crossing at
-  ff_hot with 3.0 V from 32.6% to 22.3%. The typical rise is 150.87 ps against the 157.25 ps that rise_typical holds,
-  4% faster. Every run has 0 bit errors. The slicer offset at ss_cold with vcm 1.4 still reads
-  11.42 mV, as before.
+  Against the stage as drawn (commit f7c8262), the fall at ff_cold with vcm 1.4 goes from 254.1 to
+  151.5 ps, the crossing at ss_cold with 3.6 V from 94.1% to 18.6%, and the crossing at ff_hot
+  with 3.0 V from 32.6% to 22.3%. The typical rise is 150.87 ps against the 157.25 ps that
+  rise_typical holds, 4% faster. Every run has 0 bit errors. The slicer offset at ss_cold with vcm
+  1.4 still reads 11.42 mV, as before.
 
 - **Simulation time at the limit.** Every drawn finger is one transistor in the extracted netlist,
   so the output stage goes from 21 instances (with m) to 300, 40 of them end dummies. prbs at
