@@ -86,11 +86,12 @@ Xppcp pushc c4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as
 
 * Predrive the pull lines, NMOS sized to hold them in step with the push lines
 * If the pull pair switches later or earlier than the push pair, the light stops halfway through
-* the edge. With 11 um the pull pair came on about 60 ps late on the fall. 12.5 um sits between
-* the slow rise at ss_hot (worse above 13 um) and the slow fall at ff_cold (worse below 12 um).
-Xpltn pullt t4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=0.5 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+* the edge. With 11 um the pull pair came on about 60 ps late on the fall. With the pull hold
+* capacitor behind its snubber the fall at ff_cold no longer needs 12.5 um, and 12 um removes a
+* foot on the rise at ss_hot, where the pull pair let go of OUT before the push pair took over.
+Xpltn pullt t4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 Xpltp pullt t4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-Xplcn pullc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=0.5 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+Xplcn pullc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 Xplcp pullc c4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * Drive the push lines, about 330 fF each with the neutralising capacitors
