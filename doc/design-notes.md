@@ -420,10 +420,51 @@ drivers of kit devices and its bias lines from the channel's bias block, include
   entered from bias only at code 0, still read 0.13% high with 300 ns windows, so every window is
   500 ns. The trapezoidal rule also rang the laser's series inductance from step to step by about
   10 uA at 2 ns steps, so the bench uses Gear integration.
-- **Slicer offset at the slow corners (three attempts, not met).** The mean of each slicer input
+- **Slicer offset at the slow corners (six attempts, not met).** The mean of each slicer input
   against vth over the second pattern period read 14.9 mV at ss_cold with 1.4 V common mode
-  (prbs), against a 10 mV target. It depends on the pattern's start (11.8 mV on a zero, 6.4 mV on
-  a one at vcm 1.2, make r2-start), so it is the coupling still settling, not a steady error.
+  (prbs), against the specification's 10 mV. It is the coupling capacitors still settling after
+  the data starts. The inputs idle at zero differential, so the capacitors hold no charge against
+  the data when the pattern begins, and the second period ends only 203 ns later, about one to two
+  coupling time constants. The offset also depends on the pattern's start (11.8 mV on a zero,
+  6.4 mV on a one at vcm 1.2, make r2-start).
+
+  The settling was traced in a scratch copy of prbs at ss_cold with vcm 1.4 (extracted output
+  stage, commit 22efd26), with 0 V sources in series with each coupling capacitor, each bias
+  resistor and each slicer's gates. The figures are means over the second period.
+
+  | Quantity | True input (sp) | Complement input (sn) |
+  |---|---|---|
+  | Offset against vth | 11.43 mV | -8.42 mV |
+  | Current from the coupling capacitor | 79.6 nA | -57.1 nA |
+  | Current into the bias resistor, toward vth | 74.6 nA | -54.7 nA |
+  | Current into the slicer's gates | 3.0 nA | -1.4 nA |
+
+  The resistor's mean current is its offset over its resistance, and the coupling capacitor
+  supplies it, so the capacitor's charge is still moving. The gates' small share is the
+  difference in their charge between the window's first and last bit, because the stimulus stops
+  after two periods. vth moved by 0.04 mV peak to peak, so the resistor's far end is the vth that
+  is measured. A largest step of 2 ps instead of 10 ps gave 11.439 against 11.434 mV, which rules
+  out the numerics. With the pattern repeated ten times, the offset fell by a factor of 0.57 each
+  period (11.43, 6.53, 3.73, 2.13 and 1.21 mV in periods two to six, 0.12 mV in the tenth). That
+  is the decay of the 182 ns coupling time constant (rx_ac, ss_cold) over one period, so no DC
+  path is left once the coupling has settled.
+
+  A one-pole high-pass filter of 150 to 170 ns, fed with the receiver outputs of the same run,
+  gives 11.2 to 11.4 mV on sp and -8.8 mV on sn. The differential part (9.9 mV here) is 2.1 to
+  2.2% of the 442 mV per-side amplitude at the slicers. It comes from the pattern's extra one and
+  from the coupling's response to the first period, and it stays between 2.0 and 2.2% for any time
+  constant from 115 to 190 ns. An earlier estimate of 5 mV for this part had used half the
+  amplitude. The common part (1.5 mV on both inputs) is the receiver's output common mode, which
+  rises 3.4 mV when the data starts. The unbalanced pair's common source sits 12 mV lower than
+  the balanced one's, which gives the tail more drain voltage and so more current. prbs_settled changes none of this, because its inputs
+  also idle at zero differential. Its 9.7 mV at ss_hot with vcm 1.2 therefore agrees with the
+  runs after 20 ns of idle.
+
+  The offset thus grows with the swing at the slicers, and the coupling network cannot remove it
+  while its time constant stays between 100 and 200 ns. At the slicers' crossing slope (4.4 mV/ps
+  falling and 5.4 mV/ps rising at ss_cold) 10 mV moves a crossing by about 2 ps. Six attempts
+  were made, the first three before the settling was traced.
+
   1. A receiver tail on its own low-density diode (see the receiver entry) removed most of the
      common-mode part: 11.5 mV at ss_cold with vcm 1.4, 10.4 mV with vcm 1.0, 10.2 and 9.4 mV at
      ss_hot, 8.6 to 9.0 mV at tt (8.8 mV with vcm 1.2, unchanged) and 6.4 to 6.7 mV at ff_hot
@@ -433,20 +474,44 @@ drivers of kit devices and its bias lines from the channel's bias block, include
      points at ss_cold, vcm 1.4, with the old tail). Not kept.
   3. The tail diode at an eighth of the density, 40 um units: 11.3 mV at ss_cold with vcm 1.4
      (prbs). Not kept, because it gains 0.2 mV for a third more tail area.
+  4. Tail units and their diode of 60 by 2 um instead of 30 by 1 um, at the same W/L. The
+     common-mode step fell from 3.05 to 1.80 mV (operating points at ss_cold, vcm 1.4, with 0 and
+     0.2 V of differential input), but the tail's current at ss_cold rose by 8%, the gain with it,
+     and prbs read 11.00 mV (ss_cold, vcm 1.4). Not kept alone.
+  5. The tail of attempt 4 with loads of 1.15 kohm (3.8 um long instead of 4.5 um): 9.88 mV
+     (prbs, ss_cold, vcm 1.4). Not pursued, for the thin margin.
+  6. The tail of attempt 4 with loads of 1.13 kohm (3.7 um). The gain falls to 3.14 to 4.23 and
+     the bandwidth rises to 1.86 to 2.59 GHz (rx_ac, every corner, against 3.54 to 4.69 and 1.60
+     to 2.21 GHz), so the slicers' crossing slope stays (5.16 and 4.64 mV/ps at ss_cold) while the
+     amplitude falls to 397 mV. The coupling time constant stays 115 to 190 ns and the tail keeps
+     0.31 V at ss_cold with vcm 1.4. rx_tran gives the same line edges (134.9 and 115.5 ps at
+     ss_hot) and chain skews of at most 1.2 ps, and decision_force and dctest (tt) read as before.
+     The row is met in every case of the table below, but the rise at ff_hot slows by 2.3 to
+     2.6 ps and its asymmetry grows by 2.0 to 2.3 points, the rise at ff_cold slows by 1.4 ps, and
+     the falls at the slow corners slow by 0.6 to 1.2 ps. Either half alone moves ff_hot the
+     same way (asymmetry 16.3% with the tail, 16.0% with the loads, vcm 1.0), because both lower
+     the swing there. Not kept, because edges must not get worse.
 
-  What is left is mostly differential (sp +11.5 mV, sn -8.4 mV at ss_cold, vcm 1.4). A one-pole
-  high-pass model of the bench's own PRBS7 stimulus, starting after 20 ns at zero differential,
-  leaves about 2.2% of the per-side swing as the second period's mean (5 mV here), whatever the
-  time constant between 150 and 190 ns. That accounts for about half of it, and the rest has not
-  been traced. The receiver is linear at this input (gain 4.7, 0.94 V differential swing), so the
-  modelled part scales with the gain, and a receiver change could only lower it by lowering the
-  gain, which leaves the crossing-time error the same. The remaining levers lie in the decision
-  stage's coupling and slicers.
+  | Corner | vcm (V) | Offset (mV) | tr (ps) | tf (ps) | Asymmetry (%) |
+  |---|---|---|---|---|---|
+  | ss_cold | 1.4 | 11.42 / 9.72 | 171.89 / 168.38 | 156.54 / 157.76 | 9.34 / 6.51 |
+  | ss_cold | 1.0 | 10.35 / 9.03 | 171.69 / 169.06 | 156.87 / 157.79 | 9.03 / 6.90 |
+  | ss_hot | 1.4 | 10.17 / 8.68 | 215.03 / 213.19 | 177.14 / 178.23 | 19.32 / 17.86 |
+  | ss_hot | 1.0 | 9.35 / 8.24 | 216.09 / 215.11 | 177.29 / 177.90 | 19.73 / 18.94 |
+  | tt | 1.2 | 8.79 / 7.67 | 157.25 / 157.65 | 158.71 / 158.91 | 0.93 / 0.79 |
+  | ff_cold | 1.4 | 7.18 / 6.23 | 142.96 / 144.38 | 254.11 / 253.56 | 55.99 / 54.87 |
+  | ff_hot | 1.0 | 6.40 / 5.67 | 175.01 / 177.63 | 150.99 / 149.81 | 14.74 / 16.99 |
+  | ff_hot | 1.4 | 6.69 / 5.86 | 173.57 / 175.92 | 151.64 / 150.63 | 13.49 / 15.49 |
 
-  prbs at ss_hot with vcm 1.2 after 1.2 us of settling instead of 20 ns (make r2-settle, commit
-  9b0f0b8) still reads 9.7 mV, against 9.4 and 10.2 mV with 20 ns at vcm 1.0 and 1.4, so most of
-  the offset is not the coupling settling after all, and its cause is still open. The eye width
-  agrees within 0.001 UI (0.9124 against 0.9123 UI).
+  Each cell gives the figure before and with attempt 6, from prbs on the extracted output stage,
+  one run each. The figures before come from commit 22efd26, except ss_hot with vcm 1.4 and
+  ss_cold with vcm 1.0, which come from the signoff run at commit f7c8262 (the other cases of that
+  run give the same figures at both commits). Every run has 0 bit errors.
+
+  A receiver whose gain varies less across the corners would meet the row without the ff_hot
+  change, because ss_cold sets the swing and ff_hot the least gain. Most of that spread is the
+  load resistors' corner (high at ss_cold, low at ff_hot), so a tail current that follows the
+  load resistance, as from a constant-gm reference, could hold the gain near 3.6 everywhere.
 - **Operating point of the decision chain is marginal.** An 11.5 um pull predriver NMOS failed the
   operating point at ss_cold with 1.0 V common mode, while 11 um converges at all ten prbs runs.
 - **Transient fallback for the operating point.** prbs at ss_cold (both common modes), prbs_fast
