@@ -38,7 +38,7 @@ clean:
 
 # Runs outside CI, one corner a bench; results are kept in Verification records
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc rx_ac rx_tran decision_force ls_delay vccd_ok_trip seq_cosim
+BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc rx_ac rx_tran decision_force ls_delay vccd_ok_trip por_trip seq_cosim
 STARTS := startup_vccd_first startup_vccd_open
 
 .PHONY: blocks bias-corners r2-start r2-settle r4-codes15 codes-corners crossings supply-order layout-png model-long
@@ -143,12 +143,12 @@ datasheet-plots:
 	gnuplot -c doc/plots/power.gp $(PRBS_RUNS) doc/power.png
 	gnuplot -c doc/plots/dac.gp $(DAC_RESULTS) doc/dac_transfer.png doc/dac_linearity.png
 
-# Characteristics table of the datasheet from a whole signoff run
+# Characteristics table of the datasheet and the README's row table from a whole signoff run
 SHEET_RUN ?= build/signoff/sublume
 SHEET_RUN_NAME ?= the signoff run in $(SHEET_RUN)
 .PHONY: datasheet-table
 datasheet-table:
-	tclsh scripts/datasheet_table.tcl $(SHEET_RUN) doc/datasheet.md "$(SHEET_RUN_NAME)"
+	tclsh scripts/datasheet_table.tcl $(SHEET_RUN) doc/datasheet.md README.md "$(SHEET_RUN_NAME)"
 
 # Passives against the transistors: slow devices with low R and C at 3.0 V and 85 C, fast devices
 # with high R and C at 3.6 V and 0 C

@@ -62,16 +62,15 @@ still open.
      - medium
      - A VCCD-present detector (vccd_ok) holds every shifter output at 0 (codes 0, FORCE 0) while
        VCCD is below about 1.2 V, and the bias block turns the modulation off on hold itself. A
-       VDDA power-on hold also keeps the level shifters held until VDDA has passed its trip point
-       and an RC delay. The startup bench ramps VDDA first and VCCD 1 us later.
-     - startup prints ipeak_vccd_off_ma and settle_ns at every corner. ``make supply-order`` runs
-       the channel with VCCD first and with VCCD open at every corner. With VCCD first, a VDDA
-       power-on hold (sublume_por, trip points and delay from por_trip at every corner) keeps the
-       codes at 0 until VDDA is above 2.25 to 2.80 V and a further 0.66 to 1.11 us has passed,
-       which removes the spike during the ramp. The release itself upsets the decision stage's
-       idle state through IREF, and the peak after it is 6.84 to 8.41 mA against a settled
-       6.16 mA (startup_vccd_first, every corner, commit ea2a6f9), over 20% of the modulation
-       amplitude at ss_cold and ss_hot, which is open.
+       VDDA power-on hold (sublume_por) also keeps the level shifters held until VDDA has passed
+       its trip point and an RC delay, and after each release holds the decision stage at a
+       forced one for 0.3 to 0.5 us while the bias lines settle. The startup bench ramps VDDA
+       first and VCCD 1 us later, and startup_vccd_first the reverse.
+     - startup prints ipeak_vccd_off_ma and settle_ns at every corner. The project rows
+       vccd_first_overshoot (at most 20% of the modulation amplitude above the settled one) and
+       vccd_first_settle (at most 1000 ns) run startup_vccd_first at every corner, and por_trip
+       prints the trip points, the delays and the static current. ``make supply-order`` also runs
+       the channel with VCCD open at every corner.
    * - R6
      - Forty long runs at the 5-minute cap, plus mismatch, faults and the layout's checks, exceed
        240 core-minutes.

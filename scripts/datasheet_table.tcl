@@ -5,6 +5,7 @@ package require json
 package require csv
 
 namespace eval sheet {
+    variable config [file join [file dirname [file dirname [file normalize [info script]]]] signoff sublume.toml]
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
     variable common_modes {1.0 1.4}
     variable begin_marker "<!-- characteristics: begin -->"
@@ -62,8 +63,7 @@ proc sheet::read_run {folder} {
     close $channel
 
     # Take the project's own rows from its configuration
-    set path [file join [file dirname [info script]] .. signoff sublume.toml]
-    set channel [open $path]
+    set channel [open $sheet::config]
     set project_rows [regexp -all -inline {\[\[spec\]\]\s*name = "([^"]+)"} [read $channel]]
     close $channel
     set project_rows [lmap {- name} $project_rows {set name}]
@@ -229,17 +229,47 @@ proc sheet::table {run} {
     return $text
 }
 
-# Replace the table between the markers of the datasheet
-proc sheet::update {path table note} {
-    variable begin_marker
-    variable end_marker
+# Write every row of the run with its limit, worst figure and place
+proc sheet::rows_table {run} {
+    set spec [dict get $run report checks spec]
+    set table "| Row | Limit | Worst figure | Where | Verdict |\n|---|---|---|---|---|\n"
+    set entries {}
+    foreach item [dict get $spec items] {
+        lappend entries [list [dict get $item name] [dict get $item status] [dict get $item text]]
+    }
+    foreach note [dict get $spec notes] {
+        if {[regexp {^stretch row (\S+), (met|missed)[^:]*: (.*)$} $note -> row met text]} {
+            lappend entries [list $row "stretch [expr {$met eq "met" ? "met" : "missed"}]" $text]
+        }
+    }
+    foreach entry $entries {
+        lassign $entry row status text
+        if {![regexp {^(\S+ [^(]*?) \((at [^)]*)\) at ([^;]*)} $text -> worst limit where]} {
+            error "row $row: unparsed text '$text'"
+        }
+        if {[lsearch -exact [dict get $run project_rows] $row] >= 0} {
+            append row " (project)"
+        }
+        set verdict [dict get {pass met fail "not met" "stretch met" "met (stretch)"
+            "stretch missed" "not met (stretch)"} $status]
+        append table "| $row | $limit | $worst | $where | $verdict |\n"
+    }
+    return $table
+}
+
+# Replace the table between two markers of a document
+proc sheet::update {path table note {begin_marker ""} {end_marker ""}} {
+    if {$begin_marker eq ""} {
+        set begin_marker $sheet::begin_marker
+        set end_marker $sheet::end_marker
+    }
     set channel [open $path]
     set text [read $channel]
     close $channel
     set begin [string first $begin_marker $text]
     set end [string first $end_marker $text]
     if {$begin < 0 || $end < $begin} {
-        error "$path: no characteristics markers"
+        error "$path: no markers $begin_marker and $end_marker"
     }
     set head [string range $text 0 [expr {$begin + [string length $begin_marker] - 1}]]
     set tail [string range $text $end end]
@@ -249,20 +279,20 @@ proc sheet::update {path table note} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh scripts/datasheet_table.tcl RUN_FOLDER DATASHEET RUN_NAME"
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh scripts/datasheet_table.tcl RUN_FOLDER DATASHEET README RUN_NAME"
         exit 2
     }
-    lassign $argv folder datasheet name
+    lassign $argv folder datasheet readme name
+    set note "written by scripts/datasheet_table.tcl from $name; edit the script, not the table"
     if {[catch {
         puts "datasheet_table: reading $folder"
         set run [sheet::read_run $folder]
-        set table [sheet::table $run]
-        sheet::update $datasheet $table \
-            "written by scripts/datasheet_table.tcl from $name; edit the script, not the table"
+        sheet::update $datasheet [sheet::table $run] $note
+        sheet::update $readme [sheet::rows_table $run] $note "<!-- rows: begin -->" "<!-- rows: end -->"
     } message]} {
         puts stderr "datasheet_table: $message"
         exit 1
     }
-    puts "datasheet_table: wrote $datasheet"
+    puts "datasheet_table: wrote $datasheet and $readme"
 }

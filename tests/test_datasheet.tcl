@@ -125,6 +125,14 @@ harness::case datasheet_limits_power_to_tt {
     string match "*| at most 200 at tt |" [table_line $table "power from every supply, laser included"]
 }
 
+harness::case datasheet_lists_rows_with_their_verdicts {
+    write_run $scratch
+    set table [sheet::rows_table [sheet::read_run $scratch]]
+    expr {[string match "*| edge_asymmetry | at most 120 | 141 % | ff_hot vcm=1.4 | not met |*" $table]
+          && [string match "*| slicer_offset (project) | at most 200 | 141 x | ff_hot | met |*" $table]
+          && [string match "*| eye_width_2g5 | at least 125 | 100 UI | tt | not met (stretch) |*" $table]}
+}
+
 puts "datasheet tests: runs that cannot give a table"
 
 harness::case datasheet_missing_log_fails {
@@ -154,12 +162,20 @@ harness::case datasheet_unparsed_csv_line_fails {
     harness::raises "*unparsed line*" {sheet::read_run $scratch}
 }
 
+harness::case datasheet_row_without_figure_fails {
+    write_run $scratch
+    set run [sheet::read_run $scratch]
+    dict set run report checks spec items [list [dict create name model_rise status fail \
+        text "there is no bench named model yet"]]
+    harness::raises "*row model_rise: unparsed text*" {sheet::rows_table $run}
+}
+
 harness::case datasheet_without_markers_fails {
     set path [file join $scratch sheet.md]
     set channel [open $path w]
     puts $channel "# Datasheet"
     close $channel
-    harness::raises "*no characteristics markers*" {sheet::update $path "| table |" "note"}
+    harness::raises "*no markers*" {sheet::update $path "| table |" "note"}
 }
 
 harness::case datasheet_replaces_only_the_table {

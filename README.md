@@ -20,7 +20,7 @@ screen the bias and modulation currents through a 1:20 sense pin without optics.
                                   +-----^-------+
                                         IREF
  sequencer (VCCD logic): clk, rst_n, test_en, step --> force, force_data, bias_only, sense_valid
- vccd_ok (VDDA): holds every level shifter at its safe value while VCCD is absent
+ vccd_ok, por (VDDA): hold every level shifter at its safe value until VCCD and VDDA are up
 ```
 
 The zero level is a 1.83 mA bias current and a one adds 4.34 mA of modulation, for 6.17 mA. The
@@ -146,9 +146,10 @@ runs `make test`.
 
 While VCCD is below about 1.2 V, vccd_ok holds every level shifter output at 0, so the codes read
 0 and FORCE reads 0, and the bias block turns the modulation off on hold. The laser then stays
-below threshold while VDDA ramps. With VCCD up first the codes are live as VDDA rises, and the
-junction current overshoots the programmed one level for a few hundred nanoseconds while the
-decision stage resolves its idle state (Verification records give the peaks).
+below threshold while VDDA ramps. A power-on hold on VDDA (sublume_por) does the same until VDDA
+has passed 2.25 to 2.80 V and a further 0.35 to 0.57 us, so the supplies may come up in either
+order. After each release the decision stage is held at a forced one for 0.29 to 0.51 us while
+the bias lines settle, and the laser comes up to the one level with idle inputs.
 
 Hold SENSE only once VDDA is up. With VDDA at 0 V a tester holding the pin at 1.2 V drives a few
 microamperes into it through the pass device's drain-to-well diode.
@@ -232,3 +233,4 @@ Longer runs are make targets, and their results are kept in Verification records
 | `make model-long` | the model bench at tt, then the model alone on PRBS15 at 1.25 and 2.5 Gb/s with its parameters |
 | `make dac-records` | the bias and modulation DAC transfer, codes 0 to 15, at tt, ss_cold and ff_hot, with DNL and INL |
 | `make datasheet-plots` | the datasheet's curves from prbs run folders (PRBS_RUNS) and the DAC records, with gnuplot |
+| `make datasheet-table` | the datasheet's characteristics table from a whole signoff run (SHEET_RUN, SHEET_RUN_NAME) |

@@ -28,7 +28,7 @@ a laser of 0.45 mW/mA slope above a 1.5 mA threshold this gives 0.15 mW and 2.10
                                   +-----^-------+
                                         IREF
  sequencer (VCCD logic): clk, rst_n, test_en, step --> force, force_data, bias_only, sense_valid
- vccd_ok (VDDA): holds every level shifter at its safe value while VCCD is absent
+ vccd_ok, por (VDDA): hold every level shifter at its safe value until VCCD and VDDA are up
 ```
 
 | Block | Function |
@@ -38,7 +38,7 @@ a laser of 0.45 mW/mA slope above a 1.5 mA threshold this gives 0.15 mW and 2.10
 | output stage | the push PMOS pair, the pull NMOS pair, the standing sources of the laser and dummy branches, and the PMOS dummy load to VPN |
 | bias and DACs | the IREF mirror and two 4-bit binary DACs, the bias lines of the output stage and the sense replica |
 | sense replica | 1:20 replicas of the laser branch with a loop that holds their drain at V(OUT), feeding SENSE |
-| level shifters and vccd_ok | VCCD to VDDA shifters for every control pin, held at their safe values while VCCD is below about 1.2 V |
+| level shifters, vccd_ok and power-on hold | VCCD to VDDA shifters for every control pin, held at their safe values while VCCD is below about 1.2 V or VDDA is still coming up, and a forced one for 0.3 to 0.5 us after each release |
 
 ## Pins
 
@@ -83,9 +83,11 @@ flowing in the dummy branch, so the two states give the same laser current by di
 
 While VCCD is below about 1.2 V, vccd_ok holds every level shifter output at 0. The codes then
 read 0, FORCE reads 0, the bias block turns the modulation off, and the laser stays below
-threshold while VDDA ramps. Bring VCCD up after VDDA. With VCCD up first the codes are live as
-VDDA rises, and the junction current overshoots to 7 to 11 mA for about 100 ns while the
-decision stage resolves its idle state.
+threshold while VDDA ramps. A power-on hold on VDDA does the same until VDDA has passed 2.25 to
+2.80 V and a further 0.35 to 0.57 us, so you may bring the supplies up in either order. After
+each release the channel is held at a forced one for 0.29 to 0.51 us while its bias lines
+settle, so with idle inputs the laser comes up to the one level and stays there. Data applied
+during that interval is ignored.
 
 Hold SENSE only once VDDA is up. With VDDA at 0 V a tester holding the pin at 1.2 V drives a
 few microamperes into it through the pass device's drain-to-well diode.

@@ -421,36 +421,53 @@ drivers of kit devices and its bias lines from the channel's bias block, include
   and 7.05 mA at ff_hot. A VDDA power-on hold (sublume_por) now keeps the level shifters held until
   VDDA is above a level detector's trip point and an RC delay after it has elapsed. The detector is
   the vccd_ok sensing stage on a res_high_po divider of VDDA, with the hysteresis from a switched
-  divider segment. The delay is a 750 kohm res_high_po charging a 2 pF MIM capacitor through a
+  divider segment. The delay is a 750 kohm res_high_po charging a 1 pF MIM capacitor through a
   PMOS switch, started by the detector and cleared at once when it falls, so a slow ramp cannot
-  release early. The block draws 2.3 to 4.4 uA once released, on top of the 1.0 to 2.4 uA of
-  vccd_ok (por_trip and vccd_ok_trip, every corner, commit ea2a6f9).
+  release early. The spike during the ramp is gone (at most 0.05 mA).
 
-  | corner | rising trip | falling trip | delay, 1 us ramp | delay, 50 us ramp | static |
-  |--------|-------------|--------------|------------------|-------------------|--------|
-  | tt      | 2.52 V | 2.21 V | 844 ns  | 890 ns  | 3.17 uA |
-  | ss_cold | 2.80 V | 2.47 V | 1049 ns | 1070 ns | 2.56 uA |
-  | ss_hot  | 2.73 V | 2.35 V | 1109 ns | 1136 ns | 2.29 uA |
-  | ff_cold | 2.35 V | 2.08 V | 659 ns  | 692 ns  | 4.37 uA |
-  | ff_hot  | 2.25 V | 1.96 V | 700 ns  | 731 ns  | 3.87 uA |
+  The release itself still upset the channel. Switching the DAC bits on kicks IREF through the DAC
+  gates, so every mirror of IREF moves at once, the receiver's tail among them. The receiver's
+  common mode then stepped by up to 0.27 V, both slicers saw it through the coupling capacitors,
+  and with idle inputs both chains took the same state. With both push gates high the push pair
+  is off on both sides, push_src charges towards VDDA, and it empties into OUT at the next edge.
+  Note that the peak is a spike under a nanosecond wide, and a largest step of 1 ns read
+  8.41 mA where 0.2 ns reads 10.74 mA (ss_hot), so the bench now takes 0.2 ns. Six attempts were
+  made, each with startup_vccd_first at ss_hot first.
+  1. One hold for the level shifters and the bias block: 13.63 mA at tt and 13.52 mA at ff_cold
+     (1 ns step, commit ea2a6f9 with the common hold).
+  2. The bias block on the vccd_ok hold alone, so that only the codes wait for VDDA: 6.84 to
+     8.41 mA over the corners with a 1 ns step (commit ea2a6f9), 10.74 mA at ss_hot with 0.2 ns.
+  3. The modulation DAC switched off below its cascode, with its gates left on IREF, instead of
+     grounding its 2 pF gate line: 7.22 mA at ss_hot. The common-mode step remained, because the
+     bit switches themselves kick IREF.
+  4. An RC filter (100 kohm) on the gates of the bias-line sinks: the common-mode step fell to
+     60 mV, but it was still enough to flip both chains, and the peak was 12.25 mA (ss_hot).
+  5. A quiet interval after each release, 0.3 to 0.5 us from a second timer, during which the
+     decision stage is held at a forced zero: the release was clean, but leaving the forced zero
+     for the idle one skewed the chains by 0.5 ns (the true chain is released by one decoding gate
+     fewer), and the push pair was off on both sides for that time: 7.55 mA (ss_hot).
+  6. The same quiet interval with a forced one, the idle state of the decision stage. Idle inputs
+     then see no edge at its end, and the laser comes up to the one with the bias lines. Attempts
+     3 and 4 were dropped and the bias block is as before.
 
-  The spike during the ramp is gone (0.29 mA at tt). The overshoot after the release is not yet
-  within 20% of the modulation amplitude at every corner, and the cause lies outside the supply
-  detectors. The decision stage had resolved its idle state during the hold, but the release
-  itself upsets it. Turning the modulation on charges the DAC gate line from IREF, and switching
-  the DAC bits kicks IREF, so every mirror of IREF, the receiver's bias among them, steps at once.
-  The common-mode step reaches both slicers through the coupling capacitors, both chains take
-  the same state for 100 to 400 ns, and their later resolution into the live channel makes the
-  peak.
-  1. With one hold for the level shifters and the bias block, the peak rose to 13.63 mA at tt and
-     13.52 mA at ff_cold (startup_vccd_first, commit ea2a6f9 with the common hold).
-  2. With the bias block left on the vccd_ok hold, so that only the codes wait for VDDA, the peak
-     is 6.84 mA (15.6%) at tt, 7.23 mA (24.4%) at ss_cold, 8.41 mA (51.3%) at ss_hot, 6.88 mA
-     (16.9%) at ff_cold and 6.97 mA (18.7%) at ff_hot (startup_vccd_first, commit ea2a6f9). The
-     laser settles within 1% 0.71 to 1.68 us after VDDA reaches 90%. The peak is a spike well under a nanosecond, and the
-     same deck with more nodes saved read 7.26 mA at tt, so its value depends on the time steps.
-  A third attempt inside the detectors was not made, because the kick comes from the bias block
-  and is amplified by the decision stage.
+  Attempt 6 is kept. The peak is 0.16 to 0.63% of the modulation amplitude above the settled one,
+  and the laser, SENSE and vth settle 357 to 878 ns after VDDA reaches 90% (startup_vccd_first,
+  every corner, 0.2 ns step, commit 716c7c3). The block draws 2.2 to 4.4 uA once released, on top
+  of the 1.0 to 2.4 uA of vccd_ok. VDDA first and VCCD later settles as before, in 0 to 147 ns
+  (startup, every corner), because the forced one of the quiet interval is the startup bench's
+  own state.
+
+  | Corner | Rising trip | Falling trip | Delay, 1 us ramp | Delay, 50 us ramp | Quiet interval | Static |
+  |---|---|---|---|---|---|---|
+  | tt | 2.52 V | 2.21 V | 429 ns | 450 ns | 388 ns | 3.16 uA |
+  | ss_cold | 2.80 V | 2.47 V | 534 ns | 544 ns | 489 ns | 2.49 uA |
+  | ss_hot | 2.73 V | 2.35 V | 565 ns | 577 ns | 512 ns | 2.24 uA |
+  | ff_cold | 2.35 V | 2.08 V | 352 ns | 348 ns | 291 ns | 4.36 uA |
+  | ff_hot | 2.25 V | 1.96 V | 375 ns | 371 ns | 308 ns | 3.87 uA |
+
+  These figures are from por_trip at every corner (commit 716c7c3). The imod bench ramps its
+  supplies from zero, so it now reads the forced states from 1.3 us, after the hold and the quiet
+  interval (imod at ss_cold and ss_hot read 308.63 and 308.75 uA forced one, as before).
 
 ## Sequencer
 
