@@ -26,8 +26,8 @@ still open.
        difference at every corner. dctest runs at every corner in signoff. ``make crossings`` runs
        the block benches slow and cold at 3.6 V and fast and hot at 3.0 V, and ``make
        crossings-passives`` the channel with the passives against the transistors, where SENSE
-       holds (307.4 to 308.9 uA and 91.1 to 91.5 uA) but the edge asymmetry and the slicer offset
-       miss, which is open.
+       holds (307.4 to 308.8 uA and 91.1 to 91.5 uA), and so does every channel figure (commit
+       4f8f34c).
    * - R2
      - prbs at ss_cold with the pattern running from t = 0. The coupling capacitors start 0.3 V
        away from the pattern mean and still hold 0.16 V at the second period.
@@ -37,9 +37,10 @@ still open.
        offset (at most 10 mV).
      - prbs prints offset_mv at every corner. ``make r2-start`` runs prbs at ss_cold with the
        pattern starting on a one and on a zero, and ``make r2-settle`` runs prbs at ss_hot after
-       1.2 us of settling. The offset still misses at vcm 1.4 (11.42 mV at ss_cold and 10.17 mV
-       at ss_hot on the extracted stage, commit f7c8262), and most of it is not the coupling's
-       settling, so that row is open.
+       1.2 us of settling. The offset is the coupling still settling after the data starts, and
+       it grows with the swing at the slicers. The receiver's gain was lowered at the slow
+       corners, and the row now holds with 9.73 mV at worst (ss_cold, vcm 1.4, signoff run at
+       commit 716c7c3).
    * - R3
      - The channel latency moves by over 100 ps across corners, so crossings at 0.97 and 0.03 UI
        read as a closed eye when folded from a fixed origin.
@@ -114,13 +115,14 @@ The first channel was reviewed in the same way once it ran. Its findings were sh
        pull predrivers balance the rise against the fall.
      - The overshoot (at most 20%) and junction_floor (at least 1.5 mA) rows on prbs at every
        corner and both common modes. ``make codes-corners`` runs codes 0 and 0 and codes 15 and
-       15 at ss_cold and ff_hot. At the crossings (ss_cold with 3.6 V, ff_hot with 3.0 V) the
-       edge asymmetry is still missed, and that case is listed as open. The drawn stage places
-       the push, pull and standing source pairs ABBA with end dummies, wired mirrored to OUT and
-       the dummy node. On its extracted netlist (commit f7c8262) the overshoot is at most 8.1% and
-       the least junction current 1.689 mA, but the fall at ff_cold has a tail from the pull
-       common-source node and misses the edge asymmetry (56.0%), which is listed as open after
-       three attempts. Verification records give the extracted figures against the schematic's.
+       15 at ss_cold and ff_hot. The drawn stage places the push, pull and
+       standing source pairs ABBA with end dummies, wired mirrored to OUT and the dummy node. The
+       pull hold capacitor sits behind a 150 ohm snubber, so that it no longer follows OUT's
+       settling, and on the extracted netlist (signoff run at commit 716c7c3) the overshoot is at
+       most 8.3%, the least junction current 1.557 mA and the edge asymmetry at most 16.2%. At
+       the crossing of fast devices with 3.0 V and 85 C the asymmetry is 22.7%, listed as open
+       after three attempts. Verification records give the extracted figures against the
+       schematic's.
    * - M1
      - Forced zero at tt with local mismatch. SENSE has a sigma of 4.2% and 11 of 30 samples
        fall outside its ±5% window, because each replica and the pull reference is one small unit.

@@ -32,6 +32,8 @@ namespace eval sheet {
         {"SENSE, forced zero" uA %.2f {row sense_zero} low}
         {"sense loop phase margin, worst state" deg %.1f {row sense_loop_margin} low}
         {"start-up, later supply at 90% to settled" ns %.1f {row startup} high}
+        {"start-up with VCCD first, VDDA at 90% to settled" ns %.1f {row vccd_first_settle} high}
+        {"junction current above the one at power-up with VCCD first" "% of swing" %.2f {row vccd_first_overshoot} high}
         {"eye width at 2.5 Gb/s" UI %.3f {row eye_width_2g5} low}
     }
 }
@@ -235,6 +237,10 @@ proc sheet::rows_table {run} {
     set table "| Row | Limit | Worst figure | Where | Verdict |\n|---|---|---|---|---|\n"
     set entries {}
     foreach item [dict get $spec items] {
+        # Leave out the items that judge the pending list itself
+        if {[string match "pending/*" [dict get $item name]]} {
+            continue
+        }
         lappend entries [list [dict get $item name] [dict get $item status] [dict get $item text]]
     }
     foreach note [dict get $spec notes] {

@@ -13,7 +13,8 @@ proc write_run {folder {drop ""}} {
     file mkdir [file join $folder spec]
     set corners $sheet::corners
     set rows {rise_time fall_time edge_asymmetry eye_width function_corners overshoot
-        junction_floor slicer_offset power sense_one sense_zero sense_loop_margin startup eye_width_2g5}
+        junction_floor slicer_offset power sense_one sense_zero sense_loop_margin startup
+        vccd_first_settle vccd_first_overshoot eye_width_2g5}
     set prbs_rows {rise_time fall_time edge_asymmetry eye_width function_corners overshoot
         junction_floor slicer_offset}
     set csv "row,where,value,unit,netlist\n"

@@ -28,53 +28,64 @@ laser's cathode sits at -0.4 V (VPN).
 
 ## Results
 
-Every channel figure below is from `signoff run signoff/sublume.toml` at commit f7c8262, run
+Every channel figure below is from `signoff run signoff/sublume.toml` at commit 716c7c3, run
 outside CI on an 8-core machine over the five corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at
 3.0 V and 0 and 85 C, ff_cold and ff_hot at 3.6 V and 0 and 85 C) and both input common modes
 (1.0 and 1.4 V). The output stage is simulated as extracted from its Magic layout (capacitance
 only), and the other blocks as schematics, which signoff reports as "met on the schematic" because
-they have no layout. The sequencer rows come from Icarus and the routed flow. The run ended
-SIGNOFF FAIL only because the edge asymmetry at ff_cold is not on the pending list at that commit;
-it is listed now. The CI run at commit 6cc4084 (clean clone) gave every one of these figures
-again exactly, added the model rows and the sequencer bench around the model, and ended
-SIGNOFF OPEN.
+they have no layout. The sequencer rows come from Icarus and the routed flow, and model_rise from
+the timed model, characterised on the same netlists. Every row was met. The run ended SIGNOFF FAIL
+only because the pending list at that commit still held slicer_offset and edge_asymmetry, which
+it has since lost. The table is written by `make datasheet-table` from that run's report.
 
-| Row | Limit | Worst figure | Where | Netlist |
+<!-- rows: begin -->
+<!-- written by scripts/datasheet_table.tcl from the signoff run at commit 716c7c3; edit the script, not the table -->
+
+| Row | Limit | Worst figure | Where | Verdict |
 |---|---|---|---|---|
-| rise_time | at most 300 ps | 216.1 ps | ss_hot, vcm 1.0 | extracted output stage |
-| fall_time | at most 300 ps | 254.1 ps | ff_cold, vcm 1.4 | extracted output stage |
-| edge_asymmetry | at most 20% | 56.0%, not met | ff_cold, vcm 1.4 (19.7% at ss_hot next) | extracted output stage |
-| eye_width | at least 0.6 UI | 0.918 UI | ss_hot, vcm 1.0 | extracted output stage |
-| function_typical, function_corners | 0 bit errors | 0 | every corner | extracted output stage |
-| power | at most 90 mW | 59.8 mW | tt, vcm 1.0 | extracted output stage |
-| sense_one | 293.1 to 323.9 uA | 307.42 to 308.75 uA | ff_cold to ss_hot | extracted output stage |
-| sense_zero | 86.9 to 96.1 uA | 91.12 to 91.53 uA | ff_cold to ss_hot | extracted output stage |
-| imod_sigma | at most 0.130 mA | 0.027 mA | ss_cold, 40 samples | extracted output stage |
-| sense_loop_margin | at least 60 deg | 79.7 deg | ff_cold | extracted output stage |
-| startup | at most 1000 ns | 147 ns | ss_cold | extracted output stage |
-| rise_typical | at most 300 ps | 157.3 ps | tt, vcm 1.2 | extracted output stage |
-| sequencer_bench, sequencer_checks | 0 failures, at least 1 check | 0 failures in 58293 checks (CI run at 6cc4084) | Icarus | RTL and model |
-| sequencer_reset | 0 unknown outputs | 0 | Icarus | RTL |
-| sequencer_setup, sequencer_hold | at least 0 ns | 13.97 ns, 0.089 ns | slow and fast Liberty | routed |
-| sequencer_route | 0 violations | 0 | routed | routed |
-| overshoot (project row) | at most 20% | 8.1% | ss_cold, vcm 1.4 | extracted output stage |
-| junction_floor (project row) | at least 1.5 mA | 1.689 mA | ss_hot, vcm 1.0 | extracted output stage |
-| sense_one_mismatch (project row) | mean ± 3 sigma in 293.1 to 323.9 uA | 303.13 to 313.98 uA | ss_cold, 40 samples | extracted output stage |
-| sense_zero_mismatch (project row) | mean ± 3 sigma in 86.9 to 96.1 uA | 88.50 to 94.25 uA | ss_cold, 40 samples | extracted output stage |
-| slicer_offset (project row) | at most 10 mV | 11.42 mV, not met | ss_cold, vcm 1.4 | extracted output stage |
-| model_rise | at most 300 ps, within 15% of rise_typical | 147.0 ps, 6.5% below rise_typical (CI run at 6cc4084) | tt | model, characterised on the extracted output stage |
-| rise and fall stretch | at most 230 ps | 254.1 ps, not met | ff_cold, vcm 1.4 | extracted output stage |
-| eye_width_2g5 (stretch) | at least 0.52 UI | 0.168 UI, not met | ff_hot (0.17 to 0.78 UI over the corners) | extracted output stage |
+| rise_time | at most 300 | 210.57 ps | ss_hot vcm=1.0 | met |
+| fall_time | at most 300 | 179.52 ps | ss_hot vcm=1.4 | met |
+| edge_asymmetry | at most 20 | 16.244 % | ss_hot vcm=1.0 | met |
+| eye_width | at least 0.6 | 0.916 UI | ss_hot vcm=1.0 | met |
+| function_typical | at most 0 | 0 bits | tt vcm=1.0 | met |
+| function_corners | at most 0 | 0 bits | tt vcm=1.0 | met |
+| power | at most 90 | 59.8731 mW | tt vcm=1.0 | met |
+| sense_one | at least 293.075, at most 323.925 | 307.418 uA | ff_cold | met |
+| sense_zero | at least 86.925, at most 96.075 | 91.1244 uA | ff_cold | met |
+| imod_sigma | at most 0.1302 | 0.02409928 mA | ss_cold, sigma of 40 samples | met |
+| sense_loop_margin | at least 60 | 79.7494 deg | ff_cold | met |
+| startup | at most 1000 | 146.827 ns | ss_cold | met |
+| model_rise | at most 300 | 140.93 ps | tt | met |
+| rise_typical | at most 300 | 151.32 ps | tt vcm=1.2 | met |
+| sequencer_bench | at most 0 | 0 failures | tt | met |
+| sequencer_checks | at least 1 | 58293 checks | tt | met |
+| sequencer_reset | at most 0 | 0 outputs | tt | met |
+| sequencer_setup | at least 0 | 13.9729 ns | tt | met |
+| sequencer_hold | at least 0 | 0.0889 ns | tt | met |
+| sequencer_route | at most 0 | 0 violations | tt | met |
+| slicer_offset (project) | at most 10 | 9.728 mV | ss_cold vcm=1.4 | met |
+| sense_one_mismatch (project) | at least 293.075, at most 323.925 | 313.6553 uA | ss_cold, 3sigma of 40 samples | met |
+| sense_zero_mismatch (project) | at least 86.925, at most 96.075 | 87.98496 uA | ss_cold, 3sigma of 40 samples | met |
+| overshoot (project) | at most 20 | 8.281 % | ss_cold vcm=1.4 | met |
+| junction_floor (project) | at least 1.5 | 1.5568 mA | ss_hot vcm=1.0 | met |
+| vccd_first_overshoot (project) | at most 20 | 0.633383 % | ss_cold | met |
+| vccd_first_settle (project) | at most 1000 | 877.536 ns | ss_hot | met |
+| eye_width_2g5 | at least 0.52 | 0.0314 UI | ff_cold | not met (stretch) |
+| rise_time_stretch | at most 230 | 210.57 ps | ss_hot vcm=1.0 | met (stretch) |
+| fall_time_stretch | at most 230 | 179.52 ps | ss_hot vcm=1.4 | met (stretch) |
+
+<!-- rows: end -->
 
 On the schematic (commit 97bd5a6) the edges at tt, ss_cold and ss_hot were 28 to 35 ps faster on
 the rise and about 20 ps faster on the fall. The extracted wiring adds about 0.32 pF to OUT, 80 fF of it to the standing
 source's cascode node, beside the laser's 0.34 pF. The design notes (Output stage layout) give
-both netlists side by side, and the cause of the ff_cold miss with three attempts at it.
+both netlists side by side, and the fall tail at ff_cold that the pull snubber removed.
 
 The drawn output stage also has its own configuration, `signoff/sublume_core.toml`, at tt,
-ss_cold and ff_hot. Its run at commit 229ae4a ended SIGNOFF PASS: KLayout and Magic DRC with no
-error, an LVS match, the planted layout fault caught, and core_edges (the stage alone, fed by
-bench line drivers of kit devices) at 154.9, 157.3 and 152.9 ps against 300 ps. The stage is
+ss_cold and ff_hot. Its run at commit f16075f, with the pull snubber drawn, ended SIGNOFF PASS:
+KLayout and Magic DRC with no error, an LVS match, the planted layout fault caught, and
+core_edges (the stage alone, fed by bench line drivers of kit devices) at most 150.5 ps (ff_hot)
+against 300 ps. The stage is
 178,610 um², with 260 fingers and 40 end dummies (doc/layout.png, drawn by `make layout-png`).
 
 The Sublume datasheet (in doc) gives the pins, modes, DC test sequence and per-corner
@@ -96,7 +107,9 @@ design review R6, and Magic's extraction adds about 30 s once per run. The run o
 included, and the run of `signoff/sublume_core.toml` at commit 49cd662 took 2.4 minutes. The
 whole of CI (`.ci/run` on a clean clone at commit 6cc4084, with the model bench and its fault)
 took 15.4 minutes of wall time and 88 CPU minutes on 8 cores, against the 30 minutes of design
-review R6.
+review R6. Since then imod reads its states after the power-on hold (1.9 us of simulation
+instead of 1.0 us) and the two VCCD-first rows add five startup_vccd_first runs of about 2.4 CPU
+minutes each, so these times have grown.
 
 ## Getting started
 

@@ -113,12 +113,11 @@ the 80 ns before the next step.
 
 ## Electrical characteristics
 
-Every figure in this section is from `signoff run signoff/sublume.toml` at commit f7c8262, its
-run folder's spec/values.csv, and the prbs, dctest and startup run logs of the same run. The
+Every figure in this section is from `signoff run signoff/sublume.toml` at commit 716c7c3, its
+report and spec/values.csv, and the prbs, dctest and startup run logs of the same run. The
 output stage was simulated as extracted from its layout (capacitance only), and the other blocks
 as schematics. The laser is the bench model of the specification (no temperature dependence).
-The CI run at commit 6cc4084 (`.ci/run` on a clean clone) gave every value of that spec/values.csv
-again exactly. Unless a row says otherwise, the codes are 10 and 10, IREF is 100 uA, and the input is PRBS7 at
+Unless a row says otherwise, the codes are 10 and 10, IREF is 100 uA, and the input is PRBS7 at
 1.25 Gb/s, 400 mVpp differential from 50 ohm sources with 100 ps edges.
 
 | Corner | Process | VDDA | VCCD | Temperature |
@@ -135,43 +134,46 @@ Power is a locked row at tt only, so its other corners are read from the prbs ru
 same run.
 
 <!-- characteristics: begin -->
-<!-- written by scripts/datasheet_table.tcl from the signoff run at commit f7c8262; edit the script, not the table -->
+<!-- written by scripts/datasheet_table.tcl from the signoff run at commit 716c7c3; edit the script, not the table -->
 
 | Parameter | Unit | tt (typ) | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Specification |
 |---|---|---|---|---|---|---|---|---|---|
-| optical one level | mW | 2.112 | 2.126 | 2.127 | 2.097 | 2.100 | 2.097 | 2.127 |  |
-| optical zero level | mW | 0.156 | 0.157 | 0.151 | 0.156 | 0.152 | 0.151 | 0.157 |  |
-| optical rise, 10 to 90% | ps | 158.2 | 171.9 | 216.1 | 143.6 | 175.0 | 143.0 | 216.1 | at most 300 |
-| optical fall, 90 to 10% | ps | 158.8 | 156.9 | 177.3 | 254.1 | 151.6 | 151.0 | 254.1 | at most 300 |
-| edge asymmetry, \|tr − tf\| / mean | % | 1.2 | 9.3 | 19.7 | 56.0 | 14.7 | 0.1 | 56.0 | at most 20, unmet in 2 of 10 runs |
-| eye width at the mean level | UI | 0.975 | 0.945 | 0.918 | 0.980 | 0.961 | 0.918 | 0.980 | at least 0.6 |
+| optical one level | mW | 2.112 | 2.126 | 2.128 | 2.097 | 2.100 | 2.097 | 2.128 |  |
+| optical zero level | mW | 0.158 | 0.160 | 0.151 | 0.158 | 0.152 | 0.151 | 0.160 |  |
+| optical rise, 10 to 90% | ps | 152.2 | 164.1 | 210.6 | 138.4 | 168.6 | 137.5 | 210.6 | at most 300 |
+| optical fall, 90 to 10% | ps | 155.0 | 152.1 | 179.5 | 150.6 | 152.3 | 149.9 | 179.5 | at most 300 |
+| edge asymmetry, \|tr − tf\| / mean | % | 2.9 | 7.7 | 16.2 | 9.1 | 10.8 | 1.4 | 16.2 | at most 20 |
+| eye width at the mean level | UI | 0.971 | 0.943 | 0.916 | 0.971 | 0.967 | 0.916 | 0.972 | at least 0.6 |
 | bit errors over one PRBS7 period | bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | at most 0 |
-| overshoot of the light above the one | % of swing | 5.8 | 8.1 | 6.8 | 4.4 | 3.6 | 3.5 | 8.1 | at most 20 (project) |
-| least junction current | mA | 1.827 | 1.819 | 1.689 | 1.824 | 1.826 | 1.689 | 1.827 | at least 1.5 (project) |
-| slicer input offset | mV | 9.0 | 11.4 | 10.2 | 7.2 | 6.7 | 6.4 | 11.4 | at most 10 (project), unmet in 3 of 10 runs |
-| power from every supply, laser included | mW | 59.8 | 52.1 | 52.6 | 68.1 | 69.1 | 51.8 | 69.1 | at most 90 at tt |
+| overshoot of the light above the one | % of swing | 6.0 | 8.3 | 6.7 | 4.7 | 3.7 | 3.6 | 8.3 | at most 20 (project) |
+| least junction current | mA | 1.827 | 1.718 | 1.557 | 1.823 | 1.825 | 1.557 | 1.827 | at least 1.5 (project) |
+| slicer input offset | mV | 7.8 | 9.7 | 8.7 | 6.2 | 5.8 | 5.6 | 9.7 | at most 10 (project) |
+| power from every supply, laser included | mW | 59.9 | 52.2 | 52.7 | 68.1 | 69.1 | 52.1 | 69.1 | at most 90 at tt |
 | SENSE, bias only | uA | 91.85 | 91.99 | 92.01 | 91.66 | 91.63 | 91.63 | 92.01 |  |
 | SENSE, forced one | uA | 308.14 | 308.63 | 308.75 | 307.42 | 307.87 | 307.42 | 308.75 | 293.075 to 323.925 |
 | SENSE, forced zero | uA | 91.32 | 91.47 | 91.53 | 91.12 | 91.24 | 91.12 | 91.53 | 86.925 to 96.075 |
 | sense loop phase margin, worst state | deg | 80.9 | 82.2 | 82.3 | 79.7 | 80.1 | 79.7 | 82.3 | at least 60 |
-| start-up, later supply at 90% to settled | ns | 60.2 | 147.4 | 68.5 | 36.1 | 0.0 | 0.0 | 147.4 | at most 1000 |
-| eye width at 2.5 Gb/s | UI | 0.235 | 0.778 | 0.748 | 0.343 | 0.168 | 0.168 | 0.778 | at least 0.52 (stretch), unmet in 3 of 5 runs |
+| start-up, later supply at 90% to settled | ns | 58.9 | 146.8 | 66.9 | 35.9 | 0.0 | 0.0 | 146.8 | at most 1000 |
+| start-up with VCCD first, VDDA at 90% to settled | ns | 580.9 | 859.9 | 877.5 | 356.3 | 360.4 | 356.3 | 877.5 | at most 1000 (project) |
+| junction current above the one at power-up with VCCD first | % of swing | 0.37 | 0.63 | 0.51 | 0.43 | 0.16 | 0.16 | 0.63 | at most 20 (project) |
+| eye width at 2.5 Gb/s | UI | 0.089 | 0.480 | 0.385 | 0.031 | 0.069 | 0.031 | 0.480 | at least 0.52 (stretch), unmet in 5 of 5 runs |
 
 <!-- characteristics: end -->
 
-The slicer offset at ss_hot misses at vcm 1.4 only (9.35 mV at vcm 1.0). Start-up at ff_hot
-reads 0 because the laser current, SENSE and the decision threshold had settled before VCCD
-reached 90%. Power is specified at tt alone, and the other corners are given for your supply
-budget.
+Start-up at ff_hot reads 0 because the laser current, SENSE and the decision threshold had
+settled before VCCD reached 90%. With VCCD up first the laser comes up to the one level with idle
+inputs and reaches it without overshoot, because the decision stage is held at a forced one until
+the bias lines have settled. Power is specified at tt alone, and the other corners are given for
+your supply budget. At 2.5 Gb/s, a stretch goal, the channel makes bit errors at every corner.
 
 Mismatch is specified at ss_cold (3.0 V, slow, 0 C). Over 40 fixed-seed samples of the same run
-the modulation current has a sigma of 0.027 mA against the specification's 0.130 mA (3% of
-4.34 mA), untrimmed. SENSE spans 303.13 to 313.98 uA forced one and 88.50 to 94.25 uA forced zero
+the modulation current has a sigma of 0.024 mA against the specification's 0.130 mA (3% of
+4.34 mA), untrimmed. SENSE spans 303.74 to 313.66 uA forced one and 87.98 to 94.70 uA forced zero
 as mean ± 3 sigma, inside both ±5% windows.
 
 ### DAC transfer
 
-These figures are from `make dac-records` (bench dac_sweep) at commit 0279fd9, on the same
+These figures are from `make dac-records` (bench dac_sweep) at commit 4f8f34c, on the same
 netlists (extracted output stage, other blocks as schematics), at tt, ss_cold and ff_hot. Both
 codes were stepped together, so the forced-one current at code N is IBIAS and IMOD both at code
 N. The step is the endpoint fit from code 0 to code 15, and DNL and INL are in LSB of that fit.
@@ -181,25 +183,25 @@ IMOD is the forced-one current less the bias-only current.
 |---|---|---|---|---|---|
 | IBIAS at code 10 | mA | 1.8370 | 1.8397 | 1.8364 | 1.83 |
 | IMOD at code 10 | mA | 4.3263 | 4.3340 | 4.3219 | 4.34 |
-| bias step | mA | 0.18399 | 0.18409 | 0.18420 | 0.183 |
-| modulation step | mA | 0.43035 | 0.43064 | 0.43025 | 0.434 |
+| bias step | mA | 0.18395 | 0.18405 | 0.18417 | 0.183 |
+| modulation step | mA | 0.43040 | 0.43068 | 0.43028 | 0.434 |
 | bias DAC DNL, worst | LSB | 0.007 | 0.003 | 0.013 | |
-| bias DAC INL, worst | LSB | -0.016 | -0.007 | -0.031 | |
+| bias DAC INL, worst | LSB | -0.018 | -0.008 | -0.032 | |
 | modulation DAC DNL, worst | LSB | -0.019 | -0.023 | -0.016 | |
-| modulation DAC INL, worst | LSB | 0.054 | 0.065 | 0.046 | |
-| 20 x SENSE against the laser current, worst over codes 1 to 15 | % | -0.04 | -0.10 | -0.88 | |
+| modulation DAC INL, worst | LSB | 0.055 | 0.066 | 0.046 | |
+| 20 x SENSE against the laser current, worst over codes 1 to 15 | % | -0.04 | -0.10 | -0.87 | |
 
 Both DACs are monotonic at every code at all three corners. At ff_hot the worst SENSE error is at
 code 1 in bias only, where SENSE carries an offset of about -0.08 uA at 85 C (seen at code 0),
-and it is within 0.31% from code 3 upwards. The modulation step shrinks by about 3% from code 1
+and it is within 0.3% from code 3 upwards. The modulation step shrinks by about 3% from code 1
 (0.436 mA at tt) to code 15 (0.422 mA), which gives its INL a bow of about 0.06 LSB. Its cause has
 not been traced.
 
 A code change settles within 500 ns when you step down, and at tt it takes about 350 ns from bias
 only at code 0 to forced one at code 15. Stepping up from code 0 is slower, because the bias lines must
-first slew on a few tens of uA, and a code of 0 reached from code 1 still leaves 13 to 15 uA of
-bias current (50 to 61 uA forced one) after 500 ns. The level shifters hold every code at 0
-until VCCD is up, so code 0 after power-up is clean (under 1 uA).
+first slew on a few tens of uA, and a code of 0 reached from code 1 still leaves 12 to 15 uA of
+bias current (49 to 61 uA forced one) after 500 ns. The level shifters hold every code at 0
+until VCCD and VDDA are up, so code 0 after power-up is clean (under 1 uA).
 
 ## Curves
 
@@ -208,10 +210,9 @@ until VCCD is up, so code 0 after power-up is clean (under 1 uA).
 ![Optical eye at tt, ss_hot and ff_cold](eye.png)
 
 Light from the laser model over the second PRBS7 period, folded on two UI around the mean-level
-crossings, from the prbs runs of the signoff run at commit f7c8262 with the output stage
+crossings, from the prbs runs of the signoff run at commit 716c7c3 with the output stage
 extracted from its layout and the other blocks as schematics. tt (vcm 1.2 V) is the typical eye,
-ss_hot (vcm 1.0 V) the narrowest, and ff_cold (vcm 1.4 V) the slowest fall, with its tail just
-above the 10% point that makes the asymmetry miss. The dashed line is the mean level. ngspice's
+ss_hot (vcm 1.0 V) the narrowest and most asymmetric, and ff_cold (vcm 1.4 V) the fastest. The dashed line is the mean level. ngspice's
 devices are silent in transient, so the eye holds the deterministic jitter alone.
 
 ### Laser current and SENSE against the codes
@@ -220,7 +221,7 @@ devices are silent in transient, so the eye holds the deterministic jitter alone
 
 Laser current in bias only and forced one (lines) and 20 x SENSE (circles) at tt, ss_cold and
 ff_hot, from the DAC records above (extracted output stage, other blocks as schematics, commit
-0279fd9).
+4f8f34c).
 
 ### DAC linearity
 
@@ -233,7 +234,7 @@ DNL and INL of the bias and modulation DACs, endpoint fit, from the same records
 ![Power against corner](power.png)
 
 Mean power from every supply over the second PRBS7 period, laser and IREF included, at both
-input common modes, from the prbs runs of the signoff run at commit f7c8262 (extracted output
+input common modes, from the prbs runs of the signoff run at commit 716c7c3 (extracted output
 stage, other blocks as schematics). The 90 mW limit applies at tt.
 
 ### Layout
@@ -251,36 +252,33 @@ rtl/sublume_model.sv is a timed real-number SystemVerilog model of the channel w
 for Icarus, with the same DC test modes and SENSE. Its levels, delays and edge time constants are
 characterised at the corner by the model bench (`signoff sim signoff/sublume.toml model`), which
 simulates the channel with the extracted output stage and writes the model's parameters. The
-model's figures below are from that bench at commit 1d91baf, against the transistors' prbs runs on
-the same netlists (tt at vcm 1.2 at commit 72aaf6d, ss_cold at vcm 1.0 and 1.4 from the signoff
-run at commit f7c8262).
+model's figures below are from that bench in the signoff run at commit 716c7c3 (tt) and at
+commit 4f8f34c (ss_cold, the same circuits), against the transistors' prbs runs of that signoff
+run on the same netlists (tt at vcm 1.2, ss_cold at vcm 1.0 and 1.4).
 
 | Parameter | Unit | Model, tt | Transistors, tt | Model, ss_cold | Transistors, ss_cold |
 |---|---|---|---|---|---|
-| optical rise, 10 to 90% | ps | 147.00 | 157.25 | 148.08 | 171.69 to 171.89 |
-| optical fall, 90 to 10% | ps | 156.19 | 158.71 | 154.80 | 156.54 to 156.87 |
-| eye width | UI | 0.994 | 0.975 | 0.982 | 0.945 |
-| light at a one | mW | 2.099 | 2.112 | 2.104 | |
-| light at a zero | mW | 0.147 | 0.156 | 0.149 | |
+| optical rise, 10 to 90% | ps | 140.93 | 151.32 | 140.14 | 163.55 to 164.06 |
+| optical fall, 90 to 10% | ps | 152.74 | 154.63 | 149.88 | 151.94 to 152.08 |
+| eye width | UI | 0.989 | 0.971 | 0.985 | 0.943 |
+| light at a one | mW | 2.098 | 2.112 | 2.104 | 2.126 |
+| light at a zero | mW | 0.147 | 0.158 | 0.149 | 0.160 |
 
-The model's rise is 6.5% below the transistors' at tt, within the 15% that the specification
-allows, and 13.8% below at ss_cold, where no row compares them. Its edges are first order, so it
-leaves out the shoulder on the fall, the overshoot of the one and the slow settling of the zero,
-and it has no AC coupling, so it says nothing about baseline wander or about the channel above
-1.25 Gb/s.
+The model's rise is 6.9% below the transistors' at tt, within the 15% that the specification
+allows, and 14.5% below at ss_cold, where no row compares them. Its edges are first order, so it
+leaves out the S-shaped start of each edge, the overshoot of the one and the slow settling of the
+zero, and it has no AC coupling, so it says nothing about baseline wander or about the channel
+above 1.25 Gb/s.
 
 ## Open items
 
-These rows are still open in the signoff pending list at this edition.
+Every row of the specification is met at every corner. These items are still open in the
+signoff pending list at this edition.
 
 | Item | State |
 |---|---|
-| edge asymmetry | 56.0% at ff_cold against 20%, from the slow tail of the fall |
-| slicer offset | 11.4 mV at ss_cold against 10 mV, cause not traced yet |
-| crossings of passives and transistors | slow devices with low R and C at 3.0 V and 85 C miss the edge asymmetry (22.2%), and fast devices with high R and C at 3.6 V and 0 C the slicer offset (11.3 mV) |
-| crossings of supply and temperature | on the extracted stage, at ss_cold with 3.6 V the fall takes 377.5 ps (94.1% asymmetry) and at ff_hot with 3.0 V the asymmetry is 32.6% |
-| VCCD before VDDA | the junction current overshoots to 7 to 11 mA for about 100 ns |
-| 2.5 Gb/s stretch row | 0.168 UI at ff_hot against 0.52 UI |
+| crossing of fast devices with 3.0 V and 85 C | edge asymmetry 22.7% against 20% (rise 196.3 ps, fall 156.2 ps), after three attempts |
+| 2.5 Gb/s stretch row | 0.031 UI at ff_cold against 0.52 UI, with bit errors at every corner |
 
 ## Regenerating the curves
 
@@ -290,5 +288,5 @@ power.png, dac_transfer.png and dac_linearity.png from the prbs run folders in P
 default build/signoff/sublume/spec/prbs, which every signoff run empties and refills) and the
 records in DAC_RESULTS (by default build/results), and prints the folders it read. The curves in
 this edition were drawn by `make datasheet-plots PRBS_RUNS=FOLDER`, where FOLDER held a copy of
-light.txt, post.log and run.log from every prbs run folder of the signoff run at commit f7c8262,
-and from the DAC records of commit 0279fd9. doc/layout.png is drawn by `make layout-png`.
+light.txt, post.log and run.log from every prbs run folder of the signoff run at commit 716c7c3,
+and from the DAC records of commit 4f8f34c. doc/layout.png is drawn by `make layout-png`.

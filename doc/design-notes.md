@@ -196,12 +196,22 @@ and ss_hot with 1.4 V), so this change neither causes nor mends them. dctest at 
   the tail at ff_cold (asymmetry 18.4%) and the 20 um that left 1.507 mA at ss_hot (prbs with the
   replica filter, working copies of commit de8c926).
 
-- **Edge asymmetry missed at the crossings (open).** prbs at ss_cold with 3.6 V
+- **Edge asymmetry missed at the crossings (one open after three attempts).** prbs at ss_cold with 3.6 V
   gives tf 298.4 ps against tr 115.8 ps (88.2%), and at ff_hot with 3.0 V tr 182.8 ps against
   tf 135.0 ps (30.0%) with a least junction current of 1.497 mA (vcm 1.4, commit 9b0f0b8). Both
   look like the pull hold capacitor's tail of the entry above, at the supplies where the dummy
   load and the laser differ most. The pull snubber of the entry on the pull hold capacitor in
-  "Output stage layout" brings ss_cold with 3.6 V to 18.6% and ff_hot with 3.0 V to 22.3%.
+  "Output stage layout" brings ss_cold with 3.6 V to 18.6% and ff_hot with 3.0 V to 22.3%, and
+  with the receiver of the slicer offset entry they read 18.7% and 22.7% (prbs, extracted, vcm
+  1.4, commit f0d6497). The ff_hot crossing is a slow rise (196.3 against 156.2 ps), because there
+  the dummy node's high level sits 82 mV below OUT's, so the push node must rise about 60 mV at
+  every rise. The attempts on it are those of that entry: the pull snubber (32.6 to 22.3%), a
+  second 150 ohm snubber on the push hold capacitor (8.5% there, but 23.1% at ff_cold, 15.6% at
+  tt and 28.6% at ss_cold with 3.6 V), and cascodes between the pull switches and their drains
+  (21.6% at ff_cold and 21.0% at ss_hot in output_tran). Every one trades one corner against
+  another, because the dummy load's levels and the laser's part by up to 190 mV over the corners
+  and supplies, and no PMOS load tried tracks the laser (third attempt of the fall-tail entry). A
+  dummy load regulated to OUT's levels would be needed, and it is not built.
 
 To draw the light and junction current of two prbs runs, give their run folders (each holding
 light.txt and junction.txt) to the plot script:
@@ -347,7 +357,7 @@ for each mA it carries at codes 15.
   with 3.6 V (28.6%), so it is not used (resistor added to the extracted netlist). The resistor
   must land together with the 12 um predrivers, because the resistor alone moves the miss from
   ff_cold to ss_hot. The figures are from prbs on the extracted stage with the resistor drawn, and
-  a copy of the decision stage with the 12 um predrivers. dctest at tt with the resistor reads
+  a copy of the decision stage with the 12 um predrivers. Both have landed. dctest at tt with the resistor reads
   308.14 uA forced one and 91.32 uA forced zero, and imod at tt reads 4.3365 mA. The resistor is
   drawn beside the pull_src trunk, and the core configuration passes DRC, LVS and core_edges with
   it (150.51 ps at worst, ff_hot).
@@ -367,8 +377,11 @@ for each mA it carries at codes 15.
   Against the stage as drawn (commit f7c8262), the fall at ff_cold with vcm 1.4 goes from 254.1 to
   151.5 ps, the crossing at ss_cold with 3.6 V from 94.1% to 18.6%, and the crossing at ff_hot
   with 3.0 V from 32.6% to 22.3%. The typical rise is 150.87 ps against the 157.25 ps that
-  rise_typical holds, 4% faster. Every run has 0 bit errors. The slicer offset at ss_cold with vcm
-  1.4 still reads 11.42 mV, as before.
+  rise_typical holds, 4% faster. Every run has 0 bit errors. With the receiver of attempt 6 of the slicer
+  offset entry as well, the signoff run at commit 716c7c3 reads asymmetries of 1.4 to 16.2% over
+  the corners (worst at ss_hot with vcm 1.0, 210.6 and 178.9 ps) with a least junction current of
+  1.557 mA, and the crossings at ss_cold with 3.6 V and at ff_hot with 3.0 V read 18.7% and 22.7%
+  (prbs, commit f0d6497, the same circuits).
 
 - **Simulation time at the limit.** Every drawn finger is one transistor in the extracted netlist,
   so the output stage goes from 21 instances (with m) to 300, 40 of them end dummies. prbs at
@@ -451,7 +464,7 @@ drivers of kit devices and its bias lines from the channel's bias block, include
      3 and 4 were dropped and the bias block is as before.
 
   Attempt 6 is kept. The peak is 0.16 to 0.63% of the modulation amplitude above the settled one,
-  and the laser, SENSE and vth settle 357 to 878 ns after VDDA reaches 90% (startup_vccd_first,
+  and the laser, SENSE and vth settle 356 to 878 ns after VDDA reaches 90% (startup_vccd_first,
   every corner, 0.2 ns step, commit 716c7c3). The block draws 2.2 to 4.4 uA once released, on top
   of the 1.0 to 2.4 uA of vccd_ok. VDDA first and VCCD later settles as before, in 0 to 147 ns
   (startup, every corner), because the forced one of the quiet interval is the startup bench's
@@ -539,7 +552,7 @@ drivers of kit devices and its bias lines from the channel's bias block, include
   entered from bias only at code 0, still read 0.13% high with 300 ns windows, so every window is
   500 ns. The trapezoidal rule also rang the laser's series inductance from step to step by about
   10 uA at 2 ns steps, so the bench uses Gear integration.
-- **Slicer offset at the slow corners (six attempts, not met).** The mean of each slicer input
+- **Slicer offset at the slow corners (met by the sixth attempt).** The mean of each slicer input
   against vth over the second pattern period read 14.9 mV at ss_cold with 1.4 V common mode
   (prbs), against the specification's 10 mV. It is the coupling capacitors still settling after
   the data starts. The inputs idle at zero differential, so the capacitors hold no charge against
@@ -609,7 +622,8 @@ drivers of kit devices and its bias lines from the channel's bias block, include
      2.6 ps and its asymmetry grows by 2.0 to 2.3 points, the rise at ff_cold slows by 1.4 ps, and
      the falls at the slow corners slow by 0.6 to 1.2 ps. Either half alone moves ff_hot the
      same way (asymmetry 16.3% with the tail, 16.0% with the loads, vcm 1.0), because both lower
-     the swing there. Not kept, because edges must not get worse.
+     the swing there. Kept, together with the pull snubber and the 12 um pull predrivers of the
+     output stage (Output stage layout), with which every edge row still holds.
 
   | Corner | vcm (V) | Offset (mV) | tr (ps) | tf (ps) | Asymmetry (%) |
   |---|---|---|---|---|---|
@@ -627,8 +641,16 @@ drivers of kit devices and its bias lines from the channel's bias block, include
   ss_cold with vcm 1.0, which come from the signoff run at commit f7c8262 (the other cases of that
   run give the same figures at both commits). Every run has 0 bit errors.
 
-  A receiver whose gain varies less across the corners would meet the row without the ff_hot
-  change, because ss_cold sets the swing and ff_hot the least gain. Most of that spread is the
+  With the pull snubber and the 12 um pull predrivers as well, the signoff run at commit 716c7c3
+  reads 9.73 and 9.04 mV at ss_cold (vcm 1.4 and 1.0), 8.70 and 8.24 mV at ss_hot, 7.54 to
+  7.77 mV at tt, and 5.64 to 6.23 mV at the fast corners. Its edge asymmetry is at most 16.2%
+  (ss_hot, vcm 1.0), and at ff_hot 10.8 and 9.2%. The margin at ss_cold is small (0.27 mV).
+  The lower gain costs the 2.5 Gb/s stretch row, which gates nothing. prbs_fast at ff_cold reads
+  0.031 UI with one bit error, against 0.320 UI with no error with the earlier receiver in a copy
+  of commit 4f8f34c, and 0.03 to 0.48 UI over the corners (signoff run at commit 716c7c3).
+
+  A receiver whose gain varies less across the corners would give the row more margin without the
+  ff_hot change, because ss_cold sets the swing and ff_hot the least gain. Most of that spread is the
   load resistors' corner (high at ss_cold, low at ff_hot), so a tail current that follows the
   load resistance, as from a constant-gm reference, could hold the gain near 3.6 everywhere.
 - **Operating point of the decision chain is marginal.** An 11.5 um pull predriver NMOS failed the

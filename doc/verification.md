@@ -372,6 +372,48 @@ and 60.7 uA forced one after 500 ns (tt, ss_cold, ff_hot), because the bias line
 once their DAC current is gone. The bench prints these apart (bias_only_after_one_ma,
 forced_one_after_one_ma) and takes code 0 from the start of the run, where it reads under 1 uA.
 
+## Runs at commit 716c7c3 and 4f8f34c
+
+These runs cover the circuits of commit 716c7c3 (the pull snubber, the 12 um pull predrivers, the
+receiver with lower gain at the slow corners, and the power-on hold with its forced-one interval).
+Commit 4f8f34c changes only documents and scripts. The channel's figures at the five corners are
+in the Sublume datasheet (Electrical characteristics), from the signoff run at commit 716c7c3.
+
+### Supply order (startup_vccd_first in the signoff run at 716c7c3, startup_vccd_open at 4f8f34c)
+
+| Corner | VCCD first: release after VDDA at 90% (ns) | VCCD first: settle (ns) | VCCD first: peak during the ramp (mA) | VCCD first: peak after it (mA) | Settled one (mA) | VCCD open: peak (mA) | VCCD open: mean (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 440 | 581 | 0.040 | 6.179 | 6.163 | 0.037 | 0.29 |
+| ss_cold | 714 | 860 | 0.018 | 6.201 | 6.174 | 0.018 | 0.29 |
+| ss_hot | 745 | 878 | 0.020 | 6.201 | 6.178 | 0.019 | 0.34 |
+| ff_cold | 215 | 356 | 0.046 | 6.166 | 6.147 | 0.045 | 0.26 |
+| ff_hot | 225 | 360 | 0.032 | 6.165 | 6.158 | 0.033 | 0.30 |
+
+With VCCD first the laser stays off while VDDA ramps and comes up to the one without overshoot.
+With VCCD open, hold stays asserted and the laser stays below threshold.
+
+### Passives against the transistors (make crossings-passives, commit 4f8f34c)
+
+| Corner | tr (ps) | tf (ps) | Asymmetry (%) | Eye (UI) | Offset (mV) | Overshoot (%) | Least junction (mA) | SENSE one, zero (uA) | Loop margin (deg) | Start-up (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_lowrc | 216.77 | 180.05 | 18.51 | 0.892 | 5.30 | 6.17 | 1.778 | 308.79, 91.54 | 80.6 | 33.0 |
+| ff_cold_highrc | 126.99 | 137.53 | 7.97 | 0.955 | 9.90 | 6.08 | 1.823 | 307.39, 91.11 | 81.4 | 99.1 |
+
+Neither run had a bit error, and every figure holds its row. The slicer offset at ff_cold_highrc
+has 0.1 mV of margin.
+
+### Long PRBS on the model (make model-long, commit 4f8f34c)
+
+PRBS15, 32766 bits, with the parameters of the model bench at tt: at 1.25 Gb/s the eye is
+0.988 UI and at 2.5 Gb/s 0.975 UI, with no bit error at either rate. The model has no AC coupling
+and first-order edges, so its 2.5 Gb/s eye says nothing about the transistors' (0.09 UI at tt in
+prbs_fast).
+
+### DAC transfer (make dac-records, commit 4f8f34c)
+
+The figures are in the Sublume datasheet (DAC transfer). At code 10 they equal those of commit
+0279fd9, the steps moved by at most 0.05 uA and the INL by at most 0.002 LSB.
+
 ## Not run yet
 
 - Mismatch on the bias block alone.
