@@ -36,7 +36,9 @@ only), and the other blocks as schematics, which signoff reports as "met on the 
 they have no layout. The sequencer rows come from Icarus and the routed flow, and model_rise from
 the timed model, characterised on the same netlists. Every row was met. The run ended SIGNOFF FAIL
 only because the pending list at that commit still held slicer_offset and edge_asymmetry, which
-it has since lost. The table is written by `make datasheet-table` from that run's report.
+it has since lost. The CI run at commit 9a8d577 (`.ci/run` on a clean clone, 16.7 minutes of
+wall time) gave every value of that run's spec/values.csv again exactly and ended SIGNOFF PASS on
+both configurations. The table is written by `make datasheet-table` from the signoff run's report.
 
 <!-- rows: begin -->
 <!-- written by scripts/datasheet_table.tcl from the signoff run at commit 716c7c3; edit the script, not the table -->
@@ -82,11 +84,12 @@ source's cascode node, beside the laser's 0.34 pF. The design notes (Output stag
 both netlists side by side, and the fall tail at ff_cold that the pull snubber removed.
 
 The drawn output stage also has its own configuration, `signoff/sublume_core.toml`, at tt,
-ss_cold and ff_hot. Its run at commit f16075f, with the pull snubber drawn, ended SIGNOFF PASS:
-KLayout and Magic DRC with no error, an LVS match, the planted layout fault caught, and
-core_edges (the stage alone, fed by bench line drivers of kit devices) at most 150.5 ps (ff_hot)
-against 300 ps. The stage is
-178,610 um², with 260 fingers and 40 end dummies (doc/layout.png, drawn by `make layout-png`).
+ss_cold and ff_hot. Its run in the CI run at commit 9a8d577 ended SIGNOFF PASS: KLayout and
+Magic DRC with no error, an LVS match, the planted layout fault caught, and core_edges (the
+stage alone, fed by bench line drivers of kit devices) at 149.96, 149.73 and 150.51 ps against
+300 ps. The stage is
+186,070 um², with 260 fingers, 40 end dummies and the pull snubber resistor (doc/layout.png, drawn
+by `make layout-png`).
 
 The Sublume datasheet (in doc) gives the pins, modes, DC test sequence and per-corner
 characteristics for integration, with the main curves.

@@ -117,7 +117,8 @@ Every figure in this section is from `signoff run signoff/sublume.toml` at commi
 report and spec/values.csv, and the prbs, dctest and startup run logs of the same run. The
 output stage was simulated as extracted from its layout (capacitance only), and the other blocks
 as schematics. The laser is the bench model of the specification (no temperature dependence).
-Unless a row says otherwise, the codes are 10 and 10, IREF is 100 uA, and the input is PRBS7 at
+The CI run at commit 9a8d577 (`.ci/run` on a clean clone) gave every value of that
+spec/values.csv again exactly. Unless a row says otherwise, the codes are 10 and 10, IREF is 100 uA, and the input is PRBS7 at
 1.25 Gb/s, 400 mVpp differential from 50 ohm sources with 100 ps edges.
 
 | Corner | Process | VDDA | VCCD | Temperature |
@@ -241,7 +242,7 @@ stage, other blocks as schematics). The 90 mW limit applies at tt.
 
 ![Output stage layout](layout.png)
 
-The drawn output stage, 178,610 um², with the laser and dummy branches of the push pair, the
+The drawn output stage, 186,070 um², with the laser and dummy branches of the push pair, the
 pull pair and the standing sources placed common-centroid (ABBA with dummies at the ends). This
 is the extracted layout used for every figure above. The other blocks have no layout in this
 edition.
