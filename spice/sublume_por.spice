@@ -53,8 +53,9 @@ Xholdn hold release vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 * The release kicks IREF and the receiver's common mode, and with idle inputs both chains of the
 * decision stage can then take the same state. The push pair is then off on both sides, push_src
 * charges towards VDDA and empties into OUT at the next edge (12 mA at ss_hot). The decision stage is
-* held at a forced zero for 0.30 to 0.50 us more (750 kohm and 0.9 pF), while the bias lines settle.
-* A forced one overshot to 10.9 mA there, because the source lines undershoot as they come down.
+* held at a forced one, its idle state, for 0.30 to 0.50 us more (750 kohm and 0.9 pF), while the
+* bias lines settle. A forced zero skewed the chains by 0.5 ns on leaving it for the idle one, and
+* the push pair, off on both sides for that time, gave 7.55 mA at ss_hot.
 Xquiet_charge quiet_charge hold vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Rquiet quiet_charge quiet_timer vss sky130_fd_pr__res_high_po w=0.35 l=750
 Xquiet_reset quiet_timer hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,7 +70,7 @@ Xsettle2n settling_b settling_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l
 Xsettle3p settling settling_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsettle3n settling settling_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Force a zero while settling, force_out = force_in or settling
+* Force a one while settling, force_out = force_in or settling
 Xfnorp1 fnor_mid force_in vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfnorp2 force_nor settling fnor_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfnorn1 force_nor force_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
