@@ -41,16 +41,22 @@ set trunks {
 set ring 68
 set straps {}
 
-# Generate each unit type once, then remove its template instance
-proc unit {name device w l} {
+# Generate a kit device, remove its template instance, and return its cell for getcell
+proc generate {device name w l args} {
     set before [cellname list children sublume_output]
     box values 0 0 0 0
-    magic::gencell sky130::$device $name w $w l $l nf 2 guard 0 topc 1 botc 0
+    magic::gencell sky130::$device $name w $w l $l {*}$args
     foreach cell [cellname list children sublume_output] {
         if {[lsearch $before $cell] < 0} {set made $cell}
     }
     select cell $name
     delete
+    return $made
+}
+
+# Generate each unit type once
+proc unit {name device w l} {
+    set made [generate $device $name $w $l nf 2 guard 0 topc 1 botc 0]
     if {[string match *pfet* $device]} {set shift 0.18; set pad {0.205 0.435}} \
         else {set shift 0.155; set pad {0.16 0.39}}
     set top [expr {$w / 2.0 - $shift}]
@@ -269,24 +275,23 @@ foreach side [list [expr {-$ring - 2.5}] [expr {$ring + 2.5}]] {
 }
 set tailbottom $y
 
+# Generate a kit device once for each size
+set gencells {}
+proc gencell_once {device name w l args} {
+    global gencells
+    set key $device/${w}x$l
+    if {![dict exists $gencells $key]} {
+        dict set gencells $key [generate $device $name $w $l {*}$args]
+    }
+    return [dict get $gencells $key]
+}
+
 # Place a MIM cap with its bottom plate on a trunk and its top plate tabbed over to another
 # The tab must leave the top plate upwards, clear of the bottom plate's own met4 contact.
-set capcells {}
 proc cap {name w l x y topx} {
-    global capcells
-    set key ${w}x$l
-    if {![dict exists $capcells $key]} {
-        set before [cellname list children sublume_output]
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
-        foreach cell [cellname list children sublume_output] {
-            if {[lsearch $before $cell] < 0} {dict set capcells $key $cell}
-        }
-        select cell $name
-        delete
-    }
+    set cell [gencell_once sky130_fd_pr__cap_mim_m3_1 $name $w $l]
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell [dict get $capcells $key] child 0 0
+    getcell $cell child 0 0
     set plate [expr {$x - 0.73}]
     set top [expr {$y + $l / 2.0}]
     rect m4 [expr {$plate - 1}] [expr {$top - 1.0}] [expr {$plate + 1}] [expr {$top + 2.8}]
@@ -312,24 +317,12 @@ dict lappend reach pull_db $y
 
 # Place a snubber resistor beside a trunk, from a cap's top plate tab down to the trunk
 # The upper terminal sits under the tab's via, and a met3 jog takes the lower one to the trunk.
-set rescells {}
 proc snubber {name w l x ytab trunkx} {
-    global rescells
-    set key ${w}x$l
-    if {![dict exists $rescells $key]} {
-        set before [cellname list children sublume_output]
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__res_generic_po $name w $w l $l guard 0
-        foreach cell [cellname list children sublume_output] {
-            if {[lsearch $before $cell] < 0} {dict set rescells $key $cell}
-        }
-        select cell $name
-        delete
-    }
+    set cell [gencell_once sky130_fd_pr__res_generic_po $name $w $l guard 0]
     set pad [expr {$l / 2.0 + 1.0775}]
     set y [expr {$ytab - $pad}]
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell [dict get $rescells $key] child 0 0
+    getcell $cell child 0 0
 
     # Stack the vias on both terminals
     foreach middle [list $ytab [expr {$y - $pad}]] {
