@@ -352,8 +352,17 @@ proc eye::measure_levels_and_edges {result_name wave pattern start ui need_edges
         lappend cross_times [lindex $item 0]
     }
     set eye [eye_width $cross_times $start $ui]
-    set centre [dict get $eye centre]
     dict set result eye_ui [dict get $eye eye_ui]
+
+    # keep the crossing phase within half a UI of the sampling phase
+    #   Both phases are folded into [0, 1). Near the UI boundary one can wrap to the far end,
+    #   which would put every edge window one bit away from its edge.
+    set centre [expr {$centre + [fold [dict get $eye centre] $centre]}]
+
+    # count the non-monotonic edges
+    set shape [nonmonotonic_edges $wave $aligned $start $ui $centre $one $zero]
+    dict set result nonmonotonic [dict get $shape count]
+    dict set result rebound_pct [dict get $shape rebound_pct]
     if {!$need_edges} {
         return
     }
@@ -432,4 +441,72 @@ proc eye::edge_crossing {wave level direction from to which} {
         return ""
     }
     return [expr {$which eq "first" ? [lindex $hits 0] : [lindex $hits end]}]
+}
+
+# Count the edges of a period that cross the mean more than once or rebound over 2% of the swing
+#   Each window runs from the bit centre before the change to the one after it.
+proc eye::nonmonotonic_edges {wave aligned start ui centre one zero} {
+    set count [llength $aligned]
+    set swing [expr {$one - $zero}]
+    if {$swing <= 0} {
+        error "nonmonotonic_edges: the one level ($one) is not above the zero level ($zero)"
+    }
+    set mean [expr {($one + $zero) / 2.0}]
+    set low [expr {$zero + 0.1 * $swing}]
+    set high [expr {$zero + 0.9 * $swing}]
+    set found 0
+    set largest 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set bit [lindex $aligned $i]
+        if {$bit == [lindex $aligned [expr {($i - 1) % $count}]]} {
+            continue
+        }
+        set edge [expr {$start + ($i + $centre) * $ui}]
+        set from [expr {$edge - 0.5 * $ui}]
+        set to [expr {$edge + 0.5 * $ui}]
+        set crossed [llength [crossings $wave $mean $from $to]]
+        set rebound [expr {[edge_rebound $wave [expr {$bit ? 1 : -1}] $from $to $low $high] / $swing}]
+        set largest [expr {max($largest, $rebound)}]
+        if {$crossed > 1 || $rebound > 0.02} {
+            incr found
+        }
+    }
+    return [dict create count $found rebound_pct [expr {100.0 * $largest}]]
+}
+
+# Largest drop of a rising edge below its running maximum between the low and high levels
+#   The walk stops where the edge first reaches the high level, so that ringing after the edge
+#   is left to the overshoot figure. A falling edge is measured as its mirror image.
+proc eye::edge_rebound {wave direction from to low high} {
+    lassign $wave times values
+    # take the samples inside the window and both ends
+    set first [index_before $times $from]
+    set last [index_before $times $to]
+    set points [list [value_at $wave $from]]
+    for {set i [expr {$first + 1}]} {$i <= $last} {incr i} {
+        if {[lindex $times $i] > $from && [lindex $times $i] < $to} {
+            lappend points [lindex $values $i]
+        }
+    }
+    lappend points [value_at $wave $to]
+
+    # turn a falling edge into a rising one
+    if {$direction < 0} {
+        lassign [list [expr {-$high}] [expr {-$low}]] low high
+        set points [lmap value $points {expr {-$value}}]
+    }
+
+    # walk the edge up to the high level
+    set peak -inf
+    set rebound 0.0
+    foreach value $points {
+        if {$value >= $high} {
+            break
+        }
+        set peak [expr {max($peak, $value)}]
+        if {$value > $low} {
+            set rebound [expr {max($rebound, $peak - $value)}]
+        }
+    }
+    return $rebound
 }

@@ -92,6 +92,10 @@ if {[dict exists $result latency_ui]} {
     puts [format "prbs_post: one %.4f mW, zero %.4f mW, latency %.3f UI" \
               [dict get $result one] [dict get $result zero] [dict get $result latency_ui]]
 }
+if {[dict exists $result rebound_pct]} {
+    puts [format "prbs_post: largest rebound inside an edge %.2f%% of the swing" \
+              [dict get $result rebound_pct]]
+}
 foreach {name key scale form} {
     bit_errors bit_errors 1 %d
     offset_mv offset_mv 1 %.3f
@@ -102,6 +106,7 @@ foreach {name key scale form} {
     tf_ps tf 1e12 %.2f
     edge_ps edge 1e12 %.2f
     asym_pct asym_pct 1 %.3f
+    nonmonotonic_edges nonmonotonic 1 %d
     overshoot_pct overshoot_pct 1 %.3f
     min_junction_ma min_junction_ma 1 %.4f
 } {

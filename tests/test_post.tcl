@@ -24,8 +24,9 @@ proc run_post {folder args} {
 }
 
 # Square light with linear ramps centred on the bit edges, 1.3 ns late
-#   A ramp of 250 ps gives a 10-90% time of 200 ps.
-proc square_light {rise_ramp fall_ramp} {
+#   A ramp of 250 ps gives a 10-90% time of 200 ps. A stalled fall stops at 54% of the swing
+#   and rebounds 6.8% before it goes on.
+proc square_light {rise_ramp fall_ramp {stall 0}} {
     set ui 0.8e-9
     set bits [eye::prbs7]
     set bits [concat $bits $bits $bits]
@@ -37,7 +38,11 @@ proc square_light {rise_ramp fall_ramp} {
         set target [expr {[lindex $bits $i] ? 2.1 : 0.15}]
         if {$target != $level} {
             set ramp [expr {$target > $level ? $rise_ramp : $fall_ramp}]
-            lappend points [expr {$time - $ramp / 2}] $level [expr {$time + $ramp / 2}] $target
+            lappend points [expr {$time - $ramp / 2}] $level
+            if {$stall && $target < $level} {
+                lappend points $time [expr {0.15 + 0.54 * 1.95}] [expr {$time + 50e-12}] [expr {0.15 + 0.608 * 1.95}]
+            }
+            lappend points [expr {$time + $ramp / 2}] $target
             set level $target
         }
     }
@@ -83,6 +88,10 @@ harness::case post_prints_no_overshoot_on_square_light {
 
 harness::case post_prints_least_junction_current_in_second_period {
     expr {[regexp -line {^min_junction_ma = 0\.9000$} $output]}
+}
+
+harness::case post_prints_no_nonmonotonic_edge_on_square_light {
+    expr {[regexp -line {^nonmonotonic_edges = 0$} $output]}
 }
 
 puts "post tests: light with one overshoot spike"
@@ -144,6 +153,28 @@ harness::case post_worse_edge_needs_edges {
 harness::case post_refuses_garbled_worse_edge_option {
     lassign [run_post $folder -worst_edge 2] code output
     expr {$code != 0 && [string match "*-worst_edge takes 0 or 1*" $output]}
+}
+
+puts "post tests: non-monotonic edges"
+
+# Every fall stalls, 32 in a period
+write_wave [file join $folder light.txt] [square_light 250e-12 375e-12 1]
+
+harness::case post_counts_stalled_falls {
+    lassign [run_post $folder] code output
+    expr {$code == 0 && [regexp -line {^nonmonotonic_edges = 32$} $output]
+          && [string match "*largest rebound inside an edge 6.80% of the swing*" $output]}
+}
+
+harness::case post_counts_stalled_falls_without_edges {
+    lassign [run_post $folder -edges 0] code output
+    expr {$code == 0 && [regexp -line {^nonmonotonic_edges = 32$} $output] && ![regexp -line {^tf_ps = } $output]}
+}
+
+harness::case post_fails_on_garbled_light {
+    file copy -force [file join $here cases garbled.txt] [file join $folder light.txt]
+    lassign [run_post $folder] code output
+    expr {$code != 0 && [string match "*not two numbers*" $output] && ![regexp -line {^nonmonotonic_edges = } $output]}
 }
 
 # Flat light has no edge to report
