@@ -132,6 +132,11 @@ foreach edge assert deassert
   echo "{$edge}_rx_mvpp = $&rx_mvpp"
 end
 
+* Read the receiver's idle offset before the first burst
+let idle_window = (time ge 1.3u) * (time lt 1.5u)
+let rx_offset_mv = mean((v(rx_p) - v(rx_n)) * idle_window) / mean(idle_window) * 1000
+echo "rx_offset_mv = $&rx_offset_mv"
+
 * Average the detector's supply current, idle and with data
 meas tran idle_current avg i(vdddet) from=1.3u to=1.5u
 meas tran data_current avg i(vdddet) from=1.55u to=1.7u
