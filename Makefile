@@ -8,7 +8,7 @@ CONFIG := signoff/sublume.toml
 VARIANTS := prbs_start_one prbs_settled prbs_codes0 prbs_codes15
 all: layout stimuli cosim $(VARIANTS:%=build/benches/%.sp)
 
-stimuli: build/stimuli/prbs7_1g25.spice
+stimuli: build/stimuli/prbs7_1g25.spice build/stimuli/prbs7_idle.spice
 
 # output stage, drawn by Magic from the kit's device generators
 layout: build/gds/sublume_output.gds
@@ -16,7 +16,7 @@ layout: build/gds/sublume_output.gds
 build/gds/sublume_output.gds: layout/sublume_output.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
 
-build/stimuli/prbs7_1g25.spice: scripts/stimuli.tcl scripts/eye.tcl
+build/stimuli/prbs7_1g25.spice build/stimuli/prbs7_idle.spice &: scripts/stimuli.tcl scripts/eye.tcl
 	tclsh scripts/stimuli.tcl build/stimuli
 
 cosim:
@@ -42,7 +42,7 @@ BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc rx_ac rx_tra
 STARTS := startup_vccd_first startup_vccd_open
 
 .PHONY: blocks bias-corners r2-start r2-settle r4-codes15 codes-corners crossings supply-order layout-png model-long
-.PHONY: dac-records datasheet-plots
+.PHONY: dac-records datasheet-plots prbs-samples idle-samples
 
 # Layout picture of the drawn output stage
 PYTHON_EXE ?= python3
@@ -163,3 +163,18 @@ crossings-passives: all
 	    for bench in dctest imod sense_loop startup; do \
 	        signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; \
 	done 2>&1 | tee build/results/crossings_passives.txt
+
+# Mismatch samples of prbs at the slow and hot and the fast and cold corners, and of idle at slow
+# and hot
+SAMPLES ?= 20
+prbs-samples: all
+	mkdir -p build/results
+	set -o pipefail; { signoff sim $(CONFIG) prbs --corner ss_hot --at vcm=1.0 --samples $(SAMPLES) \
+	        --out build/signoff/prbs_samples_ss_hot && \
+	    signoff sim $(CONFIG) prbs --corner ff_cold --at vcm=1.4 --samples $(SAMPLES) \
+	        --out build/signoff/prbs_samples_ff_cold; } 2>&1 | tee build/results/prbs_samples.txt
+
+idle-samples: all
+	mkdir -p build/results
+	set -o pipefail; signoff sim $(CONFIG) idle --corner ss_hot --at vcm=1.2 --samples $(SAMPLES) \
+	    --out build/signoff/idle_samples_ss_hot 2>&1 | tee build/results/idle_samples.txt
