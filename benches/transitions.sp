@@ -30,22 +30,24 @@ Rmod2 mod_code2 0 1k
 Rmod1 vccd mod_code1 1k
 Rmod0 mod_code0 0 1k
 
-* tester clock and controls, one change every 220 ns from 303 ns
-* test_en rises at 303 ns and 1403 ns and falls at 1183 ns and 2723 ns, step rises at 523, 743,
-* 963, 1623, 2283 and 2503 ns, and rst_n is asserted from 1843 ns to 2063 ns.
+* tester clock and controls
+* test_en rises at 203 and 1363 ns and falls at 1163 and 2883 ns, step rises at 403, 763, 963,
+* 1563, 2323 and 2683 ns, and rst_n is asserted from 1923 to 2123 ns. Each forced one is given
+* 360 ns, because the modulation current took about 200 ns to come back after bias only (tt, the
+* circuits of commit 30b9882).
 Vclk clk_source 0 PULSE(0 {vccd} 5n 200p 200p 9.8n 20n)
 Rclk clk_source clk 100
-Vrst rst_source 0 PWL(0 0 53n 0 53.2n {vccd} 1843n {vccd} 1843.2n 0 2063n 0 2063.2n {vccd})
+Vrst rst_source 0 PWL(0 0 53n 0 53.2n {vccd} 1923n {vccd} 1923.2n 0 2123n 0 2123.2n {vccd})
 Rrst rst_source rst_n 100
-Vtest test_source 0 PWL(0 0 303n 0 303.2n {vccd} 1183n {vccd} 1183.2n 0
-+ 1403n 0 1403.2n {vccd} 2723n {vccd} 2723.2n 0)
+Vtest test_source 0 PWL(0 0 203n 0 203.2n {vccd} 1163n {vccd} 1163.2n 0
++ 1363n 0 1363.2n {vccd} 2883n {vccd} 2883.2n 0)
 Rtest test_source test_en 100
-Vstep step_source 0 PWL(0 0 523n 0 523.2n {vccd} 623n {vccd} 623.2n 0
-+ 743n 0 743.2n {vccd} 843n {vccd} 843.2n 0
+Vstep step_source 0 PWL(0 0 403n 0 403.2n {vccd} 503n {vccd} 503.2n 0
++ 763n 0 763.2n {vccd} 863n {vccd} 863.2n 0
 + 963n 0 963.2n {vccd} 1063n {vccd} 1063.2n 0
-+ 1623n 0 1623.2n {vccd} 1723n {vccd} 1723.2n 0
-+ 2283n 0 2283.2n {vccd} 2383n {vccd} 2383.2n 0
-+ 2503n 0 2503.2n {vccd} 2603n {vccd} 2603.2n 0)
++ 1563n 0 1563.2n {vccd} 1663n {vccd} 1663.2n 0
++ 2323n 0 2323.2n {vccd} 2423n {vccd} 2423.2n 0
++ 2683n 0 2683.2n {vccd} 2783n {vccd} 2783.2n 0)
 Rstep step_source step 100
 
 * sequencer in Icarus, sampled and driven at VCCD levels
@@ -71,10 +73,10 @@ xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
 .control
 set num_threads=1
 save i(v.xlaser.vjunction) v(force) v(force_data) v(bias_only)
-tran 10p 2950n 0 50p
+tran 10p 3090n 0 50p
 
 * settled forced one and forced zero, the last 50 ns of the first of each
-meas tran settled_one avg i(v.xlaser.vjunction) from=693n to=743n
+meas tran settled_one avg i(v.xlaser.vjunction) from=713n to=763n
 meas tran settled_zero avg i(v.xlaser.vjunction) from=913n to=963n
 let one_ma = 1000 * settled_one
 let zero_ma = 1000 * settled_zero
@@ -83,15 +85,18 @@ echo "trans_one_ma = $&one_ma"
 echo "trans_zero_ma = $&zero_ma"
 
 * least and peak junction current from each change to the next
-let edges = (303 + 220 * vector(13)) * 1n
+* The states are n (normal), bo (bias only), f1 (forced one) and f0 (forced zero). The samples
+* outside a window are moved 1 A out of the way, so that the extremes need no measure that could
+* fail.
+let junction = i(v.xlaser.vjunction)
+compose edges values 203n 403n 763n 963n 1163n 1363n 1563n 1923n 2123n 2323n 2683n 2883n 3083n
 let index = 0
 let lowest = 1
 let highest = 0
 foreach name n_to_bo bo_to_f1 f1_to_f0 f0_to_bo bo_to_n n_to_bo_again bo_to_f1_again f1_to_n_reset n_to_bo_release bo_to_f1_release f1_to_f0_release f0_to_n
-  let begin = edges[index]
-  let finish = edges[index + 1]
-  meas tran low min i(v.xlaser.vjunction) from=$&begin to=$&finish
-  meas tran high max i(v.xlaser.vjunction) from=$&begin to=$&finish
+  let outside = (time lt edges[index]) + (time gt edges[index + 1])
+  let low = vecmin(junction + outside)
+  let high = vecmax(junction - outside)
   let low_ma = 1000 * low
   let high_ma = 1000 * high
   echo "min_{$name}_ma = $&low_ma"
