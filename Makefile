@@ -167,14 +167,17 @@ crossings-passives: all
 # Mismatch samples of prbs at the slow and hot and the fast and cold corners, and of idle at slow
 # and hot
 SAMPLES ?= 20
+JOBS ?= 4
 prbs-samples: all
 	mkdir -p build/results
-	set -o pipefail; { signoff sim $(CONFIG) prbs --corner ss_hot --at vcm=1.0 --samples $(SAMPLES) \
-	        --out build/signoff/prbs_samples_ss_hot && \
-	    signoff sim $(CONFIG) prbs --corner ff_cold --at vcm=1.4 --samples $(SAMPLES) \
-	        --out build/signoff/prbs_samples_ff_cold; } 2>&1 | tee build/results/prbs_samples.txt
+	set -o pipefail; { signoff sim $(CONFIG) prbs --corner ss_hot --at vcm=1.0 \
+	        --samples $(SAMPLES) -j $(JOBS) --out build/signoff/prbs_samples_ss_hot && \
+	    signoff sim $(CONFIG) prbs --corner ff_cold --at vcm=1.4 \
+	        --samples $(SAMPLES) -j $(JOBS) --out build/signoff/prbs_samples_ff_cold; } 2>&1 \
+	    | tee build/results/prbs_samples.txt
 
 idle-samples: all
 	mkdir -p build/results
-	set -o pipefail; signoff sim $(CONFIG) idle --corner ss_hot --at vcm=1.2 --samples $(SAMPLES) \
-	    --out build/signoff/idle_samples_ss_hot 2>&1 | tee build/results/idle_samples.txt
+	set -o pipefail; signoff sim $(CONFIG) idle --corner ss_hot --at vcm=1.2 \
+	    --samples $(SAMPLES) -j $(JOBS) --out build/signoff/idle_samples_ss_hot 2>&1 \
+	    | tee build/results/idle_samples.txt

@@ -250,5 +250,5 @@ Longer runs are make targets, and their results are kept in Verification records
 | `make dac-records` | the bias and modulation DAC transfer, codes 0 to 15, at tt, ss_cold and ff_hot, with DNL and INL |
 | `make datasheet-plots` | the datasheet's curves from prbs run folders (PRBS_RUNS) and the DAC records, with gnuplot |
 | `make datasheet-table` | the datasheet's characteristics table from a whole signoff run (SHEET_RUN, SHEET_RUN_NAME) |
-| `make prbs-samples` | prbs with 20 mismatch samples at ss_hot (vcm 1.0) and at ff_cold (vcm 1.4), or SAMPLES of them |
-| `make idle-samples` | idle with 20 mismatch samples at ss_hot (vcm 1.2), or SAMPLES of them |
+| `make prbs-samples` | prbs with 20 mismatch samples (SAMPLES, at least 2) at ss_hot (vcm 1.0) and at ff_cold (vcm 1.4), on 4 cores (JOBS) |
+| `make idle-samples` | idle with 20 mismatch samples (SAMPLES, at least 2) at ss_hot (vcm 1.2), on 4 cores (JOBS) |
