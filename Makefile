@@ -8,7 +8,8 @@ CONFIG := signoff/sublume.toml
 VARIANTS := prbs_start_one prbs_settled prbs_codes0 prbs_codes15
 all: layout stimuli cosim $(VARIANTS:%=build/benches/%.sp)
 
-stimuli: build/stimuli/prbs7_1g25.spice build/stimuli/prbs7_idle.spice
+STIMULI := build/stimuli/prbs7_1g25.spice build/stimuli/prbs7_idle.spice build/stimuli/detect_bursts.spice
+stimuli: $(STIMULI)
 
 # output stage, drawn by Magic from the kit's device generators
 layout: build/gds/sublume_output.gds
@@ -16,7 +17,7 @@ layout: build/gds/sublume_output.gds
 build/gds/sublume_output.gds: layout/sublume_output.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
 
-build/stimuli/prbs7_1g25.spice build/stimuli/prbs7_idle.spice &: scripts/stimuli.tcl scripts/eye.tcl
+$(STIMULI) &: scripts/stimuli.tcl scripts/eye.tcl
 	tclsh scripts/stimuli.tcl build/stimuli
 
 cosim:

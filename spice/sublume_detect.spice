@@ -1,6 +1,6 @@
 * Sublume signal detector
 
-.subckt sublume_detect rx_p rx_n vbp detect signal_detect vccd vdda vss
+.subckt sublume_detect rx_p rx_n vbp hold detect signal_detect vccd vdda vss
 
 * Local references from vbp
 * 10 uA into the NMOS diode, a fifth of the receiver's reference
@@ -61,9 +61,14 @@ Xgain_hold second vdda vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5 ad=0.122 
 * small, detect_b drives only the threshold switch and the next inverter
 Xinv1p detect_b second vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinv1n detect_b second vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 2:1 for the decision stage's gate and wiring
-Xinv2p detect detect_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Hold detect low with the power-on hold, detect = not(detect_b or hold)
+* While the receiver is still unpowered its outputs and the tap sit at VSS, so only the followers'
+* small current difference favours idle, and under mismatch detect could rise during the VDDA ramp.
+* Series PMOS twice the width for the same pull-up as a 2:1 inverter.
+Xinv2p1 detect_mid hold vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xinv2p2 detect detect_b detect_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xinv2n detect detect_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xholdn detect hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Shift down to VCCD
 * Both inverters run on VCCD from detect, so SIGNAL_DETECT stays low while VDDA is absent.
@@ -83,5 +88,6 @@ Cwire_first first vss 2f
 Cwire_second second vss 2f
 Cwire_detect_b detect_b vss 3f
 Cwire_detect detect vss 4f
+Cwire_detect_mid detect_mid vss 1f
 Cwire_signal_b signal_b vss 2f
 .ends sublume_detect

@@ -28,7 +28,8 @@ Rsource_n src_n in_n 50
 Xrx in_p in_n rx_p rx_n vbp vddrx vss sublume_rx
 Cdecision_p rx_p 0 20f
 Cdecision_n rx_n 0 20f
-Xdet rx_p rx_n vbp detect signal_detect vccd vdddet vss sublume_detect
+* Power-on hold released from the start, so the ramp shows the detector's own start-up
+Xdet rx_p rx_n vbp vss detect signal_detect vccd vdddet vss sublume_detect
 Cdetect detect 0 5f
 Csignal signal_detect 0 50f
 
