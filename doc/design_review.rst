@@ -141,3 +141,75 @@ The first channel was reviewed in the same way once it ran. Its findings were sh
        330 pF). At codes 0 nothing flows and the loop has no crossover, so that state is printed
        and left out of the worst.
      - sense_loop_margin at every corner.
+
+Review of the drawn channel
+---------------------------
+
+The channel with its output stage drawn and extracted was reviewed with probe benches on the
+netlists that signoff judges and with the kit's local mismatch at fixed seeds. Most of these cases
+are still open. The benches that show them (idle, transitions, and the mismatch samples of
+prbs) are built and their failing figures are in the verification records, but their rows wait
+for the circuit that fixes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Normal mode, 1 us of idle input (in_p = in_n) after data. With mismatch at ss_hot both
+       decision chains take the same state, push_src charges towards VDDA, and the first edge after
+       idle puts 7.6 to 12.0 mA into the laser. At ss_cold the stage runs by itself, with dips to
+       0 mA.
+     - high
+     - One decision for all four gate lines, and a signal detector that squelches the laser to its
+       zero while the input idles. The detector is built (its own block, with its bench). The one
+       decision stage was built and tried but misses the edge asymmetry at the fast corners on the
+       extracted stage, so neither is in the channel yet (design notes, One decision for the four
+       gate lines).
+     - The idle bench (data, 1 us idle, data) with its post script, which gives the least and peak
+       junction current, the level during idle and the bit errors after resumption. Open.
+   * - F2
+     - prbs with three mismatch samples at ss_cold, ss_hot and ff_cold. Four of nine runs miss the
+       20% edge asymmetry (73.8% at ff_cold), one with a junction floor of 1.426 mA.
+     - high
+     - The one decision of F1 with matched paths, and steering devices sized for a few ps of timing
+       sigma.
+     - ``make prbs-samples`` runs prbs with mismatch samples at ss_hot (vcm 1.0) and ff_cold
+       (vcm 1.4). Open.
+   * - F3
+     - Idle inputs, DC test changes driven by the sequencer at ss_hot. Leaving forced zero for
+       normal gives 11.2 mA, forced one to forced zero dips to 1.39 mA, and bias only to forced
+       one dips to 0.67 mA (0.42 mA at tt).
+     - medium
+     - Forcing through one gate on the single decided line, so that a change of mode is an
+       ordinary data edge. The dip into forced one after bias only is the modulation current
+       restarting and needs its own fix.
+     - The transitions bench, every DC test change with idle inputs and the sequencer's exits by
+       test_en and rst_n, largest step 50 ps. Open.
+   * - F4
+     - prbs at ff_cold and ss_hot. The pull lines cross 28 to 43 ps after the push lines, which
+       puts a half step at the mean optical level and a rebound in falls at ff_cold.
+     - medium
+     - Push and pull pairs steering at the same instant. On the extracted stage that exposes a
+       fall tail at the fast corners, set by the dummy node's levels (design notes).
+     - prbs_post prints nonmonotonic_edges, the edges with more than one mean-level crossing or a
+       rebound above 2% of the swing (14 at ff_cold with vcm 1.4 on the present stage). No row
+       holds it yet. Open.
+   * - F5
+     - The source rows take VDDA through met2 straps up to 187 um long (about 1.5 mV by hand),
+       which the schematic 1:20 replicas do not share.
+     - low
+     - Draw the replicas in the output stage's rows, on the same straps.
+     - Open, with the dummy load that follows the laser.
+   * - Other
+     - prbs, prbs_fast and dctest at ss_hot and ff_hot, and many imod samples, reach their
+       operating point only through ngspice's transient fallback. The 2.5 Gb/s eye is 0.03 to
+       0.48 UI with bit errors at every corner.
+     - medium
+     - Both are listed in the pending list with their figures.
+     - signoff prints a note for each fallback. prbs_fast prints the 2.5 Gb/s eye.

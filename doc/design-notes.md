@@ -37,6 +37,89 @@ name the bench and corner that gave them.
 - **Sheet resistance of res_high_po.** It is about 320 to 350 ohm/sq in this PDK, so the 100 ohm
   termination is two wide strips in parallel.
 
+## One decision for the four gate lines (not landed)
+
+The two AC-coupled single-ended chains fail with idle inputs, at DC test mode changes and under
+mismatch (Verification records, Idle input and DC test transitions). A decision stage that takes
+one decision was built and tried on the extracted output stage. It is not in the channel,
+because with it the edge asymmetry misses at ff_cold and
+ff_hot, a row that the present stage meets. The circuit is a PMOS comparator on the receiver's
+differential output with three current mirrors, so that its output swings rail to rail, two
+inverters, one AOI gate that takes the data, FORCE, FORCE_DATA and the signal detector's squelch
+(so that every change of mode reaches the lines as an ordinary data edge), and a splitter whose
+true path has a pass gate in place of the complement path's extra inverter, with a cross-coupled
+pair between the two. The push and pull predrivers and drivers are those of the present stage.
+All prbs figures below are prbs_dbg runs (the prbs deck with the gate lines and the output
+stage's inner nodes saved) on the extracted stage, tt at vcm 1.2, ff_cold at 1.4, ss_hot and
+ff_hot at 1.0.
+
+- **Slow AOI edge.** The AOI gate drove the splitter directly and its falling edge took 300 ps,
+  so the pass-gate path ran 31 ps ahead of the inverter path on one edge and 3 ps on the other
+  (rx_tran with the new stage, tt). Two inverters now buffer the AOI gate into the splitter.
+- **True and complement apart by 20 to 40 ps.** With true and complement inverters of PMOS to
+  NMOS 2, the true line led by 4 ps on a rising edge and 43 ps on a falling one; with 3, by 37 and
+  18 ps. At 21 to 8 um, with a 6 by 18 um inverter on the complement path and 5 by 10 um keepers,
+  the two meet within 10 ps at tt, ss_hot and ff_cold (rx_tran with the new stage).
+- **Crossings aligned, steering not.** With the pull predrivers at 15 and 30 um the pull lines
+  crossed within 6 ps of the push lines at every corner on bench capacitors (rx_tran with the new
+  stage), but on the extracted stage every fall stalled at the mean and pull_src dipped to 1.07 V
+  and came back over 0.5 ns (tf 250.5 ps at tt, 294.8 ps at ff_cold). Where the pull lines cross
+  high, the pair steers when its rising line turns its side on, not at the crossing, because the
+  side whose drain sits higher takes most of the current at once, and the dummy node sits 80 to
+  360 mV above OUT. The pull predrivers were swept from 10 by 13 to 20 by 40 um. At 16 by 32 um the
+  channel gives tr and tf of 133.6 and 121.3 ps at tt (9.6%), 151.6 and 127.1 ps at ss_hot
+  (17.6%), 127.7 and 119.0 ps at ss_cold with vcm 1.4 (7.1%) and no non-monotonic edge, but 127.8
+  and 237.0 ps at ff_cold (59.9%) and 143.7 and 112.9 ps at ff_hot (24.0%).
+- **Fall tail at ff_cold, three attempts on the extracted stage.** After the fast part of each fall
+  the light stops at 16% of the swing and reaches the 10% point only 0.15 ns later, while pull_src
+  moves from the dummy node's level to OUT's through its hold capacitor. The pull snubber at
+  77, 240 and 480 ohm gave tf 249.2, 225.8 and 213.9 ps at ff_cold. The dummy load at 340 and
+  400 um (in place of 280 um) gave 201.4 and 174.7 ps at ff_cold, but the rise at ff_hot slowed to
+  158.2 and 178.6 ps (40.3% and 54.4%), so no PMOS load width serves both fast corners. A 18 and
+  35 fF capacitor from pull_d to pull_src, which would carry the level change at each edge, was
+  tried on the schematic only (asymmetry 30.5% and 34.8% against 21.2% without it at ff_cold),
+  and not drawn. The cause is the dummy node's levels, which part from the laser's over the
+  corners, and the fix is a dummy load that follows the laser's V = R I + n ln(1 + I/Is).
+  With the present decision stage the pull lines steer 28 to 43 ps after the push lines, which
+  keeps the same tail under the 10% point at ff_cold (9.07%, prbs at commit 716c7c3).
+- **Hold capacitors left out.** With both pairs' lines switching together, their gate charge into
+  the common-source nodes largely cancels, so the hold capacitors were tried without. With no pull
+  hold capacitor and snubber the fall at ff_cold is still 209.1 ps (49.3%), and ss_hot misses at
+  23.0% (tt 15.1%, ff_hot 17.5%). With neither hold capacitor ff_cold gives 212.0 ps (61.6%) and
+  ss_hot 6.6%, with 11.8% overshoot. So the tail at ff_cold is not the hold capacitor's alone, and
+  it is not traced further.
+- **Idle and DC test changes with one decision.** With the same stage and its detector, idle at
+  ss_hot (vcm 1.2, nominal) holds the junction current between 1.825 mA and 7.7% of the swing
+  above the one, sits at the zero while idle (-0.03% of the swing), and has every bit right from
+  the seventh resumed bit on. Transitions at ss_hot peak 2.4% above the one and stay at or above
+  1.80 mA through every change into and out of the forced states, but leaving bias only for
+  forced one or for normal still dips to 0.73 mA, because the modulation current restarts after
+  bias only. That dip needs the modulation current kept running in bias only.
+
+## Signal detector
+
+- **Follower pair averaged small signals.** The first cut ran each 3 um follower at 4 uA, in strong
+  inversion, so at small amplitudes both devices conducted and the node took the mean of rx_p and
+  rx_n instead of the lower one. Assert and deassert read 220 and 113 mVpp at the pins (detect_tran,
+  tt, vcm 1.0). The followers are now 6 um at 0.53 uA, in weak inversion, which gives 121 and
+  61 mVpp (detect_tran, tt, vcm 1.0).
+- **Level follower at twice the current.** Running the reference follower at twice the peak
+  follower's current left only about 10 mV between the idle peak and the deassert level, so
+  deassert took 287 ns and tripped at 28 mVpp (detect_tran, tt, vcm 1.0). The reference now runs at
+  0.45 uA against 0.53 uA.
+- **Detect high while vbp is absent.** Early in the VDDA ramp the comparator had no tail current,
+  the second stage floated up and detect rose for about 40 ns (detect_tran, tt). A weak NMOS
+  (0.42 by 5 um, gate on VDDA) now holds the second stage low.
+- **Deassert near 300 ns at the slow corners.** A 0.4 pF peak capacitor gave 294 to 302 ns at
+  ss_cold and ss_hot. It is now 0.32 pF, which gives 230 to 250 ns there and 138 to 149 ns at the
+  fast corners (detect_tran, every corner).
+- **Power-up false assert under mismatch.** While the receiver is unpowered its outputs and the
+  tap sit at VSS, so only the followers' 15% current difference (about 5 mV) favours idle. In one
+  of four samples at ss_cold with vcm 1.4, detect was high from 0.60 to 0.86 us before it settled
+  low (detect_tran, ss_cold, sample 3). The detector now takes the power-on hold, which holds
+  detect low until VDDA and VCCD are up. Its block bench releases the hold from the start, so that
+  it still shows the detector's own start-up.
+
 ## Bias, output stage and sense
 
 - **IBIAS 4% high.** The NMOS DAC devices sat at about 1.3 V of drain voltage against 0.9 V on the

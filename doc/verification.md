@@ -414,6 +414,53 @@ prbs_fast).
 The figures are in the Sublume datasheet (DAC transfer). At code 10 they equal those of commit
 0279fd9, the steps moved by at most 0.05 uA and the INL by at most 0.002 LSB.
 
+## Idle input and DC test transitions (signoff sim, circuits of commit 30b9882)
+
+These runs show the failing cases of the design review of the drawn channel (F1 to F3) on the
+present channel, with its two AC-coupled decisions. Every run is on the extracted output stage
+with the other blocks as schematics, one thread, vcm 1.2 where it applies.
+
+| Bench | Corner | Samples | Least junction current | Peak junction current |
+|---|---|---|---|---|
+| idle | ss_hot | nominal | 1.013 mA | 9.10 mA (65.4% of the swing above the one) |
+| idle | ss_hot | 4 | 0.0006 to 1.672 mA | 7.16 to 7.63 mA |
+| idle | ss_cold | nominal | 1.699 mA | 6.62 mA |
+| idle | ss_cold | 4 | 0.000 to 1.261 mA | 6.69 to 8.01 mA |
+| transitions | tt | nominal | 0.036 mA | 14.41 mA (189.6% of the swing above the one) |
+| transitions | ss_hot | nominal | 0.082 mA | 11.64 mA (125.5%) |
+
+In the nominal idle run at ss_hot the decision stage flips by itself 740 ns into idle, and the
+laser sits at 98.8% of the swing above the zero at the end of idle. In one ss_hot sample the push
+pair stays off on both sides from 570 ns, and the first edge after idle reaches 7.63 mA. With
+idle inputs, leaving forced zero for normal gives 11.17 mA at ss_hot, forced one to forced zero
+dips to 1.39 mA, and bias only to forced one dips to 0.67 mA (0.42 mA at tt). The idle runs take
+108 to 152 s of ngspice CPU (tran 50p), and transitions 253 to 286 s. idle at ss_hot was rerun
+at commit b1009c7 with its post script (idle_min_junction_ma 1.013, idle_peak_pct 65.363,
+idle_level_pct 98.815).
+
+`make prbs-samples` was run with 2 samples (SAMPLES=2 JOBS=1) instead of 20, for want of time.
+At ss_hot (vcm 1.0) the samples gave an edge asymmetry of 19.47 and 12.93% and a junction floor
+of 1.507 and 1.664 mA. At ff_cold (vcm 1.4) sample 2 gave 73.81% (tf 248.79 ps). The 20-sample
+runs of prbs and idle (`make prbs-samples`, `make idle-samples`) have not been run.
+
+The signal detector's block bench (detect_tran) at every corner and both common modes gives the
+levels and times below, on the schematic at commit c7d2fe3, before its power-on hold input (the two
+common modes as 1.0 V / 1.4 V).
+
+| Corner | Assert, pins (mVpp) | Deassert, pins (mVpp) | Assert time (ns) | Deassert time (ns) | VDDA current (uA) |
+|---|---|---|---|---|---|
+| tt | 120.8 / 117.8 | 60.5 / 58.1 | 6.3 / 6.1 | 181.8 to 194.2 | 54.5 |
+| ss_cold | 104.4 / 102.5 | 47.2 / 45.6 | 5.4 / 5.4 | 232.6 to 245.6 | 47.7 |
+| ss_hot | 132.0 / 128.4 | 60.6 / 57.7 | 7.5 / 7.3 | 230.3 to 250.1 | 43.2 |
+| ff_cold | 122.0 / 119.1 | 66.3 / 64.1 | 6.2 / 6.0 | 137.6 to 145.6 | 68.3 |
+| ff_hot | 150.8 / 146.2 | 83.7 / 80.1 | 9.3 / 8.9 | 138.1 to 148.6 | 58.9 |
+
+With 4 mismatch samples at ss_cold (vcm 1.4, commit b1009c7) the
+assert level is 91.9 to 108.1 mVpp, the deassert level 33.2 to 51.5 mVpp (148 to 228 mVpp at the
+receiver output, against a receiver idle offset of 2.9 to 10.0 mV), the assert time at most
+5.6 ns and the deassert time 239.7 to 259.9 ns. One sample still counts 2 transitions of detect
+while VDDA ramps, because the bench releases the power-on hold from the start.
+
 ## Not run yet
 
 - Mismatch on the bias block alone.
