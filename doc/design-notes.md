@@ -86,8 +86,11 @@ ff_hot at 1.0.
   the common-source nodes largely cancels, so the hold capacitors were tried without. With no pull
   hold capacitor and snubber the fall at ff_cold is still 209.1 ps (49.3%), and ss_hot misses at
   23.0% (tt 15.1%, ff_hot 17.5%). With neither hold capacitor ff_cold gives 212.0 ps (61.6%) and
-  ss_hot 6.6%, with 11.8% overshoot. So the tail at ff_cold is not the hold capacitor's alone, and
-  it is not traced further.
+  ss_hot 6.6%, with 11.8% overshoot. So the tail at ff_cold is not the hold capacitor's alone.
+  In the run without the pull hold capacitor, vcasn and pull_mid fall 20 to 25 mV after each fall
+  and settle over about 0.4 ns, the tail's own time, while vb_bias, vb_mod, vb_pull and sl_mid
+  stay within 15 mV (prbs with these nodes saved, ff_cold, vcm 1.4). The charge that these
+  movements carry accounts for about 0.1 mA of the 0.6 mA tail, so the tail is not traced yet.
 - **Idle and DC test changes with one decision.** With the same stage and its detector, idle at
   ss_hot (vcm 1.2, nominal) holds the junction current between 1.825 mA and 7.7% of the swing
   above the one, sits at the zero while idle (-0.03% of the swing), and has every bit right from
