@@ -112,9 +112,10 @@ whole of CI (`.ci/run` on a clean clone at commit 6cc4084, with the model bench 
 took 15.4 minutes of wall time and 88 CPU minutes on 8 cores, against the 30 minutes of design
 review R6. Since then imod reads its states after the power-on hold (1.9 us of simulation
 instead of 1.0 us) and the two VCCD-first rows add five startup_vccd_first runs of about 2.4 CPU
-minutes each, so these times have grown. The whole of CI on a clean clone at commit 9484f54 took 27.0 minutes of wall time
-and 165 CPU minutes on 8 cores, over the 150 CPU minutes that a 2-core machine allows, which the
-pending list records.
+minutes each, so these times have grown. The whole of CI on a clean clone at commit d8213e4 took 23.4 minutes of wall time
+and 147 CPU minutes on 8 cores, close to the 150 CPU minutes that a 2-core machine allows. A run
+at commit 9484f54 that shared the machine with other simulations took 27.0 minutes and 165 CPU
+minutes.
 
 ## Getting started
 
