@@ -59,6 +59,18 @@ proc eye::read_wave {path} {
     return [list $times $values]
 }
 
+# Find the run folder: the -dir given, else SIGNOFF_DIR from the environment
+proc eye::run_folder {folder} {
+    global env
+    if {$folder ne ""} {
+        return $folder
+    }
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "give -dir or set SIGNOFF_DIR"
+    }
+    return $env(SIGNOFF_DIR)
+}
+
 # Index of the last sample at or before a time (binary search)
 proc eye::index_before {times time} {
     set low 0

@@ -38,13 +38,19 @@ if {![string is integer -strict $skip] || $skip < 0 || $skip >= 2 * $count} {
     puts stderr "idle_post: -skip_bits must be a whole number of bits from 0 to [expr {2 * $count - 1}]"
     exit 2
 }
-set folder [dict get $options -dir]
-if {$folder eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "idle_post: give -dir or set SIGNOFF_DIR"
-        exit 2
+if {[catch {eye::run_folder [dict get $options -dir]} folder]} {
+    puts stderr "idle_post: $folder"
+    exit 2
+}
+
+# Measure the levels of a wave over one pattern period, or stop with why there are none
+#   The levels, the mean and the latency are found together, so one of them stands for all.
+proc settled_levels {wave name pattern start ui} {
+    set result [eye::measure $wave $pattern $start $ui 0]
+    if {![dict exists $result one]} {
+        error "no $name levels: [dict get $result error]"
     }
-    set folder $env(SIGNOFF_DIR)
+    return $result
 }
 
 # Read the light and the junction current
@@ -64,10 +70,7 @@ set missing {}
 
 # Measure the settled junction levels on the second resumed period
 if {[catch {
-    set levels [eye::measure $junction $pattern $settled $ui 0]
-    if {![dict exists $levels one]} {
-        error "no junction levels: [dict get $levels error]"
-    }
+    set levels [settled_levels $junction junction $pattern $settled $ui]
     set one [dict get $levels one]
     set zero [dict get $levels zero]
     set swing [expr {$one - $zero}]
@@ -103,10 +106,7 @@ if {[catch {
 
 # Measure the latency and threshold of the light on the second resumed period
 if {[catch {
-    set result [eye::measure $light $pattern $settled $ui 0]
-    if {![dict exists $result latency_ui]} {
-        error "no light levels: [dict get $result error]"
-    }
+    set result [settled_levels $light light $pattern $settled $ui]
     set latency [dict get $result latency_ui]
     set threshold [dict get $result mean]
     puts [format "idle_post: light one %.4f mW, zero %.4f mW, latency %.3f UI" \

@@ -22,13 +22,9 @@ if {[dict get $options -worst_edge] && ![dict get $options -edges]} {
     puts stderr "prbs_post: -worst_edge needs the edges"
     exit 2
 }
-set folder [dict get $options -dir]
-if {$folder eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "prbs_post: give -dir or set SIGNOFF_DIR"
-        exit 2
-    }
-    set folder $env(SIGNOFF_DIR)
+if {[catch {eye::run_folder [dict get $options -dir]} folder]} {
+    puts stderr "prbs_post: $folder"
+    exit 2
 }
 set ui [dict get $options -ui]
 set pattern [eye::prbs7]

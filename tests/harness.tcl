@@ -6,6 +6,7 @@ if {[namespace exists harness]} {
 }
 
 namespace eval harness {
+    variable scripts [file join [file dirname [file normalize [info script]]] .. scripts]
     variable passed 0
     variable failed 0
     variable missed {}
@@ -66,4 +67,28 @@ proc harness::near {value expected tolerance} {
         return 1
     }
     return "$value is not within $tolerance of $expected"
+}
+
+# Make a scratch folder for one test file under TMPDIR, or /tmp without it
+proc harness::scratch {name} {
+    global env
+    set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ${name}_[pid]]
+    file mkdir $folder
+    return $folder
+}
+
+# Write a wrdata file from time-value pairs, with the digits given after the point
+proc harness::write_wave {path points {digits 9}} {
+    set handle [open $path w]
+    foreach {t v} $points {
+        puts $handle [format " %.${digits}e  %.${digits}e" $t $v]
+    }
+    close $handle
+}
+
+# Run a post script of scripts/ on a run folder: returns {exit_code output}
+proc harness::run_post {script folder args} {
+    variable scripts
+    set code [catch {exec tclsh [file join $scripts $script.tcl] -dir $folder {*}$args 2>@1} output]
+    return [list $code $output]
 }

@@ -3,8 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here harness.tcl]
 source [file join $here .. scripts eye.tcl]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] edges_tests_[pid]]
-file mkdir $scratch
+set scratch [harness::scratch edges_tests]
 
 set ui 0.8e-9
 set pattern [eye::prbs7]
@@ -44,11 +43,7 @@ proc shaped_light {shapes {delay 1.3e-9}} {
 proc measure_shaped {name shapes {delay 1.3e-9}} {
     global scratch pattern start ui
     set path [file join $scratch $name.txt]
-    set handle [open $path w]
-    foreach {t v} [shaped_light $shapes $delay] {
-        puts $handle [format " %.9e  %.9e" $t $v]
-    }
-    close $handle
+    harness::write_wave $path [shaped_light $shapes $delay]
     return [eye::measure [eye::read_wave $path] $pattern $start $ui]
 }
 

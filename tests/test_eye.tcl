@@ -4,8 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here harness.tcl]
 source [file join $here .. scripts eye.tcl]
 set cases [file join $here cases]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] eye_tests_[pid]]
-file mkdir $scratch
+set scratch [harness::scratch eye_tests]
 
 set ui 0.8e-9
 set pattern [eye::prbs7]
@@ -61,11 +60,7 @@ proc synth {args} {
 proc wave_of {name points} {
     global scratch
     set path [file join $scratch $name.txt]
-    set handle [open $path w]
-    foreach {t v} $points {
-        puts $handle [format " %.9e  %.9e" $t $v]
-    }
-    close $handle
+    harness::write_wave $path $points
     return [eye::read_wave $path]
 }
 

@@ -3,9 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here harness.tcl]
 source [file join $here .. scripts eye.tcl]
-set idle_post [file join $here .. scripts idle_post.tcl]
-set idle_folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] idle_tests_[pid]]
-file mkdir $idle_folder
+set idle_folder [harness::scratch idle_tests]
 
 # Build the idle bench's light and junction current
 #   One period of data from 20 ns, 1 us of idle, then two periods again, all 1.3 ns late with
@@ -91,19 +89,8 @@ proc idle_waves {args} {
 # Write both waves as wrdata files
 proc write_idle {folder args} {
     foreach name {light junction} points [idle_waves {*}$args] {
-        set handle [open [file join $folder $name.txt] w]
-        foreach {t v} $points {
-            puts $handle [format " %.12e  %.12e" $t $v]
-        }
-        close $handle
+        harness::write_wave [file join $folder $name.txt] $points 12
     }
-}
-
-# Run the idle post script on the folder: returns {exit_code output}
-proc run_idle {folder args} {
-    global idle_post
-    set code [catch {exec tclsh $idle_post -dir $folder {*}$args 2>@1} output]
-    return [list $code $output]
 }
 
 # Value of a printed figure, or "" when it is absent
@@ -120,7 +107,7 @@ puts "idle tests: known waves"
 
 # The pattern starts 0000001000001100, so a squelch of 14 bits loses bits 6, 12 and 13
 write_idle $idle_folder
-lassign [run_idle $idle_folder] code output
+lassign [harness::run_post idle_post $idle_folder] code output
 
 harness::case idle_known_figures {
     expr {$code == 0 && [figure $output idle_min_junction_ma] eq "1.8300"
@@ -134,20 +121,20 @@ harness::case idle_level_is_share_of_swing {
 
 harness::case idle_level_below_zero_keeps_sign {
     write_idle $idle_folder -held [expr {1.83e-3 - 0.005 * 4.34e-3}]
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {$code == 0 && [figure $output idle_level_pct] eq "-0.500"}
 }
 
 harness::case idle_timeline_given_in_full {
     write_idle $idle_folder
-    lassign [run_idle $idle_folder -ui 0.8e-9 -data 20e-9 -idle_start [expr {20e-9 + 127 * 0.8e-9}] \
-                 -idle_stop $resume] code output
+    lassign [harness::run_post idle_post $idle_folder -ui 0.8e-9 -data 20e-9 \
+                 -idle_start [expr {20e-9 + 127 * 0.8e-9}] -idle_stop $resume] code output
     expr {$code == 0 && [figure $output resume_first_good_bit] eq "14" && [figure $output idle_level_pct] eq "1.000"}
 }
 
 # A resumption placed one period early compares idle light with data
 harness::case idle_stop_is_used {
-    lassign [run_idle $idle_folder -idle_stop [expr {$resume - 127 * 0.8e-9}]] code output
+    lassign [harness::run_post idle_post $idle_folder -idle_stop [expr {$resume - 127 * 0.8e-9}]] code output
     expr {[figure $output resume_bit_errors] > 50}
 }
 
@@ -156,7 +143,7 @@ puts "idle tests: resumed bits"
 harness::case squelched_bits_before_skip_are_left_out {
     set counts {}
     foreach skip {0 6 7 13 14} {
-        lassign [run_idle $idle_folder -skip_bits $skip] code output
+        lassign [harness::run_post idle_post $idle_folder -skip_bits $skip] code output
         lappend counts [figure $output resume_bit_errors]
     }
     expr {$counts eq {3 3 2 1 0}}
@@ -164,31 +151,31 @@ harness::case squelched_bits_before_skip_are_left_out {
 
 harness::case wrong_bit_after_skip_counts {
     write_idle $idle_folder -flip {100}
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {$code == 0 && [figure $output resume_bit_errors] eq "1" && [figure $output resume_first_good_bit] eq "101"}
 }
 
 harness::case wrong_bit_before_skip_moves_first_good_bit {
     write_idle $idle_folder -flip {30}
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {$code == 0 && [figure $output resume_bit_errors] eq "0" && [figure $output resume_first_good_bit] eq "31"}
 }
 
 harness::case wrong_bits_in_both_periods_count {
     write_idle $idle_folder -flip {30 90 200}
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {[figure $output resume_bit_errors] eq "2" && [figure $output resume_first_good_bit] eq "201"}
 }
 
 harness::case last_bit_wrong_gives_no_good_bit {
     write_idle $idle_folder -flip {253}
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {[figure $output resume_bit_errors] eq "1" && [figure $output resume_first_good_bit] eq "254"}
 }
 
 harness::case clean_resumption_is_good_from_first_bit {
     write_idle $idle_folder -squelch 0
-    lassign [run_idle $idle_folder -skip_bits 0] code output
+    lassign [harness::run_post idle_post $idle_folder -skip_bits 0] code output
     expr {[figure $output resume_bit_errors] eq "0" && [figure $output resume_first_good_bit] eq "0"}
 }
 
@@ -199,38 +186,38 @@ set late [expr {$resume - 250e-9}]
 
 harness::case higher_spike_early {
     write_idle $idle_folder -glitch [list [list $early 7.038e-3] [list $late 6.604e-3]]
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {[figure $output idle_peak_pct] eq "20.000" && [figure $output idle_level_pct] eq "1.000"}
 }
 
 harness::case higher_spike_late {
     write_idle $idle_folder -glitch [list [list $early 6.604e-3] [list $late 7.038e-3]]
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {[figure $output idle_peak_pct] eq "20.000"}
 }
 
 harness::case deeper_dip_early {
     write_idle $idle_folder -glitch [list [list $early 1.2e-3] [list $late 1.4e-3]]
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {[figure $output idle_min_junction_ma] eq "1.2000"}
 }
 
 harness::case deeper_dip_late {
     write_idle $idle_folder -glitch [list [list $early 1.4e-3] [list $late 1.2e-3]]
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {[figure $output idle_min_junction_ma] eq "1.2000"}
 }
 
 harness::case junction_before_data_is_left_out {
     write_idle $idle_folder -glitch {{8e-9 0.5e-3} {12e-9 9e-3}}
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {$code == 0 && [figure $output idle_min_junction_ma] eq "1.8300" && [figure $output idle_peak_pct] eq "0.000"}
 }
 
 # The settled levels come from the second period, so a high one in the first is a peak
 harness::case peak_in_first_resumed_period {
     write_idle $idle_folder -first_one 6.604e-3
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {$code == 0 && [figure $output idle_peak_pct] eq "10.000" && [figure $output idle_level_pct] eq "1.000"}
 }
 
@@ -239,20 +226,20 @@ puts "idle tests: bad input must fail"
 harness::case idle_fails_without_junction {
     write_idle $idle_folder
     file delete [file join $idle_folder junction.txt]
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {$code != 0 && [string match "*cannot read*" $output] && ![regexp -line { = } $output]}
 }
 
 harness::case idle_fails_on_garbled_light {
     write_idle $idle_folder
     file copy -force [file join $here cases garbled.txt] [file join $idle_folder light.txt]
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {$code != 0 && [string match "*not two numbers*" $output] && ![regexp -line { = } $output]}
 }
 
 harness::case idle_fails_when_data_never_resumes {
     write_idle $idle_folder -squelch 300
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {$code != 0 && [figure $output resume_bit_errors] eq "" && [figure $output idle_peak_pct] eq ""
           && [figure $output idle_min_junction_ma] eq "1.8300"}
 }
@@ -261,27 +248,27 @@ harness::case idle_fails_on_short_waves {
     write_idle $idle_folder
     foreach name {light junction} {
         set wave [eye::read_wave [file join $idle_folder $name.txt]]
-        set handle [open [file join $idle_folder $name.txt] w]
+        set points {}
         foreach time [lindex $wave 0] value [lindex $wave 1] {
             if {$time < $resume + 200 * 0.8e-9} {
-                puts $handle [format " %.12e  %.12e" $time $value]
+                lappend points $time $value
             }
         }
-        close $handle
+        harness::write_wave [file join $idle_folder $name.txt] $points 12
     }
-    lassign [run_idle $idle_folder] code output
+    lassign [harness::run_post idle_post $idle_folder] code output
     expr {$code != 0 && [figure $output resume_bit_errors] eq "" && [figure $output idle_level_pct] eq ""}
 }
 
 harness::case idle_refuses_unknown_option {
-    lassign [run_idle $idle_folder -skip 3] code output
+    lassign [harness::run_post idle_post $idle_folder -skip 3] code output
     expr {$code != 0 && [string match "*unknown option -skip*" $output]}
 }
 
 harness::case idle_refuses_garbled_skip {
     set refused 1
     foreach skip {-1 abc 2.5 254} {
-        lassign [run_idle $idle_folder -skip_bits $skip] code output
+        lassign [harness::run_post idle_post $idle_folder -skip_bits $skip] code output
         if {$code == 0 || ![string match "*-skip_bits must be*" $output]} {
             set refused 0
         }
@@ -290,7 +277,7 @@ harness::case idle_refuses_garbled_skip {
 }
 
 harness::case idle_refuses_short_idle {
-    lassign [run_idle $idle_folder -idle_stop [expr {20e-9 + 127 * 0.8e-9 + 150e-9}]] code output
+    lassign [harness::run_post idle_post $idle_folder -idle_stop [expr {20e-9 + 127 * 0.8e-9 + 150e-9}]] code output
     expr {$code != 0 && [string match "*at least 200 ns*" $output]}
 }
 

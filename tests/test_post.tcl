@@ -3,25 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here harness.tcl]
 source [file join $here .. scripts eye.tcl]
-set post [file join $here .. scripts prbs_post.tcl]
-set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] post_tests_[pid]]
-file mkdir $folder
-
-# Write a wrdata file from time-value pairs
-proc write_wave {path points} {
-    set handle [open $path w]
-    foreach {t v} $points {
-        puts $handle [format " %.9e  %.9e" $t $v]
-    }
-    close $handle
-}
-
-# Run the post script on the folder: returns {exit_code output}
-proc run_post {folder args} {
-    global post
-    set code [catch {exec tclsh $post -dir $folder {*}$args 2>@1} output]
-    return [list $code $output]
-}
+set folder [harness::scratch post_tests]
 
 # Square light with linear ramps centred on the bit edges, 1.3 ns late
 #   A ramp of 250 ps gives a 10-90% time of 200 ps. A stalled fall stops at 54% of the swing
@@ -52,23 +34,23 @@ proc square_light {rise_ramp fall_ramp {stall 0}} {
 
 set ui 0.8e-9
 set points [square_light 250e-12 250e-12]
-write_wave [file join $folder light.txt] $points
+harness::write_wave [file join $folder light.txt] $points
 
 # Junction current at 1.83 mA with a dip to 0.9 mA in the second period and a deeper one
 # to 0.2 mA in the first, which must be left out
-write_wave [file join $folder junction.txt] {
+harness::write_wave [file join $folder junction.txt] {
     0 1.83e-3 60e-9 1.83e-3 60.1e-9 0.2e-3 60.2e-9 1.83e-3
     150e-9 1.83e-3 150.1e-9 0.9e-3 150.2e-9 1.83e-3 300e-9 1.83e-3
 }
 
 # Slicer inputs 3 mV above and 2 mV below the threshold
-write_wave [file join $folder vth.txt] {0 1.5 300e-9 1.5}
-write_wave [file join $folder sp.txt] {0 1.503 300e-9 1.503}
-write_wave [file join $folder sn.txt] {0 1.498 300e-9 1.498}
+harness::write_wave [file join $folder vth.txt] {0 1.5 300e-9 1.5}
+harness::write_wave [file join $folder sp.txt] {0 1.503 300e-9 1.503}
+harness::write_wave [file join $folder sn.txt] {0 1.498 300e-9 1.498}
 
 puts "post tests: known light and offsets"
 
-lassign [run_post $folder] code output
+lassign [harness::run_post prbs_post $folder] code output
 
 harness::case post_prints_rise_time {
     expr {$code == 0 && [regexp -line {^tr_ps = 200\.\d+$} $output]}
@@ -109,8 +91,8 @@ foreach {time value} $points {
     }
     set previous $value
 }
-write_wave [file join $folder light.txt] $spiked
-lassign [run_post $folder] code output
+harness::write_wave [file join $folder light.txt] $spiked
+lassign [harness::run_post prbs_post $folder] code output
 
 harness::case post_overshoot_is_share_of_swing {
     expr {$done && $code == 0 && [regexp -line {^overshoot_pct = 20\.000$} $output]}
@@ -127,8 +109,8 @@ harness::case post_prints_no_worse_edge_unless_asked {
 }
 
 # Slow fall: 10-90% rise 200 ps, fall 300 ps
-write_wave [file join $folder light.txt] [square_light 250e-12 375e-12]
-lassign [run_post $folder -worst_edge 1] code output
+harness::write_wave [file join $folder light.txt] [square_light 250e-12 375e-12]
+lassign [harness::run_post prbs_post $folder -worst_edge 1] code output
 
 harness::case post_worse_edge_is_slow_fall {
     expr {$code == 0 && [regexp -line {^edge_ps = 300\.\d+$} $output]
@@ -136,8 +118,8 @@ harness::case post_worse_edge_is_slow_fall {
 }
 
 # Slow rise: 10-90% rise 300 ps, fall 150 ps
-write_wave [file join $folder light.txt] [square_light 375e-12 187.5e-12]
-lassign [run_post $folder -worst_edge 1] code output
+harness::write_wave [file join $folder light.txt] [square_light 375e-12 187.5e-12]
+lassign [harness::run_post prbs_post $folder -worst_edge 1] code output
 
 harness::case post_worse_edge_is_slow_rise {
     expr {$code == 0 && [regexp -line {^edge_ps = 300\.\d+$} $output]
@@ -145,53 +127,53 @@ harness::case post_worse_edge_is_slow_rise {
 }
 
 harness::case post_worse_edge_needs_edges {
-    lassign [run_post $folder -worst_edge 1 -edges 0] code output
+    lassign [harness::run_post prbs_post $folder -worst_edge 1 -edges 0] code output
     expr {$code != 0 && [string match "*-worst_edge needs the edges*" $output]
           && ![regexp -line {^edge_ps = } $output]}
 }
 
 harness::case post_refuses_garbled_worse_edge_option {
-    lassign [run_post $folder -worst_edge 2] code output
+    lassign [harness::run_post prbs_post $folder -worst_edge 2] code output
     expr {$code != 0 && [string match "*-worst_edge takes 0 or 1*" $output]}
 }
 
 puts "post tests: non-monotonic edges"
 
 # Every fall stalls, 32 in a period
-write_wave [file join $folder light.txt] [square_light 250e-12 375e-12 1]
+harness::write_wave [file join $folder light.txt] [square_light 250e-12 375e-12 1]
 
 harness::case post_counts_stalled_falls {
-    lassign [run_post $folder] code output
+    lassign [harness::run_post prbs_post $folder] code output
     expr {$code == 0 && [regexp -line {^nonmonotonic_edges = 32$} $output]
           && [string match "*largest rebound inside an edge 6.80% of the swing*" $output]}
 }
 
 harness::case post_counts_stalled_falls_without_edges {
-    lassign [run_post $folder -edges 0] code output
+    lassign [harness::run_post prbs_post $folder -edges 0] code output
     expr {$code == 0 && [regexp -line {^nonmonotonic_edges = 32$} $output] && ![regexp -line {^tf_ps = } $output]}
 }
 
 harness::case post_fails_on_garbled_light {
     file copy -force [file join $here cases garbled.txt] [file join $folder light.txt]
-    lassign [run_post $folder] code output
+    lassign [harness::run_post prbs_post $folder] code output
     expr {$code != 0 && [string match "*not two numbers*" $output] && ![regexp -line {^nonmonotonic_edges = } $output]}
 }
 
 # Flat light has no edge to report
-write_wave [file join $folder light.txt] {0 0.15 300e-9 0.15}
-lassign [run_post $folder -worst_edge 1] code output
+harness::write_wave [file join $folder light.txt] {0 0.15 300e-9 0.15}
+lassign [harness::run_post prbs_post $folder -worst_edge 1] code output
 
 harness::case post_fails_on_flat_light {
     expr {$code != 0 && ![regexp -line {^edge_ps = } $output]}
 }
 
-write_wave [file join $folder light.txt] $spiked
+harness::write_wave [file join $folder light.txt] $spiked
 
 puts "post tests: missing input must fail"
 
 harness::case post_fails_without_junction_current {
     file rename [file join $folder junction.txt] [file join $folder junction.saved]
-    lassign [run_post $folder] code output
+    lassign [harness::run_post prbs_post $folder] code output
     file rename [file join $folder junction.saved] [file join $folder junction.txt]
     expr {$code != 0 && ![regexp -line {^min_junction_ma = } $output]}
 }
@@ -200,32 +182,32 @@ puts "post tests: bench with no slicer"
 
 harness::case post_leaves_offset_out_when_asked {
     file rename [file join $folder vth.txt] [file join $folder vth.saved]
-    lassign [run_post $folder -worst_edge 1 -offset 0] code output
+    lassign [harness::run_post prbs_post $folder -worst_edge 1 -offset 0] code output
     file rename [file join $folder vth.saved] [file join $folder vth.txt]
     expr {$code == 0 && ![regexp -line {^offset_mv = } $output]
           && [regexp -line {^tr_ps = 200\.\d+$} $output] && [regexp -line {^min_junction_ma = 0\.9000$} $output]}
 }
 
 harness::case post_refuses_garbled_offset_option {
-    lassign [run_post $folder -offset yes_please] code output
+    lassign [harness::run_post prbs_post $folder -offset yes_please] code output
     expr {$code != 0 && [string match "*-offset takes 0 or 1*" $output]}
 }
 
 harness::case post_fails_on_garbled_junction_current {
     file copy -force [file join $here cases garbled.txt] [file join $folder junction.txt]
-    lassign [run_post $folder] code output
+    lassign [harness::run_post prbs_post $folder] code output
     expr {$code != 0 && [string match "*not two numbers*" $output]}
 }
 
 harness::case post_fails_without_threshold {
     file delete [file join $folder vth.txt]
-    lassign [run_post $folder] code output
+    lassign [harness::run_post prbs_post $folder] code output
     expr {$code != 0 && ![regexp -line {^offset_mv = } $output]}
 }
 
 harness::case post_fails_without_light {
     file delete [file join $folder light.txt]
-    lassign [run_post $folder -worst_edge 1] code output
+    lassign [harness::run_post prbs_post $folder -worst_edge 1] code output
     expr {$code != 0 && [string match "*cannot read*" $output] && ![regexp -line {^edge_ps = } $output]}
 }
 
