@@ -42,12 +42,13 @@ Vlaser out anode 0
 xlaser anode vpn light vcsel
 
 xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
-+ mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense
++ mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense signal_detect
 + vdda vccd 0 vpn sublume_top
+Csignal_detect signal_detect 0 50f
 
 .control
 set num_threads=1
-save v(light) i(v.xlaser.vjunction) v(xdut.xdecision.sp) v(xdut.xdecision.sn) v(xdut.xdecision.vth)
+save v(light) i(v.xlaser.vjunction)
 + v(vdda) v(vccd) v(vpn) v(ref_supply) i(vdda) i(vvccd) i(vvpn) i(vref_supply)
 * A 10 ps largest step moved the edges of a run at ss_cold by under 0.7 ps against 5 ps
 * (146.55 against 146.42 ps rise), in half the time, which the extracted stage needs (design review R6).
@@ -63,8 +64,5 @@ echo "power_mw = $&power_mw"
 
 wrdata light.txt v(light)
 wrdata junction.txt i(v.xlaser.vjunction)
-wrdata sp.txt v(xdut.xdecision.sp)
-wrdata sn.txt v(xdut.xdecision.sn)
-wrdata vth.txt v(xdut.xdecision.vth)
 .endc
 .end

@@ -33,12 +33,13 @@ Vlaser out anode 0
 xlaser anode vpn light vcsel
 
 xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
-+ mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense
++ mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense signal_detect
 + vdda vccd 0 vpn sublume_top
+Csignal_detect signal_detect 0 50f
 
 .control
 set num_threads=1
-save i(vlaser) i(v.xlaser.vjunction) v(xdut.xdecision.vth) v(sense) i(vtester) v(vccd) v(vdda)
+save i(vlaser) i(v.xlaser.vjunction) v(xdut.xdecision.tail) v(sense) i(vtester) v(vccd) v(vdda)
 tran 1n 5u
 
 * peak junction current before VCCD starts
@@ -55,17 +56,17 @@ echo "iavg_vccd_off_ma = $&iavg_vccd_off_ma"
 * last departure from within 1% of the final value, after VCCD reaches 90%
 let vccd_ready = 2u + 0.9 * 1u
 meas tran laser_final avg i(vlaser) from=4.9u to=5u
-meas tran vth_final avg v(xdut.xdecision.vth) from=4.9u to=5u
+meas tran tail_final avg v(xdut.xdecision.tail) from=4.9u to=5u
 meas tran sense_final avg i(vtester) from=4.9u to=5u
 let laser_error = abs(i(vlaser) / laser_final - 1)
-let vth_error = abs(v(xdut.xdecision.vth) / vth_final - 1)
+let tail_error = abs(v(xdut.xdecision.tail) / tail_final - 1)
 let sense_error = abs(i(vtester) / sense_final - 1)
 meas tran laser_settled when laser_error=0.01 cross=LAST
-meas tran vth_settled when vth_error=0.01 cross=LAST
+meas tran tail_settled when tail_error=0.01 cross=LAST
 meas tran sense_settled when sense_error=0.01 cross=LAST
 let settled = laser_settled
-if vth_settled gt settled
-  let settled = vth_settled
+if tail_settled gt settled
+  let settled = tail_settled
 end
 if sense_settled gt settled
   let settled = sense_settled

@@ -1,98 +1,98 @@
 * Sublume decision stage
 
-.subckt sublume_decision inp inn force force_data push_d push_db pull_d pull_db vdda vss
+.subckt sublume_decision inp inn vbp force force_data detect push_d push_db pull_d pull_db vdda vss
 
-* Set vth with a replica of the complement slicer, input on output
-Xrepn vth vth vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrepp vth vth vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Comparator tail, 300 uA from vbp
+Xtail tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* Filter vth, 1 pF keeps the replica loop single-pole near 80 MHz
-Xvthcap vth vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* Compare the receiver outputs
+* The PMOS pair takes the receiver's 0.3 to 1.1 V outputs. Its mismatch, not a slicer threshold,
+* now sets the input offset, so both devices are 20 um.
+Xinp da inp tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+Xinn db inn tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* Couple the data in, 1 pF and 140 kohm for about 150 ns, 1 pF is 50 times the slicer input
-Xccp inp sp sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-Xccn inn sn sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-Xrbp vth sp vss sky130_fd_pr__res_high_po w=0.35 l=143
-Xrbn vth sn vss sky130_fd_pr__res_high_po w=0.35 l=143
-Cwire_sp sp vss 5f
-Cwire_sn sn vss 5f
+* Mirror both halves to one output
+Xdiode_a da da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdiode_b db db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsink_a decided da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsink_b turn db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xturn turn turn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xsource decided turn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Slice, sized for gain at threshold with about 0.2 mA each
-* The true slicer's NMOS is 2.5% wider, which puts its threshold about 5 mV below vth. With zero
-* input the chains then settle to a one instead of the symmetric metastable point.
-Xs1tn t1 sp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.05 l=0.5 ad=0.594 as=0.594 pd=4.68 ps=4.68
-Xs1tp t1 sp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xs1cn c1 sn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xs1cp c1 sn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Restore rail-to-rail levels
+Xr1n restore decided vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xr1p restore decided vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xr2n data restore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xr2p data restore vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Amplify, light load on the slicer
-Xs2tn t2 t1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xs2tp t2 t1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xs2cn c2 c1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xs2cp c2 c1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Decode the controls, enable = detect and not force, force_one = force and force_data
+Xfbn force_b force vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfbp force_b force vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xenn1 enable_b force_b enable_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xenn2 enable_mid detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xenp1 enable_b force_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xenp2 enable_b detect vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xeinn enable enable_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xeinp enable enable_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xonen1 force_one_b force force_one_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xonen2 force_one_mid force_data vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xonep1 force_one_b force vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xonep2 force_one_b force_data vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xonein force_one force_one_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoneip force_one force_one_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Cross-couple weakly, long and narrow so that the second stage overrides it
-Xxtn c2 t2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xxtp c2 t2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xxcn t2 c2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xxcp t2 c2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Gate the data, gated_b = not(data and enable or force_one)
+* Every mode change, squelch included, reaches the lines as an ordinary data edge through the
+* same gate, buffers and splitter, so no change can turn a pair off on both sides.
+Xgn1 gated_b data gn vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xgn2 gn enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xgn3 gated_b force_one vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xgp1 gated_b data gp vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xgp2 gated_b enable gp vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xgp3 gp force_one vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* Decode the force controls, static, minimum size
-* The forcing terms are decoded to sett and setc first, so that with force low both forcing
-* gates present identical devices to the data and the two chains keep equal delays.
-Xfbn fb force vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfbp fb force vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfdbn fdb force_data vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfdbp fdb force_data vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Buffer into the splitter
+* The gate's falling edge took 300 ps into the splitter's load, and the pass path then ran 31 ps
+* ahead of the inverter path on one edge only.
+Xb1n buffered gated_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xb1p buffered gated_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xb2n line_b buffered vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+Xb2p line_b buffered vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* Form sett = force and force_data
-Xstn1 sett fb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xstn2 sett fdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xstp1 stp fb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xstp2 sett fdb stp vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Split into true and complement of equal depth
+* The true path passes line_b through a transmission gate where the complement path has an
+* inverter, so both reach their last inverter after one stage delay.
+Xpassn line_pass vdda line_b vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xpassp line_pass vss line_b vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xlinen line_inv line_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xlinep line_inv line_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 
-* Form setc = force and not force_data
-Xscn1 setc fb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xscn2 setc force_data vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xscp1 scp fb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xscp2 setc force_data scp vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Keep the two paths complementary
+Xkeep1n line_inv line_pass vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xkeep1p line_inv line_pass vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xkeep2n line_pass line_inv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xkeep2p line_pass line_inv vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Force the chains, t3 = not(t2 fb + sett) and c3 = not(c2 fb + setc), stacks doubled in width
-Xgtn1 t3 t2 gtn vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xgtn2 gtn fb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xgtn3 t3 sett vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xgtp1 t3 t2 gtp vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xgtp2 t3 fb gtp vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xgtp3 gtp sett vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xgcn1 c3 c2 gcn vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xgcn2 gcn fb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xgcn3 c3 setc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xgcp1 c3 c2 gcp vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xgcp2 c3 fb gcp vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xgcp3 gcp setc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Drive true and complement
+* PMOS to NMOS of 21 to 8 um puts the two crossings within 10 ps on both edges.
+Xtrn true line_pass vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtrp true line_pass vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=21 l=0.5 nf=2 ad=3.045 as=6.09 pd=21.58 ps=43.16
+Xcmn comp line_inv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcmp comp line_inv vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=21 l=0.5 nf=2 ad=3.045 as=6.09 pd=21.58 ps=43.16
 
-* Buffer both predrivers
-Xbtn t4 t3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xbtp t4 t3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xbcn c4 c3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xbcp c4 c3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* Predrive the push lines
+Xpptn pusht true vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Xpptp pusht true vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+Xppcn pushc comp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Xppcp pushc comp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
 
-* Predrive the push lines, strong PMOS so that they fall early
-* The 16 um NMOS sets how far the rising push line lags (about 40 ps).
-Xpptn pusht t4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xpptp pusht t4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
-Xppcn pushc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xppcp pushc c4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
-
-* Predrive the pull lines, NMOS sized to hold them in step with the push lines
-* If the pull pair switches later or earlier than the push pair, the light stops halfway through
-* the edge. With 11 um the pull pair came on about 60 ps late on the fall. With the pull hold
-* capacitor behind its snubber the fall at ff_cold no longer needs 12.5 um, and 12 um removes a
-* foot on the rise at ss_hot, where the pull pair let go of OUT before the push pair took over.
-Xpltn pullt t4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-Xpltp pullt t4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-Xplcn pullc c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-Xplcp pullc c4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* Predrive the pull lines
+* The pull pair steers when its rising line turns its side on, not at the crossing, so these are
+* sized by the steering instant on the extracted stage rather than by the crossing.
+Xpltn pullt true vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Xpltp pullt true vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+Xplcn pullc comp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Xplcp pullc comp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
 
 * Drive the push lines, about 330 fF each with the neutralising capacitors
 Xdpdn push_d pusht vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=6 ad=11.6 as=15.467 pd=81.74 ps=108.99
@@ -113,19 +113,22 @@ Cwire_pull_d pull_d vss 10f
 Cwire_pull_db pull_db vss 10f
 
 * Wiring estimates on the inner nets
-Cwire_vth vth vss 5f
-Cwire_t1 t1 vss 3f
-Cwire_c1 c1 vss 3f
-Cwire_t2 t2 vss 3f
-Cwire_c2 c2 vss 3f
-Cwire_fb fb vss 3f
-Cwire_fdb fdb vss 3f
-Cwire_sett sett vss 3f
-Cwire_setc setc vss 3f
-Cwire_t3 t3 vss 4f
-Cwire_c3 c3 vss 4f
-Cwire_t4 t4 vss 8f
-Cwire_c4 c4 vss 8f
+Cwire_tail tail vss 4f
+Cwire_da da vss 3f
+Cwire_db db vss 3f
+Cwire_turn turn vss 3f
+Cwire_decided decided vss 4f
+Cwire_restore restore vss 3f
+Cwire_data data vss 4f
+Cwire_enable enable vss 3f
+Cwire_force_one force_one vss 3f
+Cwire_gated_b gated_b vss 5f
+Cwire_buffered buffered vss 5f
+Cwire_line_b line_b vss 8f
+Cwire_line_pass line_pass vss 5f
+Cwire_line_inv line_inv vss 5f
+Cwire_true true vss 8f
+Cwire_comp comp vss 8f
 Cwire_pusht pusht vss 10f
 Cwire_pushc pushc vss 10f
 Cwire_pullt pullt vss 10f

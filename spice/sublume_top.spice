@@ -1,7 +1,7 @@
 * Sublume channel
 
 .subckt sublume_top in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
-+ mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense
++ mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense signal_detect
 + vdda vccd vss vpn
 
 * supply detectors
@@ -29,7 +29,9 @@ xbias iref bias_h3 bias_h2 bias_h1 bias_h0 mod_h3 mod_h2 mod_h1 mod_h0 bias_only
 
 * data path
 xrx in_p in_n rx_p rx_n vbp vdda vss sublume_rx
-xdecision rx_p rx_n force_gated force_data_gated push_d push_db pull_d pull_db vdda vss sublume_decision
+xdetect rx_p rx_n vbp hold detect signal_detect vccd vdda vss sublume_detect
+xdecision rx_p rx_n vbp force_gated force_data_gated detect push_d push_db pull_d pull_db vdda vss
++ sublume_decision
 
 * output stage and sense replica
 xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn sublume_output

@@ -15,7 +15,7 @@ Rsn sn in_n 50
 
 * Load the receiver with the decision stage
 Xrx in_p in_n outp outn vbp vdda vss sublume_rx
-Xdec outp outn vss vss push_d push_db pull_d pull_db vdda vss sublume_decision
+Xdec outp outn vbp vss vss vdda push_d push_db pull_d pull_db vdda vss sublume_decision
 Cpush_d push_d 0 470f
 Cpush_db push_db 0 470f
 Cpull_d pull_d 0 285f
@@ -42,12 +42,5 @@ foreach vcm 10 14
   echo "bw_ghz_vcm$vcm = $&bw_ghz"
 end
 
-* Find the coupling time constant from the high-pass corner at the slicer input
-let coupling = mag(v(xdec.sp) / v(outp))
-meas ac coupling_mid find coupling at=100meg
-let coupling_corner = coupling_mid / sqrt(2)
-meas ac highpass_hz when coupling = coupling_corner rise=1
-let coupling_tau_ns = 1e9 / (2 * pi * highpass_hz)
-echo "coupling_tau_ns = $&coupling_tau_ns"
 .endc
 .end

@@ -30,7 +30,7 @@ Rsn sn in_n 50
 
 * Receiver and decision stage, force off
 Xrx in_p in_n outp outn vbp vddrx vss sublume_rx
-Xdec outp outn vss vss push_d push_db pull_d pull_db vdddec vss sublume_decision
+Xdec outp outn vbp vss vss vdddec push_d push_db pull_d pull_db vdddec vss sublume_decision
 
 * Load the lines as the output stage and sense replica do
 * 470 fF on each push line with its neutralising capacitors, 285 fF on each pull line
@@ -43,7 +43,7 @@ Cpull_db pull_db 0 285f
 
 .control
 set num_threads=1
-save push_d push_db pull_d pull_db i(vddrx) i(vdddec) vdddec xdec.sp
+save push_d push_db pull_d pull_db i(vddrx) i(vdddec) vdddec outp outn
 tran 5p 60n 0 10p
 
 * Set levels and the window (third pattern period)
@@ -162,10 +162,26 @@ echo "rx_ma = $&rx_ma"
 echo "decision_ma = $&dec_ma"
 echo "decision_idle_ma = $&dec_idle_ma"
 
-* Measure the slicer input swing over the window
-meas tran sp_max max v(xdec.sp) from=45.6n to=58.4n
-meas tran sp_min min v(xdec.sp) from=45.6n to=58.4n
-let slicer_swing_mv = (sp_max - sp_min) * 1000
-echo "slicer_swing_mv = $&slicer_swing_mv"
+* Measure the receiver's differential swing over the window
+let rx_diff = v(outp) - v(outn)
+meas tran rx_max max rx_diff from=45.6n to=58.4n
+meas tran rx_min min rx_diff from=45.6n to=58.4n
+let rx_swing_mv = (rx_max - rx_min) * 1000
+echo "rx_swing_mv = $&rx_swing_mv"
+
+* Compare the push and pull crossings on the same data edge
+let pair_skew = 0
+let k = 1
+while k le 8
+  meas tran tpush when v(push_d)=v(push_db) cross=$&k td=$&edges
+  meas tran tpull when v(pull_d)=v(pull_db) cross=$&k td=$&edges
+  let gap = abs(tpush - tpull)
+  if gap gt pair_skew
+    let pair_skew = gap
+  end
+  let k = k + 1
+end
+let pair_skew_ps = pair_skew * 1e12
+echo "push_pull_skew_ps = $&pair_skew_ps"
 .endc
 .end

@@ -33,12 +33,13 @@ Vlaser out anode 0
 xlaser anode vpn light vcsel
 
 xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
-+ mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense
++ mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense signal_detect
 + vdda vccd 0 vpn sublume_top
+Csignal_detect signal_detect 0 50f
 
 .control
 set num_threads=1
-save i(vlaser) i(v.xlaser.vjunction) v(xdut.xdecision.vth) v(xdut.hold) i(vtester) v(vccd) v(vdda)
+save i(vlaser) i(v.xlaser.vjunction) v(xdut.xdecision.tail) v(xdut.hold) i(vtester) v(vccd) v(vdda)
 tran 1n 6u 0 0.2n
 
 * hold must be low once VCCD is up, before VDDA starts
@@ -65,20 +66,20 @@ echo "release_ns = $&release_ns"
 * last departure from within 1% of the final value, after VDDA reaches 90%
 let vdda_ready = 2u + 0.9 * 1u
 meas tran laser_final avg i(vlaser) from=5.9u to=6u
-meas tran vth_final avg v(xdut.xdecision.vth) from=5.9u to=6u
+meas tran tail_final avg v(xdut.xdecision.tail) from=5.9u to=6u
 meas tran sense_final avg i(vtester) from=5.9u to=6u
 let laser_error = abs(i(vlaser) / laser_final - 1)
-let vth_error = abs(v(xdut.xdecision.vth) / vth_final - 1)
+let tail_error = abs(v(xdut.xdecision.tail) / tail_final - 1)
 let sense_error = abs(i(vtester) / sense_final - 1)
 meas tran laser_settled when laser_error=0.01 cross=LAST
-meas tran vth_settled when vth_error=0.01 cross=LAST
+meas tran tail_settled when tail_error=0.01 cross=LAST
 meas tran sense_settled when sense_error=0.01 cross=LAST
 let laser_settle_ns = 1e9 * (laser_settled - vdda_ready)
-let vth_settle_ns = 1e9 * (vth_settled - vdda_ready)
+let tail_settle_ns = 1e9 * (tail_settled - vdda_ready)
 let sense_settle_ns = 1e9 * (sense_settled - vdda_ready)
 let settled = laser_settled
-if vth_settled gt settled
-  let settled = vth_settled
+if tail_settled gt settled
+  let settled = tail_settled
 end
 if sense_settled gt settled
   let settled = sense_settled
@@ -88,7 +89,7 @@ if settle_ns lt 0
   let settle_ns = 0
 end
 echo "laser_settle_ns = $&laser_settle_ns"
-echo "vth_settle_ns = $&vth_settle_ns"
+echo "tail_settle_ns = $&tail_settle_ns"
 echo "sense_settle_ns = $&sense_settle_ns"
 echo "settle_ns = $&settle_ns"
 let laser_final_ma = 1000 * laser_final

@@ -33,8 +33,9 @@ Vlaser out anode 0
 xlaser anode vpn light vcsel
 
 xdut in_p in_n iref bias_code3 bias_code2 bias_code1 bias_code0
-+ mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense
++ mod_code3 mod_code2 mod_code1 mod_code0 force force_data bias_only out sense signal_detect
 + vdda vccd 0 vpn sublume_top
+Csignal_detect signal_detect 0 50f
 
 .control
 set num_threads=1
