@@ -21,14 +21,13 @@ Rmod3 vdda mod_code3 1k
 Rmod2 mod_code2 0 1k
 Rmod1 vdda mod_code1 1k
 Rmod0 mod_code0 0 1k
-Rbias_only bias_only 0 1k
 Rhold hold 0 1k
 
 * Bias lines from the bias block
 * The channel's bias block is included as a fixture. It is not a cell of this configuration, so
 * signoff simulates its schematic as written and never extracts it.
 xbias iref bias_code3 bias_code2 bias_code1 bias_code0 mod_code3 mod_code2 mod_code1 mod_code0
-+ bias_only hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda 0 sublume_bias
++ hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda 0 sublume_bias
 
 * Line drivers, a shared buffer for each polarity and a predriver and driver per line
 * The predrivers and drivers repeat the decision stage's sizes, so the lines see the channel's

@@ -1,7 +1,7 @@
 * Sublume bias and current DACs
 
 .subckt sublume_bias iref bias_code3 bias_code2 bias_code1 bias_code0 mod_code3 mod_code2 mod_code1
-+ mod_code0 bias_only hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss
++ mod_code0 hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss
 
 * Reference mirror, 10 units of 10 uA
 * L = 4 for matching in every mirror of IREF. The reference has the same cascode
@@ -28,14 +28,7 @@ Xcasn vcasn vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=1 ad=0.406 as=0.4
 * diode lets IREF lift vcasn while it is low, and sits 0.6 V reverse biased once it is up.
 Xstart iref iref vcasn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Control logic
-* mod_enable = !(bias_only | hold), mod_off = !mod_enable, hold_b = !hold
-Xnor_p1 nor_mid bias_only vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xnor_p2 mod_enable hold nor_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xnor_n1 mod_enable bias_only vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnor_n2 mod_enable hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xoff_p mod_off mod_enable vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoff_n mod_off mod_enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Control logic, hold_b = !hold
 Xholdb_p hold_b hold vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xholdb_n hold_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -53,9 +46,9 @@ Xbsw3 bias_casc bias_code3 bd3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.5
 Xbcasc vb_bias vcasn bias_casc vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
 
 * Modulation DAC, 21.7 uA a step
-* bias_only and hold switch its gate line to vss, away from every bit.
-Xmgate_on mod_gate mod_enable iref vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmgate_off mod_gate mod_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold switches its gate line to vss, away from every bit.
+Xmgate_on mod_gate hold_b iref vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmgate_off mod_gate hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmdac0 md0 mod_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=34.72 l=4 ad=10.069 as=10.069 pd=70.02 ps=70.02
 Xmdac1 md1 mod_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=34.72 l=4 ad=10.069 as=10.069 pd=70.02 ps=70.02 m=2 mult=2
 Xmdac2 md2 mod_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=34.72 l=4 ad=10.069 as=10.069 pd=70.02 ps=70.02 m=4 mult=4
@@ -76,7 +69,7 @@ Xbias_off vb_bias hold_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.5
 Xmod_a vmod_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 Xmod_b vmod_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 Xmod_casc vb_mod vcasp vmod_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=2 mult=2
-Xmod_off vb_mod mod_enable vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmod_off vb_mod hold_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Copy of the standing IMOD/2 share, feeding the pull diode
 Xcopy_a copy_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -87,7 +80,7 @@ Xcopy_casc vb_pull vcasp copy_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 n
 Xpull_a pull_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=1 ad=25.52 as=25.52 pd=176.58 ps=176.58
 Xpull_b pull_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=1 ad=25.52 as=25.52 pd=176.58 ps=176.58
 Xpull_casc vb_pull vcasn pull_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=2 mult=2
-Xpull_off vb_pull mod_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpull_off vb_pull hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wiring estimates
 * About 0.15 fF/um with neighbours, over runs of 1.6 mm (vb_bias), 2 mm (vb_mod, vcasp),

@@ -1,6 +1,6 @@
 * Sublume decision stage
 
-.subckt sublume_decision inp inn vbp force force_data detect push_d push_db pull_d pull_db vdda vss
+.subckt sublume_decision inp inn vbp force force_data bias_only detect push_d push_db pull_d pull_db vdda vss
 
 * Comparator tail, 300 uA from vbp
 Xtail tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -25,19 +25,28 @@ Xr1p restore decided vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 Xr2n data restore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xr2p data restore vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Decode the controls, enable = detect and not force, force_one = force and force_data
+* Decode the controls
+* enable = detect and not force and not bias_only, force_one = force and force_data and not
+* bias_only. Bias only holds the lines at a zero while the modulation current runs into the
+* dummy, so that leaving it restarts no current source.
 Xfbn force_b force vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xfbp force_b force vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xenn1 enable_b force_b enable_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xenn2 enable_mid detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbbn bias_only_b bias_only vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbbp bias_only_b bias_only vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xenn1 enable_b force_b enable_mid1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xenn2 enable_mid1 detect enable_mid2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xenn3 enable_mid2 bias_only_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xenp1 enable_b force_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xenp2 enable_b detect vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xenp3 enable_b bias_only_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xeinn enable enable_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xeinp enable enable_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xonen1 force_one_b force force_one_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xonen2 force_one_mid force_data vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xonen1 force_one_b force force_one_mid1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xonen2 force_one_mid1 force_data force_one_mid2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xonen3 force_one_mid2 bias_only_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xonep1 force_one_b force vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xonep2 force_one_b force_data vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xonep3 force_one_b bias_only_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xonein force_one force_one_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoneip force_one force_one_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -120,6 +129,7 @@ Cwire_turn turn vss 3f
 Cwire_decided decided vss 4f
 Cwire_restore restore vss 3f
 Cwire_data data vss 4f
+Cwire_bias_only_b bias_only_b vss 3f
 Cwire_enable enable vss 3f
 Cwire_force_one force_one vss 3f
 Cwire_gated_b gated_b vss 5f

@@ -24,13 +24,13 @@ xls_bias_only bias_only bias_only_h bias_only_hb hold vccd vdda vss sublume_ls
 * bias and DACs
 * The bias block takes the VCCD hold alone. Enabling its modulation path late, together with the
 * codes, kicks IREF and every mirror of it, which upsets the decision stage as the laser turns on.
-xbias iref bias_h3 bias_h2 bias_h1 bias_h0 mod_h3 mod_h2 mod_h1 mod_h0 bias_only_h vccd_absent
+xbias iref bias_h3 bias_h2 bias_h1 bias_h0 mod_h3 mod_h2 mod_h1 mod_h0 vccd_absent
 + vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
 
 * data path
 xrx in_p in_n rx_p rx_n vbp vdda vss sublume_rx
 xdetect rx_p rx_n vbp hold detect signal_detect vccd vdda vss sublume_detect
-xdecision rx_p rx_n vbp force_gated force_data_gated detect push_d push_db pull_d pull_db vdda vss
+xdecision rx_p rx_n vbp force_gated force_data_gated bias_only_h detect push_d push_db pull_d pull_db vdda vss
 + sublume_decision
 
 * output stage and sense replica

@@ -17,10 +17,9 @@ Rm3 bits_ten m3 100
 Rm2 bits_five m2 100
 Rm1 bits_ten m1 100
 Rm0 bits_five m0 100
-Rbias_only control bias_only 100
 Rhold control hold 100
 
-Xbias iref b3 b2 b1 b0 m3 m2 m1 m0 bias_only hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
+Xbias iref b3 b2 b1 b0 m3 m2 m1 m0 hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
 
 * Copies of the output devices, drains held where the output stage holds them
 * IBIAS share and IMOD/2 share of a standing source, each on half of its cascode

@@ -36,7 +36,7 @@ Rfdata fdata_src force_data 1k
 
 * Receiver and decision stage
 Xrx in_p in_n outp outn vbp vdda vss sublume_rx
-Xdec outp outn vbp force force_data vdda push_d push_db pull_d pull_db vdda vss sublume_decision
+Xdec outp outn vbp force force_data vss vdda push_d push_db pull_d pull_db vdda vss sublume_decision
 
 * Load the lines as the output stage and sense replica do
 Cpush_d push_d 0 330f

@@ -18,7 +18,6 @@ Rm3 high m3 100
 Rm2 low m2 100
 Rm1 high m1 100
 Rm0 low m0 100
-Rbias_only low bias_only 100
 Rhold low hold 100
 Rforce low force 100
 Rforce_data low force_data 100
@@ -45,9 +44,9 @@ Rsp sp in_p 50
 Rsn sn in_n 50
 
 * Channel with the decision stage on its own supply
-Xbias iref b3 b2 b1 b0 m3 m2 m1 m0 bias_only hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
+Xbias iref b3 b2 b1 b0 m3 m2 m1 m0 hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
 Xrx in_p in_n rx_p rx_n vbp vdda vss sublume_rx
-Xdec rx_p rx_n vbp force force_data vdddec push_d push_db pull_d pull_db vdddec vss sublume_decision
+Xdec rx_p rx_n vbp force force_data vss vdddec push_d push_db pull_d pull_db vdddec vss sublume_decision
 Xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn sublume_output
 Xsense push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss sublume_sense
 Xlaser out vpn light vcsel

@@ -22,7 +22,7 @@ Rpush_db push_db_src push_db 100
 Rpull_d pull_d_src pull_d 100
 Rpull_db pull_db_src pull_db 100
 
-Xbias iref code code code code code code code code control control vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
+Xbias iref code code code code code code code code control vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
 Xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn sublume_output
 Xsense push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss sublume_sense
 Xlaser out vpn light vcsel

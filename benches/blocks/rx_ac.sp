@@ -15,7 +15,7 @@ Rsn sn in_n 50
 
 * Load the receiver with the decision stage
 Xrx in_p in_n outp outn vbp vdda vss sublume_rx
-Xdec outp outn vbp vss vss vdda push_d push_db pull_d pull_db vdda vss sublume_decision
+Xdec outp outn vbp vss vss vss vdda push_d push_db pull_d pull_db vdda vss sublume_decision
 Cpush_d push_d 0 470f
 Cpush_db push_db 0 470f
 Cpull_d pull_d 0 285f

@@ -30,7 +30,7 @@ Rsn sn in_n 50
 
 * Receiver and decision stage, force off
 Xrx in_p in_n outp outn vbp vddrx vss sublume_rx
-Xdec outp outn vbp vss vss vdddec push_d push_db pull_d pull_db vdddec vss sublume_decision
+Xdec outp outn vbp vss vss vss vdddec push_d push_db pull_d pull_db vdddec vss sublume_decision
 
 * Load the lines as the output stage and sense replica do
 * 470 fF on each push line with its neutralising capacitors, 285 fF on each pull line

@@ -17,7 +17,6 @@ Rm3 high m3 100
 Rm2 low m2 100
 Rm1 high m1 100
 Rm0 low m0 100
-Rbias_only low bias_only 100
 Rhold low hold 100
 
 * Gate lines, forced one first
@@ -30,7 +29,7 @@ Rpush_db push_db_src push_db 100
 Rpull_d pull_d_src pull_d 100
 Rpull_db pull_db_src pull_db 100
 
-Xbias iref b3 b2 b1 b0 m3 m2 m1 m0 bias_only hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
+Xbias iref b3 b2 b1 b0 m3 m2 m1 m0 hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
 Xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn sublume_output
 Xsense push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss sublume_sense
 Xlaser out vpn light vcsel
