@@ -1,6 +1,6 @@
 * Sublume push-pull output stage
 
-.subckt sublume_output push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn
+.subckt sublume_output push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out load_well vdda vss vpn
 
 * Laser standing source, IBIAS + IMOD/2
 * Source units are two 80 x 2 um fingers sharing a drain, ten for each share, at about
@@ -67,8 +67,13 @@ Xneutral_push_dummy push_db dummy sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 Xneutral_pull_dummy pull_db dummy sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Dummy load to vpn
-* The well sits at vdda, so its body effect lifts the dummy node above 1.0 V at ff_hot.
-* 280 um as four units of two 35 um fingers.
-Xdummy vpn vpn dummy vdda sky130_fd_pr__pfet_g5v0d10v5 w=70 l=0.5 nf=2 ad=10.15 as=20.3 pd=70.58 ps=141.16 m=4 mult=4
+* Its well is driven by the dummy loop block, which holds the load's level at the laser's for the
+* laser's present current. 440 x 0.8 um (ten units of two 22 um fingers) matches the laser's
+* slope from 1.83 to 6.17 mA within 15 mV at every corner and needs a well between about 1.8 and
+* 2.6 V over the corners, inside the loop's range at a 3.0 V supply.
+Xdummy vpn vpn dummy load_well sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.8 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16 m=10 mult=10
+
+* Load well to the substrate, estimated
+Xwell_load vss load_well sky130_fd_pr__model__parasitic__diode_pd2nw area=1300 perim=160
 
 .ends sublume_output

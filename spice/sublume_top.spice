@@ -31,7 +31,8 @@ xbias iref bias_h3 bias_h2 bias_h1 bias_h0 mod_h3 mod_h2 mod_h1 mod_h0 bias_only
 xrx in_p in_n rx_p rx_n vbp vdda vss sublume_rx
 xdecision rx_p rx_n force_gated force_data_gated push_d push_db pull_d pull_db vdda vss sublume_decision
 
-* output stage and sense replica
-xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn sublume_output
+* output stage, sense replica and dummy load loop
+xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out load_well vdda vss vpn sublume_output
 xsense push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss sublume_sense
+xdummy_loop push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out load_well vbp vdda vss vpn sublume_dummy_loop
 .ends sublume_top

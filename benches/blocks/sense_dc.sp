@@ -31,7 +31,8 @@ Rpull_d pull_d_src pull_d 100
 Rpull_db pull_db_src pull_db 100
 
 Xbias iref b3 b2 b1 b0 m3 m2 m1 m0 bias_only hold vb_bias vb_mod vcasp vb_pull vcasn vbp vdda vss sublume_bias
-Xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn sublume_output
+Xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out load_well vdda vss vpn sublume_output
+Xdummy_loop push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out load_well vbp vdda vss vpn sublume_dummy_loop
 Xsense push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss sublume_sense
 Xlaser out vpn light vcsel
 .include benches/vcsel.spice
