@@ -1,6 +1,7 @@
 Sublume output core bench, PRBS7 at 1.25 Gb/s
 .include benches/vcsel.spice
 .include spice/sublume_bias.spice
+.include spice/sublume_dummy_loop.spice
 .include $ROOT/build/stimuli/prbs7_1g25_logic.spice
 
 * Supplies and reference
@@ -83,7 +84,12 @@ Xsense_pull_db 0 pull_db 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1
 * Output stage into the laser
 Vlaser out anode 0
 xlaser anode vpn light vcsel
-xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda 0 vpn sublume_output
+xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out load_well vdda 0 vpn sublume_output
+
+* Dummy load loop
+* Included as a fixture, as the bias block is.
+xdummy_loop push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out load_well vbp vdda 0 vpn
++ sublume_dummy_loop
 
 .control
 set num_threads=1
