@@ -34,7 +34,7 @@ set trunks {
     sl_mid {-78 6} sd_mid {78 6} out {-40 8} dummy {40 8}
     push_d {-48 2} push_db {48 2} pull_d {-52 2} pull_db {52 2}
     vdda {-114 16} vss {111 10} push_src {-150 4} pull_src {148 4}
-    push_mid {0 4} pull_mid {0 4} vpn {0 2} vb_mod {20 2} vcasp {-20 2}
+    push_mid {0 4} pull_mid {0 4} vpn {0 2} vb_mod {20 2} vcasp {-20 2} load_well {10 2}
 }
 
 # Set the half width of the rings, to the centre of their taps
@@ -68,7 +68,7 @@ proc unit {name device w l} {
 set source80 [unit source80 sky130_fd_pr__pfet_g5v0d10v5 80 2]
 set cascode [unit cascode sky130_fd_pr__pfet_g5v0d10v5 37.5 0.5]
 set pushcascode [unit pushcascode sky130_fd_pr__pfet_g5v0d10v5 40 0.5]
-set load [unit load sky130_fd_pr__pfet_g5v0d10v5 35 0.5]
+set load [unit load sky130_fd_pr__pfet_g5v0d10v5 22 0.8]
 set push [unit push sky130_fd_pr__pfet_g5v0d10v5 8 0.5]
 set pull [unit pull sky130_fd_pr__nfet_g5v0d10v5 5 0.5]
 set pullcascode [unit pullcascode sky130_fd_pr__nfet_g5v0d10v5 22 0.5]
@@ -232,7 +232,7 @@ proc group {top bottom well} {
 set pair22 D|ABBA|ABBA|ABBA|ABBA|ABBA|D
 set pair18 D|ABBA|ABBA|ABBA|ABBA|D
 
-# Draw the standing sources, push tail, cascodes and dummy load in the vdda well
+# Draw the standing sources, push tail and cascodes in the vdda well
 puts "sublume_output: drawing the vdda rows"
 set top 0
 set y [row $source80 $pair22 {A {S vdda D sl_mid G vb_bias} B {S vdda D sd_mid G vb_bias}} \
@@ -245,7 +245,13 @@ set y [row $pushcascode D|AAAAA|D {A {S push_mid D push_src G vcasp}} \
     vcasp {push_mid push_src} {} vdda n [expr {$y - 1.0}]]
 set y [row $cascode $pair18 {A {S sl_mid D out G vcasp} B {S sd_mid D dummy G vcasp}} \
     vcasp {sl_mid sd_mid out dummy} {} vdda n [expr {$y - 1.0}]]
-set y [row $load D|AAAA|D {A {S dummy D vpn G vpn}} vpn {dummy vpn} {} vdda n [expr {$y - 1.0}]]
+group $top $y nwell
+
+# Draw the dummy load in its own well on load_well, which the dummy load loop drives
+puts "sublume_output: drawing the dummy load"
+set ring 35
+set top [expr {$y - 5.0}]
+set y [row $load D|AAAAA|AAAAA|D {A {S dummy D vpn G vpn}} vpn {dummy vpn} load_well load_well n $top]
 group $top $y nwell
 
 # Draw the push pair in its own well on push_src, with a narrower ring to keep the well small
@@ -315,37 +321,13 @@ dict lappend reach pull_d $y
 dict lappend reach dummy {*}[cap neutral_pull_dummy 6 6 40 $y 52]
 dict lappend reach pull_db $y
 
-# Place a snubber resistor beside a trunk, from a cap's top plate tab down to the trunk
-# The upper terminal sits under the tab's via, and a met3 jog takes the lower one to the trunk.
-proc snubber {name w l x ytab trunkx} {
-    set cell [gencell_once sky130_fd_pr__res_generic_po $name $w $l guard 0]
-    set pad [expr {$l / 2.0 + 1.0775}]
-    set y [expr {$ytab - $pad}]
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-
-    # Stack the vias on both terminals
-    foreach middle [list $ytab [expr {$y - $pad}]] {
-        via via1 [expr {$x - 2.2}] [expr {$middle - 0.8}] [expr {$x - 1.0}] [expr {$middle + 0.8}]
-        rect m2 [expr {$x - 2.26}] [expr {$middle - 0.86}] [expr {$x + 0.66}] [expr {$middle + 0.86}]
-        via via2 [expr {$x - 0.6}] [expr {$middle - 0.8}] [expr {$x + 0.6}] [expr {$middle + 0.8}]
-    }
-    rect m3 [expr {$x - 0.66}] [expr {$ytab - 0.86}] [expr {$x + 2.26}] [expr {$ytab + 0.86}]
-
-    # Jog the lower terminal over to the trunk
-    set low [expr {$y - $pad}]
-    rect m3 [expr {min($x - 0.66, $trunkx)}] [expr {$low - 0.86}] [expr {max($x + 0.66, $trunkx)}] \
-        [expr {$low + 0.86}]
-    return $low
-}
-
 # Place the hold caps on the vdda and vss trunks
 set y [expr {[lindex [lsearch -inline -index 0 $straps vdda] 1] - 30.0}]
 dict lappend reach vdda {*}[cap hold_push 30 30 -127 $y -150]
 dict lappend reach push_src [expr {$y + 17}]
 set y [expr {$tailbottom + 25.0}]
-dict lappend reach vss {*}[cap hold_pull 22 22 118 $y 161.6]
-dict lappend reach pull_src [snubber snub_pull 5 15.5 160 [expr {$y + 12.8}] 148]
+dict lappend reach vss {*}[cap hold_pull 22 22 118 $y 148]
+dict lappend reach pull_src [expr {$y + 12.8}]
 
 # Run each trunk over its straps, with a via at each strap of its own net
 dict for {net place} $trunks {
@@ -369,7 +351,7 @@ proc port_label {net layer x y} {
     port make
 }
 # Label the ports on their trunks or straps
-foreach net {out push_d push_db pull_d pull_db vb_mod vcasp vdda vss} {
+foreach net {out push_d push_db pull_d pull_db vb_mod vcasp vdda vss load_well} {
     lassign [dict get $trunks $net] x
     set entry [lsearch -inline -index 0 $straps $net]
     port_label $net m3 $x [expr {([lindex $entry 1] + [lindex $entry 2]) / 2.0}]

@@ -56,8 +56,9 @@ Xwell_start load_well start vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=
 Xhold_well load_well vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Wells to the substrate
-* Areas and perimeters are estimates of each well with its enclosure.
-Xwell_copy vss load_well sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=32
+* Areas and perimeters are estimates of each well with its enclosure. The load's own well in the
+* output stage is counted in Xwell_load, because extraction gives that stage no well diode.
+Xwell_load vss load_well sky130_fd_pr__model__parasitic__diode_pd2nw area=1400 perim=190
 Xwell_push vss rp_src sky130_fd_pr__model__parasitic__diode_pd2nw area=45 perim=30
 
 * Wiring estimates

@@ -35,17 +35,13 @@ Xpush_dummy dummy push_d push_src push_src sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0
 * and the nodes used to swing 0.3 to 0.4 V and return it to OUT over 0.5 ns as overshoot. About
 * 1.8 and 1 pF keep them within tens of mV. A pull capacitor smaller than 22 um lets the laser dip
 * after the fall at ss_hot.
+* The pull capacitor sat behind 150 ohm while the dummy node's levels differed from OUT's, so that
+* it did not return the level step to OUT as a slow tail on every fall. The dummy load loop now
+* matches the levels, and the capacitor is tied straight to pull_src, which holds it through the
+* last pull line edge (least junction current 1.21 mA with the resistor, 1.36 mA without, prbs
+* at ss_hot).
 Xhold_push push_src vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xhold_pull hold_pull vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* Pull hold capacitor through 150 ohm
-* pull_src settles near the drain of the conducting switch, 80 mV higher in a one than in a zero at
-* ff_cold, and a capacitor tied straight to it gave that charge back through OUT as a slow tail on
-* every fall. Through 150 ohm (about 160 ps with the capacitor) it still takes most of the gate-edge
-* charge but no longer follows OUT's final settling. Smaller resistors leave the tail, and 300 ohm
-* lets the last pull line edge take the laser down to 1.48 mA at ss_hot. The faster fall needs the
-* 12 um pull predrivers of the decision stage, or the rise becomes the slow edge at ss_hot.
-Xsnub_pull pull_src hold_pull sky130_fd_pr__res_generic_po w=5 l=15.5
+Xhold_pull pull_src vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Pull tail, IMOD/2, ten units of two 88 x 4 um fingers at about 1.2 uA/um
 * L = 4 for the replica's matching, as in the standing sources. W/L = 22 keeps the overdrive
@@ -72,8 +68,5 @@ Xneutral_pull_dummy pull_db dummy sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * slope from 1.83 to 6.17 mA within 15 mV at every corner and needs a well between about 1.8 and
 * 2.6 V over the corners, inside the loop's range at a 3.0 V supply.
 Xdummy vpn vpn dummy load_well sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.8 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16 m=10 mult=10
-
-* Load well to the substrate, estimated
-Xwell_load vss load_well sky130_fd_pr__model__parasitic__diode_pd2nw area=1300 perim=160
 
 .ends sublume_output

@@ -73,6 +73,31 @@ while state < 2
   let worst = min(worst, margin_pull_tail)
   let margin_pull_casc = @m.xoutput.xpull_casc.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xoutput.xpull_casc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   let worst = min(worst, margin_pull_casc)
+  * Dummy load loop
+  let loop_worst = 10
+  let margin_loop_rs_bias = @m.xdummy_loop.xrs_bias.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdummy_loop.xrs_bias.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let loop_worst = min(loop_worst, margin_loop_rs_bias)
+  let margin_loop_rs_mod = @m.xdummy_loop.xrs_mod.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdummy_loop.xrs_mod.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let loop_worst = min(loop_worst, margin_loop_rs_mod)
+  let margin_loop_rs_casc = @m.xdummy_loop.xrs_casc.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdummy_loop.xrs_casc.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let loop_worst = min(loop_worst, margin_loop_rs_casc)
+  let margin_loop_rp_tail = @m.xdummy_loop.xrp_tail.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdummy_loop.xrp_tail.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let loop_worst = min(loop_worst, margin_loop_rp_tail)
+  let margin_loop_rp_casc = @m.xdummy_loop.xrp_casc.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdummy_loop.xrp_casc.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let loop_worst = min(loop_worst, margin_loop_rp_casc)
+  let margin_loop_rn_tail = @m.xdummy_loop.xrn_tail.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdummy_loop.xrn_tail.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let loop_worst = min(loop_worst, margin_loop_rn_tail)
+  let margin_loop_rn_casc = @m.xdummy_loop.xrn_casc.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdummy_loop.xrn_casc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let loop_worst = min(loop_worst, margin_loop_rn_casc)
+  let margin_loop_copy = @m.xdummy_loop.xcopy_load.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdummy_loop.xcopy_load.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let loop_worst = min(loop_worst, margin_loop_copy)
+  let margin_loop_amp_tail = @m.xdummy_loop.xamp_tail.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdummy_loop.xamp_tail.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let loop_worst = min(loop_worst, margin_loop_amp_tail)
+  let margin_loop_in_copy = @m.xdummy_loop.xin_copy.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdummy_loop.xin_copy.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let loop_worst = min(loop_worst, margin_loop_in_copy)
+  let margin_loop_load_copy = @m.xdummy_loop.xload_copy.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdummy_loop.xload_copy.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let loop_worst = min(loop_worst, margin_loop_load_copy)
+  print margin_loop_rs_bias margin_loop_rs_mod margin_loop_rs_casc margin_loop_rp_tail margin_loop_rp_casc margin_loop_rn_tail margin_loop_rn_casc margin_loop_copy margin_loop_amp_tail margin_loop_in_copy margin_loop_load_copy
   let out_v = v(out)
   let dummy_v = v(xoutput.dummy)
   if state = 0
@@ -84,6 +109,7 @@ while state < 2
     echo "one_push_switch_vds = $&switch_push"
     echo "one_pull_switch_vds = $&switch_pull"
     echo "one_min_margin_v = $&worst"
+    echo "one_loop_min_margin_v = $&loop_worst"
     print margin_sl_bias margin_sl_mod margin_sl_casc margin_sd_bias margin_sd_mod margin_sd_casc margin_push_tail margin_push_casc margin_dummy margin_pull_tail margin_pull_casc
   else
     echo "zero_laser_ma = $&laser"
@@ -94,6 +120,7 @@ while state < 2
     echo "zero_push_switch_vds = $&switch_push"
     echo "zero_pull_switch_vds = $&switch_pull"
     echo "zero_min_margin_v = $&worst"
+    echo "zero_loop_min_margin_v = $&loop_worst"
     print margin_sl_bias margin_sl_mod margin_sl_casc margin_sd_bias margin_sd_mod margin_sd_casc margin_push_tail margin_push_casc margin_dummy margin_pull_tail margin_pull_casc
   end
 
