@@ -39,7 +39,8 @@ clean:
 
 # Runs outside CI, one corner a bench; results are kept in Verification records
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc rx_ac rx_tran decision_force ls_delay vccd_ok_trip por_trip seq_cosim
+BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc dummy_loop_dc dummy_loop_ac \
+    dummy_loop_startup rx_ac rx_tran decision_force ls_delay vccd_ok_trip por_trip seq_cosim
 STARTS := startup_vccd_first startup_vccd_open
 
 .PHONY: blocks bias-corners r2-start r2-settle r4-codes15 codes-corners crossings supply-order layout-png model-long
