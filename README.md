@@ -5,7 +5,8 @@ built from g5v0d10v5 devices on a 3.3 V supply and runs at 1.25 Gb/s. A single-e
 steering driver can force only one edge of the laser's junction capacitance. Sublume pushes
 current into the laser on the rising edge and pulls it out on the falling edge, with a PMOS dummy
 load taking the complementary current, so both edges are driven and the supply current stays
-constant. A DC test mode, stepped by a small SystemVerilog sequencer, lets a production tester
+constant. A slow loop holds the dummy load's well so that its level follows the laser's at the
+same current. A DC test mode, stepped by a small SystemVerilog sequencer, lets a production tester
 screen the bias and modulation currents through a 1:20 sense pin without optics.
 
 ```
@@ -16,7 +17,7 @@ screen the bias and modulation currents through a 1:20 sense pin without optics.
                                         | force, force_data         ^ vb_bias, vb_mod, vcasp,
  BIAS_CODE, MOD_CODE,  --> level  +-----+-------+                   |  vb_pull, vcasn
  FORCE, FORCE_DATA,        shifters| bias and   |-------------------+--> sense replica --> SENSE
- BIAS_ONLY                 (hold) | DACs       |
+ BIAS_ONLY                 (hold) | DACs       |                   +--> dummy load loop --> load_well
                                   +-----^-------+
                                         IREF
  sequencer (VCCD logic): clk, rst_n, test_en, step --> force, force_data, bias_only, sense_valid
@@ -89,7 +90,9 @@ Magic DRC with no error, an LVS match, the planted layout fault caught, and core
 stage alone, fed by bench line drivers of kit devices) at 149.96, 149.73 and 150.51 ps against
 300 ps. The stage is
 186,070 um², with 260 fingers, 40 end dummies and the pull snubber resistor (doc/layout.png, drawn
-by `make layout-png`).
+by `make layout-png`). The dummy load has since moved into its own well with 20 fingers of
+22 x 0.8 um, and the snubber is gone. A run of this configuration alone at commit 9e27bfb ended
+SIGNOFF PASS, with the stage at 177,280 um² and core_edges at 157.17, 158.30 and 150.17 ps.
 
 The Sublume datasheet (in doc) gives the pins, modes, DC test sequence and per-corner
 characteristics for integration, with the main curves.

@@ -306,14 +306,169 @@ light.txt and junction.txt) to the plot script:
 gnuplot -c doc/plots/edges.gp BEFORE_RUN AFTER_RUN edges.png
 ```
 
+## Dummy load loop
+
+The dummy load is a PMOS of 440 x 0.8 um (ten units of two 22 um fingers) with its gate and drain
+on VPN, in an n-well of its own (load_well). The dummy load loop block (sublume_dummy_loop) drives
+that well so that the load sits at the laser's level for the same current. The block repeats the
+sense block's replicas on the same bias and gate lines (the standing source replica, and the push
+and pull replicas with their partners), so its node copy carries a twentieth of the laser current
+in every state, and feeds it into one 22 x 0.8 um finger of the load on the same well. A single
+amplifier stage compares copy with OUT and drives the well. Because the copy follows the laser's
+present current, the loop needs no data history, and a copy above OUT pulls the well down, which
+lowers the load's threshold.
+
+| Pin | Use |
+|---|---|
+| push_d, push_db, pull_d, pull_db | gate lines, for the replica switches and partners |
+| vb_bias, vb_mod, vcasp, vb_pull, vcasn | bias lines of the output stage |
+| out | laser node, the reference |
+| load_well | well of the dummy load and of its copy, driven by the amplifier |
+| vbp | PMOS bias line, 10 uA for the amplifier |
+| vdda, vss, vpn | supplies, laser cathode |
+
+The amplifier is an NMOS pair (20 x 1 um) with a PMOS mirror load (4 x 4 um) on a 2 uA tail. Each
+input first passes through about 55 kohm and 0.4 pF (20 ns), because copy and OUT differ by up to
+0.3 V for tens of ps at each edge, which would switch the pair fully and bias the loop by the
+edges' shapes. A 1 pF MIM capacitor on the well sets the dominant pole. The loop draws 0.32 to
+0.43 mA, most of it in the replicas. The stage is still at most four devices high, and the copy's
+branches are those of the sense replicas with the copy finger as the last device.
+
+The load's size was chosen with a scratch DC sweep (not kept) of one PMOS against the laser model
+at 1.83 and 6.17 mA, with the well swept from 1.2 to 3.6 V at each corner. For each width and
+length the well that balances the two level errors and the error left at that well were read.
+The laser's level rises 309 mV over that range (about 71 ohm) at every corner, because its junction
+is pinned at 27 C, while the load's slope follows the corner. At 440 x 0.8 um the balanced well
+runs from 1.83 V (ss_cold) to 2.58 V (ff_hot) and the error left is within 15 mV. Narrower or
+longer loads need a well below the dummy node at ss_cold. Wider or shorter ones need more than
+about 2.75 V at ff_hot, which the amplifier cannot give at 3.0 V. The error left is the load's own
+temperature coefficient (its slope is shallower than the laser's cold and steeper hot), which no
+single size removes.
+
+### Levels, stability and start-up
+
+dummy_loop_dc holds the gate lines static at codes 10 and 10, forced one and then forced zero, and
+compares each dummy level with OUT at the same current. The laser's level depends on its current
+alone, so OUT of the other state is the laser's level at the dummy's current. In a forced state the
+loop matches the copy at the laser's current, and the dummy's error at the other current is the
+whole slope difference. With data the loop balances the two, so each error is about half of it.
+Figures are from the schematic at commit 9e27bfb. The supply crossings are ff_hot at 3.0 V and
+ss_cold at 3.6 V.
+
+| Corner | Well, one / zero (V) | Dummy at 1.83 mA, forced one (mV) | Dummy at 6.17 mA, forced zero (mV) | Copy against OUT (mV) | Well above the dummy node (V) | Loop power (mW) |
+|---|---|---|---|---|---|---|
+| tt | 2.151 / 2.095 | +10.1 | -11.3 | -0.3 | 0.61 | 1.06 to 1.42 |
+| ss_cold | 1.890 / 1.749 | +27.6 | -30.7 | -0.7 | 0.28 | 0.97 to 1.29 |
+| ss_hot | 2.020 / 2.156 | -27.0 | +26.2 | -1.4 | 0.63 | 0.97 to 1.29 |
+| ff_cold | 2.347 / 2.191 | +28.6 | -29.3 | +0.5 | 0.72 | 1.16 to 1.55 |
+| ff_hot | 2.507 / 2.651 | -25.2 | +25.7 | -0.7 | 1.13 | 1.16 to 1.55 |
+| ff_hot, 3.0 V | 2.492 / 2.634 | -27.7 | +22.7 | -3.6 | 1.11 | 0.97 to 1.29 |
+| ss_cold, 3.6 V | 1.900 / 1.758 | +29.5 | -29.0 | +1.5 | 0.29 | 1.16 to 1.56 |
+
+Before the loop, with the 280 x 0.5 um load on the VDDA well, the dummy node sat 75 mV above the
+laser's level at 1.83 mA and 29 mV above it at 6.17 mA (a scratch copy of prbs with the inner
+nodes saved, ff_cold with vcm 1.4, commit bc3fdec). The amplifier's
+devices keep at least 0.11 V of VDS above VDSAT (ff_hot at 3.0 V, forced zero), and the well's
+headroom to VDDA is at least 0.37 V there.
+
+dummy_loop_ac breaks the loop at the amplifier's filtered copy input with a 1 F capacitor from an
+AC source, and takes the filter's own gain from a second run driven by a test current into copy,
+as sense_loop does. It covers codes 10 and 15, forced one and forced zero.
+
+| Corner | Phase margin, worst state (deg) | Unity gain (kHz) | DC loop gain, least (dB) |
+|---|---|---|---|
+| tt | 84.8 | 410 to 464 | 34.6 |
+| ss_cold | 84.2 | 408 to 458 | 35.4 |
+| ss_hot | 85.5 | 292 to 350 | 33.2 |
+| ff_cold | 84.6 | 521 to 568 | 34.7 |
+| ff_hot | 85.7 | 376 to 436 | 32.7 |
+| ff_hot, 3.0 V | 86.6 | 359 to 418 | 24.8 |
+| ss_cold, 3.6 V | 84.0 | 422 to 474 | 36.1 |
+
+dummy_loop_startup ramps VDDA and IREF from 0 over 1 us with the lines forced one from the ramp,
+and changes to forced zero at 6 us. The well settles within 5 mV 2.7 to 4.0 us after VDDA reaches
+90%, and within 1.0 to 1.45 us of the change of state. The source junction of the load is never
+forward biased by more than 0.28 V (ss_cold at 3.6 V). At tt this happens about 0.3 us into the
+ramp, with VDDA below 1 V, before the hold below has turned on.
+
+### Channel
+
+prbs on the schematic output stage at commit 9e27bfb against the same runs on commit bc3fdec (the
+channel before the loop), with the present decision stage:
+
+| Corner | vcm (V) | Circuit | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.2 | before | 123.66 | 134.50 | 8.40 | 7.76 | 1.619 |
+| tt | 1.2 | loop | 133.31 | 130.34 | 2.26 | 4.37 | 1.608 |
+| ss_cold | 1.4 | before | 138.38 | 132.33 | 4.47 | 10.16 | 1.416 |
+| ss_cold | 1.4 | loop | 139.99 | 132.81 | 5.26 | 5.98 | 1.439 |
+| ss_hot | 1.0 | before | 178.96 | 157.92 | 12.50 | 7.51 | 1.287 |
+| ss_hot | 1.0 | loop | 177.08 | 158.74 | 10.92 | 6.18 | 1.358 |
+| ff_cold | 1.4 | before | 116.84 | 123.92 | 5.88 | 6.25 | 1.822 |
+| ff_cold | 1.4 | loop | 127.63 | 119.18 | 6.84 | 3.39 | 1.826 |
+| ff_hot | 1.0 | before | 146.28 | 134.55 | 8.36 | 3.94 | 1.547 |
+| ff_hot | 1.0 | loop | 144.07 | 135.57 | 6.08 | 4.28 | 1.739 |
+| ff_hot, 3.0 V | 1.4 | before | 171.83 | 139.26 | 20.94 | 2.43 | 1.396 |
+| ff_hot, 3.0 V | 1.4 | loop | 148.31 | 144.09 | 2.88 | 3.75 | 1.619 |
+| ss_cold, 3.6 V | 1.4 | before | 109.98 | 133.52 | 19.34 | 16.70 | 1.663 |
+| ss_cold, 3.6 V | 1.4 | loop | 122.33 | 122.74 | 0.34 | 5.14 | 1.509 |
+
+Every run has 0 bit errors. The loop brings both supply crossings, the cases where the dummy node
+and the laser parted most, from 20.9 and 19.3% to 2.9 and 0.3%, and lowers the overshoot at
+every corner but ff_hot (both supplies). At ff_cold the fall is 4.7 ps faster, because pull_src no longer moves
+at the fall, but the rise is 10.8 ps slower, because the old dummy's high level had pushed its
+extra charge into OUT at each rise. The least junction current at ss_cold and ss_hot is below the
+project's 1.5 mA on this schematic stage with or without the loop, and at ss_cold with 3.6 V the
+loop lowers it from 1.663 to 1.509 mA. The loop adds 1.3 to 1.6 mW.
+
+- **Amplifier tail in triode at forced zero.** With a 10 x 2 um pair on a 1 x 4 um tail, OUT and the
+  copy at 1.19 V left the tail 0.07 to 0.08 V into triode (dummy_loop_dc, tt and ss_cold). The pair
+  is now 20 x 1 um and the tail 5 x 2 um, which leaves 0.17 V at ss_cold.
+- **Load junction forward biased at power-up.** The amplifier has no current until vbp is up, and
+  then slews the well at about 1.4 V/us. The well stayed near 0 V while the standing source lifted
+  the dummy node to 1 V, and the load's source junction was about 0.6 V forward biased
+  (dummy_loop_startup, tt). A PMOS now holds the well at VDDA until a 0.4 uA current from vbp has
+  charged a 0.3 pF capacitor, about 1 us after the bias arrives, and the amplifier then brings the
+  well down from above. A first hold that released the well as soon as vbp arrived still gave
+  0.57 V. Note that the capacitor is discharged only through the PMOS's drain junction when
+  VDDA falls, so a very short supply dip leaves the hold released.
+- **Undershoot after the fall once the levels matched.** The pull hold capacitor sat behind a
+  150 ohm snubber, so that pull_src's level step between a one and a zero came back to OUT as a
+  slow tail instead of at once. With the loop that step is gone (pull_src moves by 1 mV between a
+  one and a zero against 71 mV before, prbs at ff_cold), and what is left of the fall is the
+  undershoot after the last pull line edge, which the snubber no longer held. The least junction
+  current was 1.21 mA at ss_hot (vcm 1.0) and 1.58 mA at ff_cold (vcm 1.4) with the snubber, 1.28
+  and 1.68 mA with 50 ohm, 1.33 and 1.78 mA with 15 ohm and 1.36 and 1.83 mA with the capacitor
+  tied straight to pull_src (prbs on the schematic, commit 6ff3883 with the snubber changed). The
+  snubber is removed.
+- **prbs does not show the loop settled with data.** The bench starts from the operating point of
+  its first bit, a forced state, so the loop starts matched at one current. Its time constant is
+  0.3 to 0.5 us, and in the 226 ns of prbs the well moved about 25 mV at ff_cold (a scratch copy
+  of prbs with the inner nodes saved). The prbs figures above are therefore taken with the levels
+  of a forced state, up to 30 mV apart at one current. prbs_settled does not help, because its
+  inputs idle at zero differential for the 1.2 us. A bench that runs data long enough for the loop
+  has not been written.
+- **Well ripple from the dummy node.** With data the well moves by about 43 mV with each level of
+  the dummy node, through the load's junction and channel capacitance (ff_cold, same scratch run).
+  This steepens the load's effective swing and flattens the copy's by a few mV. It is not
+  corrected. A larger well capacitor would reduce it at the cost of a slower loop.
+- **Push replica cascode at codes 15.** At ss_hot with codes 15 and 15, the copy's push cascode is
+  0.095 V into triode in a one, as is the output stage's own push cascode (0.090 V, output_codes15).
+  Every other device of the loop keeps at least 0.105 V at every corner.
+
+Driving the load's gate instead of its well was not tried. With the gate on VPN (-0.4 V) the load
+already sits too high at the slow corners, so lowering it further would need a control voltage
+below VPN, which no circuit on VDDA and VSS can give.
+
 ## Output stage layout
 
 `make layout` draws the output stage in Magic from the kit's device generators and writes
 build/gds/sublume_output.gds. Every unit is one kit device of two fingers sharing a drain, at the
 sizes of the schematic. From the top, the rows are the bias shares of both standing sources, their
-modulation shares, the push tail, the push cascode, the standing source cascodes and the dummy
-load, all in one n-well at vdda. The push pair is below them in its own n-well on push_src, and
-the pull pair, pull cascode and pull tail sit inside an outer p-tap ring on vss. The pairs and
+modulation shares, the push tail, the push cascode and the standing source cascodes, all in one
+n-well at vdda. The dummy load is below them in its own n-well on load_well, which the dummy load
+loop drives through a port on a met3 trunk, and the push pair below that in its own n-well on
+push_src. The pull pair, pull cascode and pull tail sit inside an outer p-tap ring on vss. The pairs and
 standing sources are placed ABBA, and every row has its own tap ring and one dummy unit at each
 end, whose gate, source and drain are shorted to the ring. Horizontal met2 straps collect each net
 along a row and vertical met3 trunks join the rows. The OUT and dummy trunks, their straps and
