@@ -1,19 +1,19 @@
-* Sublume dummy load well loop
+* Sublume dummy load loop
 
 .subckt sublume_dummy_loop push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out load_well vbp vdda vss vpn
 
-* Standing source replica, one twentieth of the dummy side
+* Standing source replica, one twentieth of the standing source
 Xrs_bias rs_mid vb_bias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 Xrs_mod rs_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 Xrs_casc copy vcasp rs_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* Push replica on the laser's line, with its partner
+* Push replica with its partner
 Xrp_tail rp_mid vb_mod vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 Xrp_casc rp_src vcasp rp_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 Xrp_switch copy push_db rp_src rp_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xrp_partner vss push_d rp_src rp_src sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Pull replica on the laser's line, with its partner
+* Pull replica with its partner
 Xrn_tail rn_mid vb_pull vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 nf=1 ad=25.52 as=25.52 pd=176.58 ps=176.58
 Xrn_casc rn_src vcasn rn_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
 Xrn_switch copy pull_db rn_src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
