@@ -33,7 +33,8 @@ xdetect rx_p rx_n vbp hold detect signal_detect vccd vdda vss sublume_detect
 xdecision rx_p rx_n vbp force_gated force_data_gated bias_only_h detect push_d push_db pull_d pull_db vdda vss
 + sublume_decision
 
-* output stage and sense replica
-xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out vdda vss vpn sublume_output
+* output stage, sense replica and dummy load loop
+xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out load_well vdda vss vpn sublume_output
 xsense push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda vss sublume_sense
+xdummy_loop push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out load_well vbp vdda vss vpn sublume_dummy_loop
 .ends sublume_top
