@@ -44,7 +44,7 @@ BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc dummy_loop_d
 STARTS := startup_vccd_first startup_vccd_open
 
 .PHONY: blocks bias-corners r2-start r2-settle r4-codes15 codes-corners crossings supply-order layout-png model-long
-.PHONY: dac-records datasheet-plots prbs-samples idle-samples
+.PHONY: dac-records datasheet-plots prbs-samples idle-samples transitions-corners
 
 # Layout picture of the drawn output stage
 PYTHON_EXE ?= python3
@@ -180,6 +180,14 @@ prbs-samples: all
 
 idle-samples: all
 	mkdir -p build/results
-	set -o pipefail; signoff sim $(CONFIG) idle --corner ss_hot --at vcm=1.2 \
-	    --samples $(SAMPLES) -j $(JOBS) --out build/signoff/idle_samples_ss_hot 2>&1 \
+	set -o pipefail; { signoff sim $(CONFIG) idle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vcm=1.2 \
+	        -j $(JOBS) --out build/signoff/idle_corners && \
+	    signoff sim $(CONFIG) idle --corner ss_hot,ss_cold --at vcm=1.2 \
+	        --samples $(SAMPLES) -j $(JOBS) --out build/signoff/idle_samples; } 2>&1 \
 	    | tee build/results/idle_samples.txt
+
+# Every DC test mode change at every corner, about 10 CPU minutes a run
+transitions-corners: all
+	mkdir -p build/results
+	set -o pipefail; signoff sim $(CONFIG) transitions --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	    -j $(JOBS) --out build/signoff/transitions_corners 2>&1 | tee build/results/transitions_corners.txt

@@ -34,8 +34,10 @@ a laser of 0.45 mW/mA slope above a 1.5 mA threshold this gives 0.15 mW and 2.10
 | Block | Function |
 |---|---|
 | receiver | on-die 100 ohm termination and a resistively loaded PMOS differential pair |
-| decision stage | AC-coupled inverter chains that restore rail-to-rail levels, the forcing gates of the DC test mode, and the four gate-line drivers |
-| output stage | the push PMOS pair, the pull NMOS pair, the standing sources of the laser and dummy branches, and the PMOS dummy load to VPN |
+| decision stage | one comparator on the receiver's output, restored to rail-to-rail levels by an inverter chain, one gate that takes the data and every mode, a splitter into true and complement, and the four gate-line drivers |
+| signal detector | holds the decision stage at a zero while the input carries no data, and drives SIGNAL_DETECT |
+| output stage | the push PMOS pair, the pull NMOS pair, the standing sources of the laser and dummy branches, and the PMOS dummy load to VPN in a well of its own |
+| dummy load loop | 1:20 replicas of the laser branch into a copy of the dummy load, and an amplifier that drives the load's well so that the dummy node sits at the laser's level |
 | bias and DACs | the IREF mirror and two 4-bit binary DACs, the bias lines of the output stage and the sense replica |
 | sense replica | 1:20 replicas of the laser branch with a loop that holds their drain at V(OUT), feeding SENSE |
 | level shifters, vccd_ok and power-on hold | VCCD to VDDA shifters for every control pin, held at their safe values while VCCD is below about 1.2 V or VDDA is still coming up, and a forced one for 0.3 to 0.5 us after each release |
@@ -55,6 +57,7 @@ a laser of 0.45 mW/mA slope above a 1.5 mA threshold this gives 0.15 mW and 2.10
 | FORCE, FORCE_DATA, BIAS_ONLY | input | VCCD | DC test controls, normally driven by the sequencer |
 | OUT | output | 1.2 to 1.8 V | laser anode |
 | SENSE | output | held at 1.2 V by the tester | laser current divided by 20 |
+| SIGNAL_DETECT | output | VCCD | high while the input carries data, low while the channel is squelched |
 
 The sequencer is a separate synthesised block on VCCD with these pins.
 
@@ -75,11 +78,32 @@ The sequencer is a separate synthesised block on VCCD with these pins.
 | bias only | 1 | 0 | 1 | IBIAS |
 | forced one | 1 | 1 | 0 | IBIAS + IMOD |
 | forced zero | 1 | 0 | 0 | IBIAS |
+| squelch | 0 | x | 0 | IBIAS, while the input carries no data |
 
-In normal mode the laser carries IBIAS at a zero and IBIAS + IMOD at a one. The forcing gates
-sit after the decision stage's AC coupling, so a forced state holds for as long as you need.
-BIAS_ONLY turns every modulation DAC bit off, while forced zero keeps the modulation current
-flowing in the dummy branch, so the two states give the same laser current by different paths.
+In normal mode the laser carries IBIAS at a zero and IBIAS + IMOD at a one. A single comparator
+takes the decision, and one gate after it applies the data, FORCE, FORCE_DATA, BIAS_ONLY and the
+signal detector, so that every change of mode reaches the four gate lines as an ordinary data
+edge through matched paths. BIAS_ONLY holds the lines at a zero with the modulation current
+still flowing in the dummy branch, as forced zero does, so leaving bias only restarts no current
+source. BIAS_ONLY overrides FORCE_DATA.
+
+The signal detector watches the receiver's output. While the input swing is below the deassert
+level for longer than the deassert time, it holds the lines at a zero, so the laser sits at IBIAS
+as a squelched transmitter, and SIGNAL_DETECT goes low. Data above the assert level releases the
+lines within the assert time. The levels below are at the input pins, from the detector's block
+testbench (detect_tran, schematic) at every corner and both common modes.
+
+| Parameter | Min | Max |
+|---|---|---|
+| assert level, differential peak-to-peak | 102 mVpp | 151 mVpp |
+| deassert level, differential peak-to-peak | 46 mVpp | 84 mVpp |
+| assert time | | 9.3 ns |
+| deassert time | 138 ns | 250 ns |
+| detector supply current | | 68 uA |
+
+Until the detector deasserts, an idle input leaves the laser at the level that the comparator's
+own offset gives, which may be a one. Resumed data is received without error from the 16th bit
+on (idle testbench, ss_hot).
 
 While VCCD is below about 1.2 V, vccd_ok holds every level shifter output at 0. The codes then
 read 0, FORCE reads 0, the bias block turns the modulation off, and the laser stays below
