@@ -297,7 +297,8 @@ and ss_hot with 1.4 V), so this change neither causes nor mends them. dctest at 
   (21.6% at ff_cold and 21.0% at ss_hot in output_tran). Every one trades one corner against
   another, because the dummy load's levels and the laser's part by up to 190 mV over the corners
   and supplies, and no PMOS load tried tracks the laser (third attempt of the fall-tail entry). A
-  dummy load regulated to OUT's levels would be needed, and it is not built.
+  dummy load regulated to OUT's levels would be needed. It is now built (Dummy load loop), and
+  the two crossings read 8.1% and 5.5% on the extracted stage with it.
 
 To draw the light and junction current of two prbs runs, give their run folders (each holding
 light.txt and junction.txt) to the plot script:
@@ -420,6 +421,20 @@ at the fall, but the rise is 10.8 ps slower, because the old dummy's high level 
 extra charge into OUT at each rise. The least junction current at ss_cold and ss_hot is below the
 project's 1.5 mA on this schematic stage with or without the loop, and at ss_cold with 3.6 V the
 loop lowers it from 1.663 to 1.509 mA. The loop adds 1.3 to 1.6 mW.
+
+On the extracted output stage (prbs, commit 9e27bfb) the loop gives the following. The figures of
+the channel before the loop on the extracted stage are those of the datasheet (commit 716c7c3)
+and of the crossing entry in Optical edges of the channel (commit f0d6497).
+
+| Corner | vcm (V) | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) |
+|---|---|---|---|---|---|---|
+| ff_cold | 1.4 | 144.73 | 142.42 | 1.61 | 3.35 | 1.827 |
+| ff_hot | 1.0 | 168.57 | 150.02 | 11.64 | 3.64 | 1.828 |
+| ff_hot, 3.0 V | 1.4 | 177.02 | 163.25 | 8.09 | 3.26 | 1.825 |
+| ss_cold, 3.6 V | 1.4 | 146.81 | 139.01 | 5.45 | 5.31 | 1.826 |
+
+The crossing at ff_hot with 3.0 V, which missed the asymmetry row at 22.7% after three attempts,
+now reads 8.1%, and ss_cold with 3.6 V reads 5.5% against 18.7%.
 
 - **Amplifier tail in triode at forced zero.** With a 10 x 2 um pair on a 1 x 4 um tail, OUT and the
   copy at 1.19 V left the tail 0.07 to 0.08 V into triode (dummy_loop_dc, tt and ss_cold). The pair
