@@ -464,3 +464,11 @@ while VDDA ramps, because the bench releases the power-on hold from the start.
 ## Not run yet
 
 - Mismatch on the bias block alone.
+- Mismatch on the dummy load loop. The amplifier's offset and the copy finger's mismatch against
+  the load add straight to the level error, and neither has been sampled.
+- The dummy load loop settled with data. prbs starts the loop from the levels of a forced state
+  (design notes, Dummy load loop), and no bench runs data for the microseconds the loop needs.
+- A whole `signoff run` of signoff/sublume.toml since the dummy load loop was added. The prbs
+  figures in the design notes (Dummy load loop) are single runs at tt, ss_cold, ss_hot, ff_cold,
+  ff_hot and both crossings, and startup_vccd_first, sense_dc and sense_loop were run once each
+  (ss_hot, tt and tt).
