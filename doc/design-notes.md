@@ -340,7 +340,8 @@ at 1.83 and 6.17 mA, with the well swept from 1.2 to 3.6 V at each corner. For e
 length the well that balances the two level errors and the error left at that well were read.
 The laser's level rises 309 mV over that range (about 71 ohm) at every corner, because its junction
 is pinned at 27 C, while the load's slope follows the corner. At 440 x 0.8 um the balanced well
-runs from 1.83 V (ss_cold) to 2.58 V (ff_hot) and the error left is within 15 mV. Narrower or
+(drawn in the sweep as 55 um fingers) runs from 1.83 V (ss_cold) to 2.58 V (ff_hot) and the
+error left is within 15 mV. Narrower or
 longer loads need a well below the dummy node at ss_cold. Wider or shorter ones need more than
 about 2.75 V at ff_hot, which the amplifier cannot give at 3.0 V. The error left is the load's own
 temperature coefficient (its slope is shallower than the laser's cold and steeper hot), which no
@@ -370,7 +371,9 @@ Before the loop, with the 280 x 0.5 um load on the VDDA well, the dummy node sat
 laser's level at 1.83 mA and 29 mV above it at 6.17 mA (a scratch copy of prbs with the inner
 nodes saved, ff_cold with vcm 1.4, commit bc3fdec). The amplifier's
 devices keep at least 0.11 V of VDS above VDSAT (ff_hot at 3.0 V, forced zero), and the well's
-headroom to VDDA is at least 0.37 V there.
+headroom to VDDA is at least 0.37 V there. Over 8 mismatch samples at ss_cold the copy's error
+against OUT has a sigma of 3.0 mV (-8.5 to +1.7 mV), mostly the amplifier's offset, and the
+dummy's errors a sigma of 3.5 and 4.4 mV (dummy_loop_dc with samples).
 
 dummy_loop_ac breaks the loop at the amplifier's filtered copy input with a 1 F capacitor from an
 AC source, and takes the filter's own gain from a second run driven by a test current into copy,
@@ -390,7 +393,7 @@ dummy_loop_startup ramps VDDA and IREF from 0 over 1 us with the lines forced on
 and changes to forced zero at 6 us. The well settles within 5 mV 2.7 to 4.0 us after VDDA reaches
 90%, and within 1.0 to 1.45 us of the change of state. The source junction of the load is never
 forward biased by more than 0.28 V (ss_cold at 3.6 V). At tt this happens about 0.3 us into the
-ramp, with VDDA below 1 V, before the hold below has turned on.
+ramp, with VDDA below 1 V, before the well hold of the entry below has turned on.
 
 ### Channel
 
@@ -422,19 +425,29 @@ extra charge into OUT at each rise. The least junction current at ss_cold and ss
 project's 1.5 mA on this schematic stage with or without the loop, and at ss_cold with 3.6 V the
 loop lowers it from 1.663 to 1.509 mA. The loop adds 1.3 to 1.6 mW.
 
-On the extracted output stage (prbs, commit 9e27bfb) the loop gives the following. The figures of
-the channel before the loop on the extracted stage are those of the datasheet (commit 716c7c3)
-and of the crossing entry in Optical edges of the channel (commit f0d6497).
+On the extracted output stage (prbs, commit 9e27bfb) the loop gives the following. The last
+column is the asymmetry before the loop on the extracted stage, from the datasheet (commit
+716c7c3, worse of vcm 1.0 and 1.4) and for the crossings from the entry on them in Optical edges
+of the channel (commit f0d6497).
 
-| Corner | vcm (V) | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) |
-|---|---|---|---|---|---|---|
-| ff_cold | 1.4 | 144.73 | 142.42 | 1.61 | 3.35 | 1.827 |
-| ff_hot | 1.0 | 168.57 | 150.02 | 11.64 | 3.64 | 1.828 |
-| ff_hot, 3.0 V | 1.4 | 177.02 | 163.25 | 8.09 | 3.26 | 1.825 |
-| ss_cold, 3.6 V | 1.4 | 146.81 | 139.01 | 5.45 | 5.31 | 1.826 |
+| Corner | vcm (V) | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Asymmetry before (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 161.09 | 144.89 | 10.59 | 4.00 | 1.829 | 2.9 |
+| ss_cold | 1.4 | 176.72 | 145.49 | 19.39 | 5.39 | 1.577 | 7.7 |
+| ss_hot | 1.0 | 211.77 | 176.89 | 17.95 | 5.83 | 1.567 | 16.2 |
+| ss_hot | 1.4 | 209.86 | 177.44 | 16.74 | 5.80 | 1.567 | 16.2 |
+| ff_cold | 1.4 | 144.73 | 142.42 | 1.61 | 3.35 | 1.827 | 9.1 |
+| ff_hot | 1.0 | 168.57 | 150.02 | 11.64 | 3.64 | 1.828 | 10.8 |
+| ff_hot, 3.0 V | 1.4 | 177.02 | 163.25 | 8.09 | 3.26 | 1.825 | 22.7 |
+| ss_cold, 3.6 V | 1.4 | 146.81 | 139.01 | 5.45 | 5.31 | 1.826 | 18.7 |
 
-The crossing at ff_hot with 3.0 V, which missed the asymmetry row at 22.7% after three attempts,
-now reads 8.1%, and ss_cold with 3.6 V reads 5.5% against 18.7%.
+Every run has 0 bit errors. Both crossings now meet the asymmetry row, and ff_cold improves, but
+the rise is now the slow edge at tt, ss_cold and ss_hot, and ss_cold (19.4%) sits just under the
+20% row. The old load's high level lay above OUT's (by 29 mV at ff_cold in the scratch run
+above), so the push node fell at every rise and gave its charge to OUT. prbs starts the loop from
+a forced zero (entry below), where the load's high level at ss_cold sits 31 mV below OUT's
+(dummy_loop_dc), so the push node now rises at every rise and takes charge from OUT. With the
+loop settled on data that step would be about halved, but no run shows it.
 
 - **Amplifier tail in triode at forced zero.** With a 10 x 2 um pair on a 1 x 4 um tail, OUT and the
   copy at 1.19 V left the tail 0.07 to 0.08 V into triode (dummy_loop_dc, tt and ss_cold). The pair
@@ -469,7 +482,7 @@ now reads 8.1%, and ss_cold with 3.6 V reads 5.5% against 18.7%.
   corrected. A larger well capacitor would reduce it at the cost of a slower loop.
 - **Push replica cascode at codes 15.** At ss_hot with codes 15 and 15, the copy's push cascode is
   0.095 V into triode in a one, as is the output stage's own push cascode (0.090 V, output_codes15).
-  Every other device of the loop keeps at least 0.105 V at every corner.
+  Every other device of the loop keeps at least 0.105 V at every corner at codes 15.
 
 Driving the load's gate instead of its well was not tried. With the gate on VPN (-0.4 V) the load
 already sits too high at the slow corners, so lowering it further would need a control voltage
@@ -560,6 +573,7 @@ for each mA it carries at codes 15.
   The stage is kept as drawn, with the 22 um pull capacitor and the 280 um load. A real fix
   needs the common-source levels to stop depending on the state, for example a dummy load
   that is regulated to OUT's levels, or pull switches that stay in saturation, and it is open.
+  The regulated load is now built (Dummy load loop).
 
 | Corner | vcm (V) | Netlist | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Eye (UI) |
 |---|---|---|---|---|---|---|---|---|

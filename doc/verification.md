@@ -464,8 +464,8 @@ while VDDA ramps, because the bench releases the power-on hold from the start.
 ## Not run yet
 
 - Mismatch on the bias block alone.
-- Mismatch on the dummy load loop. The amplifier's offset and the copy finger's mismatch against
-  the load add straight to the level error, and neither has been sampled.
+- Mismatch on the dummy load loop beyond 8 samples of dummy_loop_dc at ss_cold (design notes,
+  Dummy load loop). The loop has no mismatch row.
 - The dummy load loop settled with data. prbs starts the loop from the levels of a forced state
   (design notes, Dummy load loop), and no bench runs data for the microseconds the loop needs.
 - A whole `signoff run` of signoff/sublume.toml since the dummy load loop was added. The prbs
