@@ -476,6 +476,13 @@ loop settled on data that step would be about halved, but no run shows it.
   of a forced state, up to 30 mV apart at one current. prbs_settled does not help, because its
   inputs idle at zero differential for the 1.2 us. A bench that runs data long enough for the loop
   has not been written.
+- **Slow rise at ss_cold on the extracted stage.** A narrower load has a steeper slope, which lifts
+  its high level against OUT's at the cold corners and lowers it at the hot ones. A load of
+  400 x 0.8 um (twenty 20 um fingers, with a 20 um copy finger) gave 171.24 and 147.92 ps (14.6%)
+  at ss_cold with vcm 1.4 and 210.77 and 175.46 ps (18.3%) at ss_hot with vcm 1.0 (prbs,
+  extracted, a scratch copy of commit d1767d7), against 19.4% and 17.9% at 440 um, with least
+  junction currents of 1.635 and 1.535 mA. Its balanced levels would leave up to about 22 mV of
+  error at the hot corners (the sizing sweep above), so the 440 um load is kept.
 - **Well ripple from the dummy node.** With data the well moves by about 43 mV with each level of
   the dummy node, through the load's junction and channel capacitance (ff_cold, same scratch run).
   This steepens the load's effective swing and flattens the copy's by a few mV. It is not
