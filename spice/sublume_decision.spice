@@ -99,9 +99,9 @@ Xppcp pushc comp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 
 * The pull pair steers when its rising line turns its side on, not at the crossing, so these are
 * sized by the steering instant on the extracted stage rather than by the crossing.
 Xpltn pullt true vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xpltp pullt true vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+Xpltp pullt true vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=52 l=0.5 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74
 Xplcn pullc comp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xplcp pullc comp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+Xplcp pullc comp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=52 l=0.5 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74
 
 * Drive the push lines, about 330 fF each with the neutralising capacitors
 Xdpdn push_d pusht vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=6 ad=11.6 as=15.467 pd=81.74 ps=108.99
