@@ -44,7 +44,7 @@ BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc dummy_loop_d
 STARTS := startup_vccd_first startup_vccd_open
 
 .PHONY: blocks bias-corners r2-start r2-settle r4-codes15 codes-corners crossings supply-order layout-png model-long
-.PHONY: dac-records datasheet-plots prbs-samples idle-samples transitions-corners
+.PHONY: dac-records datasheet-plots prbs-samples idle-samples transitions-corners power-split
 
 # Layout picture of the drawn output stage
 PYTHON_EXE ?= python3
@@ -137,12 +137,14 @@ dac-records: all
 
 # Datasheet curves from prbs run folders and the DAC records
 PRBS_RUNS ?= build/signoff/sublume/spec/prbs
+SQUELCH_RUNS ?= build/signoff/sublume/spec
 DAC_RESULTS ?= build/results
 datasheet-plots:
 	@command -v gnuplot > /dev/null || { echo "datasheet-plots: gnuplot is not installed (Debian package gnuplot-nox)"; exit 1; }
 	@echo "datasheet-plots: prbs runs in $(PRBS_RUNS), DAC records in $(DAC_RESULTS)"
 	gnuplot -c doc/plots/eye.gp doc/eye.png $(PRBS_RUNS)/tt_vcm_1.2 $(PRBS_RUNS)/ss_hot_vcm_1.0 $(PRBS_RUNS)/ff_cold_vcm_1.4
 	gnuplot -c doc/plots/power.gp $(PRBS_RUNS) doc/power.png
+	gnuplot -c doc/plots/squelch.gp $(SQUELCH_RUNS)/idle/ss_hot_vcm_1.2 $(SQUELCH_RUNS)/transitions/ss_hot doc/squelch.png
 	gnuplot -c doc/plots/dac.gp $(DAC_RESULTS) doc/dac_transfer.png doc/dac_linearity.png
 
 # Characteristics table of the datasheet and the README's row table from a whole signoff run
@@ -191,3 +193,9 @@ transitions-corners: all
 	mkdir -p build/results
 	set -o pipefail; signoff sim $(CONFIG) transitions --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
 	    -j $(JOBS) --out build/signoff/transitions_corners 2>&1 | tee build/results/transitions_corners.txt
+
+# Power of each block on the whole channel at tt, every block on its own VDDA source
+power-split: all
+	mkdir -p build/results
+	set -o pipefail; signoff sim $(CONFIG) power_split --corner tt --at vcm=1.2 \
+	    --out build/signoff/power_split 2>&1 | tee build/results/power_split.txt

@@ -146,10 +146,8 @@ Review of the drawn channel
 ---------------------------
 
 The channel with its output stage drawn and extracted was reviewed with probe benches on the
-netlists that signoff judges and with the kit's local mismatch at fixed seeds. Most of these cases
-are still open. The benches that show them (idle, transitions, and the mismatch samples of
-prbs) are built and their failing figures are in the verification records, but their rows wait
-for the circuit that fixes them.
+netlists that signoff judges and with the kit's local mismatch at fixed seeds. The failing
+figures before the fixes are in the verification records (Idle input and DC test transitions).
 
 .. list-table::
    :header-rows: 1
@@ -167,49 +165,51 @@ for the circuit that fixes them.
        0 mA.
      - high
      - One decision for all four gate lines, and a signal detector that squelches the laser to its
-       zero while the input idles. The detector is built (its own block, with its bench). The one
-       decision stage was built and tried but misses the edge asymmetry at the fast corners on the
-       extracted stage, so neither is in the channel yet (design notes, One decision for the four
-       gate lines).
-     - The idle bench (data, 1 us idle, data) with its post script, which gives the least and peak
-       junction current, the level during idle and the bit errors after resumption. Open.
+       zero while the input idles (design notes, One decision for the four gate lines, Signal
+       detector).
+     - The idle rows (least and peak junction current, level at the end of idle, bit errors from
+       the 16th resumed bit) at ss_hot in CI. ``make idle-samples`` runs every corner and mismatch
+       samples at ss_cold and ss_hot.
    * - F2
      - prbs with three mismatch samples at ss_cold, ss_hot and ff_cold. Four of nine runs miss the
        20% edge asymmetry (73.8% at ff_cold), one with a junction floor of 1.426 mA.
      - high
-     - The one decision of F1 with matched paths, and steering devices sized for a few ps of timing
-       sigma.
+     - The one decision of F1 with matched paths, and the dummy load loop, which removes the fall
+       tail that made the steering instants critical.
      - ``make prbs-samples`` runs prbs with mismatch samples at ss_hot (vcm 1.0) and ff_cold
-       (vcm 1.4). Open.
+       (vcm 1.4). No row holds them in CI yet (pending list).
    * - F3
      - Idle inputs, DC test changes driven by the sequencer at ss_hot. Leaving forced zero for
        normal gives 11.2 mA, forced one to forced zero dips to 1.39 mA, and bias only to forced
        one dips to 0.67 mA (0.42 mA at tt).
      - medium
      - Forcing through one gate on the single decided line, so that a change of mode is an
-       ordinary data edge. The dip into forced one after bias only is the modulation current
-       restarting and needs its own fix.
-     - The transitions bench, every DC test change with idle inputs and the sequencer's exits by
-       test_en and rst_n, largest step 50 ps. Open.
+       ordinary data edge, and bias only as a zero on the lines with the modulation current
+       running, so that no change restarts a current source.
+     - The transition rows (least and peak junction current) at ss_hot in CI, every DC test change
+       with idle inputs and the sequencer's exits by test_en and rst_n, largest step 50 ps.
+       ``make transitions-corners`` runs every corner.
    * - F4
      - prbs at ff_cold and ss_hot. The pull lines cross 28 to 43 ps after the push lines, which
        puts a half step at the mean optical level and a rebound in falls at ff_cold.
      - medium
-     - Push and pull pairs steering at the same instant. On the extracted stage that exposes a
-       fall tail at the fast corners, set by the dummy node's levels (design notes).
-     - prbs_post prints nonmonotonic_edges, the edges with more than one mean-level crossing or a
-       rebound above 2% of the swing (14 at ff_cold with vcm 1.4 on the present stage). No row
-       holds it yet. Open.
+     - Push and pull pairs steering together from one decision, with the dummy load loop holding
+       the dummy node at the laser's level, so that the common-source nodes stay put with the
+       data.
+     - The monotonic_edges row (prbs, every corner, both common modes) holds the non-monotonic
+       edges at zero.
    * - F5
      - The source rows take VDDA through met2 straps up to 187 um long (about 1.5 mV by hand),
        which the schematic 1:20 replicas do not share.
      - low
      - Draw the replicas in the output stage's rows, on the same straps.
-     - Open, with the dummy load that follows the laser.
+     - Open.
    * - Other
-     - prbs, prbs_fast and dctest at ss_hot and ff_hot, and many imod samples, reach their
-       operating point only through ngspice's transient fallback. The 2.5 Gb/s eye is 0.03 to
-       0.48 UI with bit errors at every corner.
+     - prbs and dctest at ss_hot and ff_hot reach their operating point only through ngspice's
+       transient fallback, on the one-decision channel too. The 2.5 Gb/s eye is 0.29 to 0.78 UI
+       with bit errors at four corners. The dummy load loop's power-up hold stays released after a
+       very short supply dip.
      - medium
-     - Both are listed in the pending list with their figures.
+     - Listed in the pending list with their figures. The loop's hold is recorded in the design
+       notes (Dummy load loop).
      - signoff prints a note for each fallback. prbs_fast prints the 2.5 Gb/s eye.

@@ -25,7 +25,7 @@ namespace eval sheet {
         {"bit errors over one PRBS7 period" bits %.0f {row function_corners} high}
         {"overshoot of the light above the one" "% of swing" %.1f {row overshoot} high}
         {"least junction current" mA %.3f {row junction_floor} low}
-        {"slicer input offset" mV %.1f {row slicer_offset} high}
+        {"non-monotonic optical edges" edges %.0f {row monotonic_edges} high}
         {"power from every supply, laser included" mW %.1f {log prbs run.log power_mw} high power}
         {"SENSE, bias only" uA %.2f {log dctest run.log sense_bias_ua} low}
         {"SENSE, forced one" uA %.2f {row sense_one} low}

@@ -50,12 +50,8 @@ Xholdp hold release vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=
 Xholdn hold release vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Time the quiet interval after each release
-* The release kicks IREF and the receiver's common mode, and with idle inputs both chains of the
-* decision stage can then take the same state. The push pair is then off on both sides, push_src
-* charges towards VDDA and empties into OUT at the next edge (12 mA at ss_hot). The decision stage is
-* held at a forced one, its idle state, for 0.30 to 0.50 us more (750 kohm and 0.9 pF), while the
-* bias lines settle. A forced zero skewed the chains by 0.5 ns on leaving it for the idle one, and
-* the push pair, off on both sides for that time, gave 7.55 mA at ss_hot.
+* The release kicks IREF and the receiver's common mode. The lines are held at a forced zero, the
+* squelched state, for 0.30 to 0.50 us more (750 kohm and 0.9 pF), while the bias lines settle.
 Xquiet_charge quiet_charge hold vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Rquiet quiet_charge quiet_timer vss sky130_fd_pr__res_high_po w=0.35 l=750
 Xquiet_reset quiet_timer hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -70,7 +66,7 @@ Xsettle2n settling_b settling_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l
 Xsettle3p settling settling_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsettle3n settling settling_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Force a one while settling, force_out = force_in or settling
+* Force the lines while settling, force_out = force_in or settling
 Xfnorp1 fnor_mid force_in vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfnorp2 force_nor settling fnor_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfnorn1 force_nor force_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -78,11 +74,13 @@ Xfnorn2 force_nor settling vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0
 Xforcep force_out force_nor vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xforcen force_out force_nor vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* data_out = data_in or settling
-Xdnorp1 dnor_mid data_in vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdnorp2 data_nor settling dnor_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdnorn1 data_nor data_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdnorn2 data_nor settling vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdatap data_out data_nor vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdatan data_out data_nor vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Force a zero while settling, data_out = data_in and not settling
+* With one decision and the signal detector holding the lines at a zero, a forced one here only
+* added a one-to-zero step once the interval ended, which delayed the settling after power-up.
+Xdnandp1 data_nand data_in vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdnandp2 data_nand settling_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdnandn1 data_nand data_in dnand_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdnandn2 dnand_mid settling_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdatap data_out data_nand vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdatan data_out data_nand vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -13,10 +13,10 @@ proc write_run {folder {drop ""}} {
     file mkdir [file join $folder spec]
     set corners $sheet::corners
     set rows {rise_time fall_time edge_asymmetry eye_width function_corners overshoot
-        junction_floor slicer_offset power sense_one sense_zero sense_loop_margin startup
+        junction_floor monotonic_edges power sense_one sense_zero sense_loop_margin startup
         vccd_first_settle vccd_first_overshoot eye_width_2g5}
     set prbs_rows {rise_time fall_time edge_asymmetry eye_width function_corners overshoot
-        junction_floor slicer_offset}
+        junction_floor monotonic_edges}
     set csv "row,where,value,unit,netlist\n"
     set items {}
     foreach row $rows {
@@ -110,7 +110,7 @@ harness::case datasheet_marks_unmet_rows_from_the_report {
 harness::case datasheet_marks_project_rows {
     write_run $scratch
     set table [sheet::table [sheet::read_run $scratch]]
-    string match "*| at most 200 (project) |" [table_line $table "slicer input offset"]
+    string match "*| at most 200 (project) |" [table_line $table "non-monotonic optical edges"]
 }
 
 harness::case datasheet_gives_windows_and_stretch_rows {
@@ -130,7 +130,7 @@ harness::case datasheet_lists_rows_with_their_verdicts {
     write_run $scratch
     set table [sheet::rows_table [sheet::read_run $scratch]]
     expr {[string match "*| edge_asymmetry | at most 120 | 141 % | ff_hot vcm=1.4 | not met |*" $table]
-          && [string match "*| slicer_offset (project) | at most 200 | 141 x | ff_hot | met |*" $table]
+          && [string match "*| monotonic_edges (project) | at most 200 | 141 x | ff_hot | met |*" $table]
           && [string match "*| eye_width_2g5 | at least 125 | 100 UI | tt | not met (stretch) |*" $table]}
 }
 

@@ -95,13 +95,14 @@ echo "settle_ns = $&settle_ns"
 let laser_final_ma = 1000 * laser_final
 echo "laser_final_ma = $&laser_final_ma"
 
-* peak junction current from the start of the VDDA ramp, against the settled one
-* The zero level of codes 10 is the specified 1.83 mA, because this run never settles a zero.
+* peak junction current from the start of the VDDA ramp, above the one of codes 10
+* The channel settles to the squelched zero with idle inputs, so the one and the zero are the
+* specified 6.17 and 1.83 mA.
 let ipeak_ma = ipeak_ramp_ma
 if ipeak_after_ma gt ipeak_ma
   let ipeak_ma = ipeak_after_ma
 end
-let overshoot_pct = 100 * (ipeak_ma - laser_final_ma) / (laser_final_ma - 1.83)
+let overshoot_pct = 100 * (ipeak_ma - 6.17) / (6.17 - 1.83)
 echo "ipeak_ma = $&ipeak_ma"
 echo "overshoot_pct = $&overshoot_pct"
 .endc

@@ -11,15 +11,17 @@ screen the bias and modulation currents through a 1:20 sense pin without optics.
 
 ```
  IN_P/IN_N   +----------+         +------------+  push_d, push_db  +-------------+  OUT
- ---[100R]-->| receiver |-------->|  decision  |------------------>|   output    |-----> laser --> VPN
-             +----------+         |   stage    |  pull_d, pull_db  |   stage     |
-                                  +-----^------+------------------->+-------------+
-                                        | force, force_data         ^ vb_bias, vb_mod, vcasp,
- BIAS_CODE, MOD_CODE,  --> level  +-----+-------+                   |  vb_pull, vcasn
- FORCE, FORCE_DATA,        shifters| bias and   |-------------------+--> sense replica --> SENSE
- BIAS_ONLY                 (hold) | DACs       |                   +--> dummy load loop --> load_well
-                                  +-----^-------+
-                                        IREF
+ ---[100R]-->| receiver |---+---->|  decision  |------------------>|   output    |-----> laser --> VPN
+             +----------+   |     |   stage    |  pull_d, pull_db  |   stage     |
+                            |     +--^-----^---+------------------->+-------------+
+                            v        |     | force, force_data,     ^ vb_bias, vb_mod, vcasp,
+                  +----------+ detect|     | bias_only              |  vb_pull, vcasn, load_well
+  SIGNAL_DETECT <-| signal   |-------+     |                        |
+                  | detector |        +----+--------+               +--> sense replica --> SENSE
+                  +----------+        | bias and    |---------------+--> dummy load loop
+ BIAS_CODE, MOD_CODE,  --> level      | DACs        |
+ FORCE, FORCE_DATA,        shifters   +-----^-------+
+ BIAS_ONLY                 (hold)           IREF
  sequencer (VCCD logic): clk, rst_n, test_en, step --> force, force_data, bias_only, sense_valid
  vccd_ok, por (VDDA): hold every level shifter at its safe value until VCCD and VDDA are up
 ```
@@ -32,14 +34,15 @@ laser's cathode sits at -0.4 V (VPN).
 Every channel figure below is from `signoff run signoff/sublume.toml` at commit 716c7c3, run
 outside CI on an 8-core machine over the five corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at
 3.0 V and 0 and 85 C, ff_cold and ff_hot at 3.6 V and 0 and 85 C) and both input common modes
-(1.0 and 1.4 V). The output stage is simulated as extracted from its Magic layout (capacitance
-only), and the other blocks as schematics, which signoff reports as "met on the schematic" because
-they have no layout. The sequencer rows come from Icarus and the routed flow, and model_rise from
-the timed model, characterised on the same netlists. Every row was met. The run ended SIGNOFF FAIL
-only because the pending list at that commit still held slicer_offset and edge_asymmetry, which
-it has since lost. The CI run at commit 9a8d577 (`.ci/run` on a clean clone, 16.7 minutes of
-wall time) gave every value of that run's spec/values.csv again exactly and ended SIGNOFF PASS on
-both configurations. The table is written by `make datasheet-table` from the signoff run's report.
+(1.0 and 1.4 V), on the channel with two AC-coupled decisions. The output stage is simulated as
+extracted from its Magic layout (capacitance only), and the other blocks as schematics, which
+signoff reports as "met on the schematic" because they have no layout. The sequencer rows come
+from Icarus and the routed flow, and model_rise from the timed model, characterised on the same
+netlists. The table is written by `make datasheet-table` from the signoff run's report. The
+channel has since moved to one decision with the signal detector and the dummy load loop, and
+the table has not been written again from a run of it. That channel's figures (edges, idle,
+transitions, 2.5 Gb/s) are in the verification records, Channel with one decision and the dummy
+load loop.
 
 <!-- rows: begin -->
 <!-- written by scripts/datasheet_table.tcl from the signoff run at commit 716c7c3; edit the script, not the table -->
@@ -92,7 +95,8 @@ stage alone, fed by bench line drivers of kit devices) at 149.96, 149.73 and 150
 186,070 um², with 260 fingers, 40 end dummies and the pull snubber resistor (doc/layout.png, drawn
 by `make layout-png`). The dummy load has since moved into its own well with 20 fingers of
 22 x 0.8 um, and the snubber is gone. A run of this configuration alone at commit 9e27bfb ended
-SIGNOFF PASS, with the stage at 177,280 um² and core_edges at 157.17, 158.30 and 150.17 ps.
+SIGNOFF PASS, with the stage at 177,280 um² and core_edges at 157.17, 158.30 and 150.17 ps, and
+so did a run on the circuits of commit 8450ba7, with the same figures.
 
 The Sublume datasheet (in doc) gives the pins, modes, DC test sequence and per-corner
 characteristics for integration, with the main curves.
@@ -101,6 +105,10 @@ The planted faults (a swapped pair of push lines in the top level, a step edge d
 reads the first synchroniser flop, and one push unit of the common-centroid row wired to the
 dummy side) each turn their check from pass to fail in the same run. The open items, with their
 reasons, are listed in `signoff/pending`.
+
+The junction current through 1 us of idle input and through every DC test change with idle
+inputs, both at ss_hot, is in doc/squelch.png (idle and transitions of the same signoff run,
+drawn by doc/plots/squelch.gp).
 
 The light and junction current at tt before and after the output stage's common-source nodes
 were held are in doc/edges.png (prbs at tt, vcm 1.2, commits 215410f and f8839ec, schematic, drawn
@@ -156,6 +164,7 @@ runs `make test`.
 | FORCE, FORCE_DATA, BIAS_ONLY | input | VCCD | DC test controls |
 | OUT | output | 1.2 to 1.8 V | laser anode |
 | SENSE | output | held at 1.2 V by the tester | laser current divided by 20 |
+| SIGNAL_DETECT | output | VCCD | high while the input carries data |
 
 ## Modes
 
@@ -165,13 +174,20 @@ runs `make test`.
 | bias only | 1 | 0 | 1 | IBIAS |
 | forced one | 1 | 1 | 0 | IBIAS + IMOD |
 | forced zero | 1 | 0 | 0 | IBIAS |
+| squelch | 0 | x | 0 | IBIAS, while the input carries no data |
+
+Bias only holds the gate lines at a zero with the modulation current running into the dummy
+branch, as forced zero does. The signal detector (sublume_detect) squelches the channel to its
+zero while the input swing stays below its deassert level, and SIGNAL_DETECT then reads low. The
+datasheet gives its levels and times.
 
 While VCCD is below about 1.2 V, vccd_ok holds every level shifter output at 0, so the codes read
 0 and FORCE reads 0, and the bias block turns the modulation off on hold. The laser then stays
 below threshold while VDDA ramps. A power-on hold on VDDA (sublume_por) does the same until VDDA
 has passed 2.25 to 2.80 V and a further 0.35 to 0.57 us, so the supplies may come up in either
-order. After each release the decision stage is held at a forced one for 0.29 to 0.51 us while
-the bias lines settle, and the laser comes up to the one level with idle inputs.
+order. After each release the decision stage is held at a forced zero for 0.29 to 0.51 us while
+the bias lines settle, and with idle inputs the signal detector then keeps the laser at the zero
+level.
 
 Hold SENSE only once VDDA is up. With VDDA at 0 V a tester holding the pin at 1.2 V drives a few
 microamperes into it through the pass device's drain-to-well diode.

@@ -18,15 +18,17 @@ a laser of 0.45 mW/mA slope above a 1.5 mA threshold this gives 0.15 mW and 2.10
 
 ```
  IN_P/IN_N   +----------+         +------------+  push_d, push_db  +-------------+  OUT
- ---[100R]-->| receiver |-------->|  decision  |------------------>|   output    |-----> laser --> VPN
-             +----------+         |   stage    |  pull_d, pull_db  |   stage     |
-                                  +-----^------+------------------->+-------------+
-                                        | force, force_data         ^ vb_bias, vb_mod, vcasp,
- BIAS_CODE, MOD_CODE,  --> level  +-----+-------+                   |  vb_pull, vcasn
- FORCE, FORCE_DATA,        shifters| bias and   |-------------------+--> sense replica --> SENSE
- BIAS_ONLY                 (hold) | DACs       |
-                                  +-----^-------+
-                                        IREF
+ ---[100R]-->| receiver |---+---->|  decision  |------------------>|   output    |-----> laser --> VPN
+             +----------+   |     |   stage    |  pull_d, pull_db  |   stage     |
+                            |     +--^-----^---+------------------->+-------------+
+                            v        |     | force, force_data,     ^ vb_bias, vb_mod, vcasp,
+                  +----------+ detect|     | bias_only              |  vb_pull, vcasn, load_well
+  SIGNAL_DETECT <-| signal   |-------+     |                        |
+                  | detector |        +----+--------+               +--> sense replica --> SENSE
+                  +----------+        | bias and    |---------------+--> dummy load loop
+ BIAS_CODE, MOD_CODE,  --> level      | DACs        |
+ FORCE, FORCE_DATA,        shifters   +-----^-------+
+ BIAS_ONLY                 (hold)           IREF
  sequencer (VCCD logic): clk, rst_n, test_en, step --> force, force_data, bias_only, sense_valid
  vccd_ok, por (VDDA): hold every level shifter at its safe value until VCCD and VDDA are up
 ```
@@ -105,13 +107,20 @@ Until the detector deasserts, an idle input leaves the laser at the level that t
 own offset gives, which may be a one. Resumed data is received without error from the 16th bit
 on (idle testbench, ss_hot).
 
+![Junction current through idle input and through the DC test changes at ss_hot](squelch.png)
+
+The upper plot is the idle testbench (1 us of idle input between PRBS7 data) and the lower one the
+transitions testbench (every DC test change stepped by the sequencer, idle inputs), both at ss_hot
+in the whole signoff run on the circuits of commit 8450ba7, drawn by doc/plots/squelch.gp.
+
 While VCCD is below about 1.2 V, vccd_ok holds every level shifter output at 0. The codes then
 read 0, FORCE reads 0, the bias block turns the modulation off, and the laser stays below
 threshold while VDDA ramps. A power-on hold on VDDA does the same until VDDA has passed 2.25 to
 2.80 V and a further 0.35 to 0.57 us, so you may bring the supplies up in either order. After
-each release the channel is held at a forced one for 0.29 to 0.51 us while its bias lines
-settle, so with idle inputs the laser comes up to the one level and stays there. Data applied
-during that interval is ignored.
+each release the channel is held at a forced zero for 0.29 to 0.51 us while its bias lines
+settle, and the signal detector then holds it at the squelched zero until data arrives, so with
+idle inputs the laser comes up to the zero level and stays there. Data applied during that
+interval is ignored.
 
 Hold SENSE only once VDDA is up. With VDDA at 0 V a tester holding the pin at 1.2 V drives a
 few microamperes into it through the pass device's drain-to-well diode.
@@ -137,7 +146,11 @@ the 80 ns before the next step.
 
 ## Electrical characteristics
 
-Every figure in this section is from `signoff run signoff/sublume.toml` at commit 716c7c3, its
+The characteristics table in this section is that of the channel with two AC-coupled decisions,
+and has not been written again since the channel moved to one decision with the signal detector
+and the dummy load loop. The verification records (Channel with one decision and the dummy load
+loop) give the new channel's edges, idle, transitions and 2.5 Gb/s figures.
+Every figure in the table is from `signoff run signoff/sublume.toml` at commit 716c7c3, its
 report and spec/values.csv, and the prbs, dctest and startup run logs of the same run. The
 output stage was simulated as extracted from its layout (capacitance only), and the other blocks
 as schematics. The laser is the bench model of the specification (no temperature dependence).
@@ -184,6 +197,31 @@ same run.
 | eye width at 2.5 Gb/s | UI | 0.089 | 0.480 | 0.385 | 0.031 | 0.069 | 0.031 | 0.480 | at least 0.52 (stretch), unmet in 5 of 5 runs |
 
 <!-- characteristics: end -->
+
+### Power by block
+
+The testbench power_split (`make power-split`) runs the whole channel at tt with PRBS7 and codes
+10 and 10, every block on its own VDDA source, and averages each source's power over 100 ns of
+data. The figures below are from its run on the circuits of commit 8450ba7 (extracted output
+stage, other blocks as schematics).
+
+| Block | Power at tt (mW) |
+|---|---|
+| output stage, from VDDA (laser and dummy branches) | 33.52 |
+| decision stage | 17.29 |
+| receiver | 4.33 |
+| VPN, laser cathode and dummy return | 3.28 |
+| bias and DACs | 2.54 |
+| sense replica | 1.67 |
+| dummy load loop | 1.27 |
+| IREF | 0.33 |
+| signal detector | 0.18 |
+| level shifters, vccd_ok and power-on hold | 0.02 |
+| VCCD | under 0.001 |
+| total | 64.43 |
+
+The decision stage is over its 10 mW budget. Most of its power comes with the data: in its block
+testbench it draws 0.63 mA with idle inputs and 5.3 mA with data (rx_tran, tt, bench line loads).
 
 Start-up at ff_hot reads 0 because the laser current, SENSE and the decision threshold had
 settled before VCCD reached 90%. With VCCD up first the laser comes up to the one level with idle

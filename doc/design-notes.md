@@ -5,6 +5,9 @@ name the bench and corner that gave them.
 
 ## Receiver and decision stage
 
+The entries on chains, slicers and coupling concern the first decision stage, two AC-coupled
+single-ended chains, which one decision has since replaced (next section).
+
 - **Skew of 40 ps between the chains.** The first forcing gate used force_data directly, so with
   force low the complement chain's PMOS stack had one device off and rose slowly. Both set terms
   (force and force_data, force and not force_data) are now decoded first, so the two forcing gates
@@ -37,21 +40,19 @@ name the bench and corner that gave them.
 - **Sheet resistance of res_high_po.** It is about 320 to 350 ohm/sq in this PDK, so the 100 ohm
   termination is two wide strips in parallel.
 
-## One decision for the four gate lines (not landed)
+## One decision for the four gate lines
 
-The two AC-coupled single-ended chains fail with idle inputs, at DC test mode changes and under
-mismatch (Verification records, Idle input and DC test transitions). A decision stage that takes
-one decision was built and tried on the extracted output stage. It is not in the channel,
-because with it the edge asymmetry misses at ff_cold and
-ff_hot, a row that the present stage meets. The circuit is a PMOS comparator on the receiver's
-differential output with three current mirrors, so that its output swings rail to rail, two
-inverters, one AOI gate that takes the data, FORCE, FORCE_DATA and the signal detector's squelch
-(so that every change of mode reaches the lines as an ordinary data edge), and a splitter whose
-true path has a pass gate in place of the complement path's extra inverter, with a cross-coupled
-pair between the two. The push and pull predrivers and drivers are those of the present stage.
-All prbs figures below are prbs_dbg runs (the prbs deck with the gate lines and the output
-stage's inner nodes saved) on the extracted stage, tt at vcm 1.2, ff_cold at 1.4, ss_hot and
-ff_hot at 1.0.
+The two AC-coupled single-ended chains failed with idle inputs, at DC test mode changes and under
+mismatch (Verification records, Idle input and DC test transitions). The decision stage now takes
+one decision. A PMOS comparator on the receiver's differential output, with three current
+mirrors, swings rail to rail. Two inverters restore its edges, and one AOI gate takes the data,
+FORCE, FORCE_DATA, BIAS_ONLY and the signal detector's squelch, so that every change of mode
+reaches the lines as an ordinary data edge. Two buffers drive a splitter whose true path has a
+pass gate in place of the complement path's extra inverter, with a cross-coupled pair between
+the two. The push predrivers and the line drivers are those of the two-chain stage. Unless a
+figure says otherwise, prbs figures below are prbs_dbg runs (the prbs deck with the gate lines and
+the output stage's inner nodes saved) on the extracted stage, tt at vcm 1.2, ss_cold and ff_cold
+at 1.4, ss_hot and ff_hot at 1.0.
 
 - **Slow AOI edge.** The AOI gate drove the splitter directly and its falling edge took 300 ps,
   so the pass-gate path ran 31 ps ahead of the inverter path on one edge and 3 ps on the other
@@ -91,13 +92,43 @@ ff_hot at 1.0.
   and settle over about 0.4 ns, the tail's own time, while vb_bias, vb_mod, vb_pull and sl_mid
   stay within 15 mV (prbs with these nodes saved, ff_cold, vcm 1.4). The charge that these
   movements carry accounts for about 0.1 mA of the 0.6 mA tail, so the tail is not traced yet.
-- **Idle and DC test changes with one decision.** With the same stage and its detector, idle at
-  ss_hot (vcm 1.2, nominal) holds the junction current between 1.825 mA and 7.7% of the swing
-  above the one, sits at the zero while idle (-0.03% of the swing), and has every bit right from
-  the seventh resumed bit on. Transitions at ss_hot peak 2.4% above the one and stay at or above
-  1.80 mA through every change into and out of the forced states, but leaving bias only for
-  forced one or for normal still dips to 0.73 mA, because the modulation current restarts after
-  bias only. That dip needs the modulation current kept running in bias only.
+- **Bias only dipped to 0.73 mA on leaving it.** BIAS_ONLY turned the modulation DAC off, so
+  push_src discharged into OUT and the dummy while the push tail was off. On leaving bias only
+  for forced one or for normal, the laser-side push switch came on with push_src below OUT and
+  took current out of the laser until the tail had recharged its 1.8 pF (transitions, ss_hot,
+  least 0.725 mA). BIAS_ONLY now goes to the decision stage, which holds the lines at a zero, and
+  the modulation current keeps running into the dummy branch. The laser current in bias only is
+  the same IBIAS as in forced zero, and no change of mode restarts a current source (least
+  1.799 mA, peak 9.5% above the one, transitions, ss_hot).
+- **The fall tail came from the dummy node's levels.** With the dummy load loop (Dummy load loop,
+  below) pull_src moves by about 1 mV between a one and a zero, and the fall at ff_cold is 66.9 ps
+  with the 44 um pull predrivers (prbs_dbg). A scratch run that moved only the dummy's VPN return
+  showed how sharp the effect is. At ff_cold, with the dummy at the laser's level at 1.83 mA the
+  fall was 71.3 ps, and 25 mV above it 175.8 ps, with a non-monotonic fall at every edge.
+- **Rise the slow edge once the levels matched.** With the loop and 16 by 44 um pull predrivers
+  the asymmetry was 24.3 to 31.0% at every corner (tr 91.4 to 130.6 ps, tf 66.9 to 102.3 ps),
+  because the laser-side pull switch let go of OUT after the push pair had steered. A stronger
+  PMOS in the pull predriver brings the pull lines' falling edges forward, and so the laser-side
+  pull's turn-off on a rise. At 48 um the asymmetry is 18.1% at tt and 18.0% at ff_cold, at 52 um
+  it is 3.8% at tt, 2.0% at ss_hot, 2.9% at ff_cold, 5.8% at ss_cold and 14.7% at ff_hot, and at
+  60 um the dummy-side pull lets go before the laser side takes over on a fall, and the fall
+  slows to 117.2 ps at tt and 159.0 ps at ff_cold with the junction current down to 1.38 mA. The
+  pull predrivers are 16 by 52 um.
+- **Idle with one decision.** At ss_hot (vcm 1.2, nominal) idle holds the junction current between
+  1.784 mA and 9.7% of the swing above the one, sits at the zero at the end of idle (0.1% of the
+  swing) and has every bit right from the seventh resumed bit on (circuits before the dummy load
+  loop). Until the detector deasserts, about 245 ns into idle, the laser holds the level that the
+  comparator's offset gives, a one on the nominal die.
+- **Power-up settled late once the channel squelched.** With idle inputs the power-on hold's
+  quiet interval held the lines at a forced one, and the detector then squelched the laser to
+  the zero, so the laser stepped down after the interval and settled 1278 and 1375 ns after VDDA
+  reached 90% at ss_cold and ss_hot, against 1000 ns (startup_vccd_first, whole run on the
+  circuits of commit 8450ba7). The quiet interval now forces a zero, the squelched state, so the
+  laser comes up at the zero and stays there. The bench's overshoot figure had taken the settled
+  level as the one, and now takes the specified 6.17 mA.
+- **Transient operating point at the hot corners.** prbs at ss_hot and ff_hot still reaches its
+  operating point only through ngspice's transient fallback. Nodesets on the well of the dummy
+  load, the comparator's tail and the loop's filter nodes did not change that (prbs_dbg, ss_hot).
 
 ## Signal detector
 

@@ -461,6 +461,46 @@ receiver output, against a receiver idle offset of 2.9 to 10.0 mV), the assert t
 5.6 ns and the deassert time 239.7 to 259.9 ns. One sample still counts 2 transitions of detect
 while VDDA ramps, because the bench releases the power-on hold from the start.
 
+## Channel with one decision and the dummy load loop (circuits of commit 8450ba7)
+
+The prbs figures are from `signoff run signoff/sublume.toml` on the circuits of commit 8450ba7
+(extracted output stage, other blocks as schematics), except the two supply crossings, which are
+prbs runs with the gate lines and inner nodes saved on the same circuits.
+
+| Corner | vcm (V) | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Non-monotonic edges |
+|---|---|---|---|---|---|---|---|
+| tt | 1.0 / 1.4 | 96.8 | 93.1 / 93.3 | 3.9 / 3.7 | 7.1 | 1.695 | 0 |
+| ss_cold | 1.0 / 1.4 | 106.0 | 99.9 / 100.0 | 5.9 / 5.8 | 9.1 | 1.678 | 0 |
+| ss_hot | 1.0 / 1.4 | 124.1 | 126.7 / 126.5 | 2.0 / 2.0 | 8.9 | 1.684 | 0 |
+| ff_cold | 1.0 / 1.4 | 84.6 | 82.2 | 2.9 | 4.0 | 1.584 | 0 |
+| ff_hot | 1.0 / 1.4 | 91.3 | 105.8 / 106.3 | 14.7 / 15.2 | 6.5 | 1.615 | 0 |
+| ff_hot at 3.0 V | 1.4 | 117.4 | 133.3 | 12.7 | 5.0 | 1.704 | 0 |
+| ss_cold at 3.6 V | 1.4 | 81.9 | 78.5 | 4.2 | 11.5 | 1.542 | 0 |
+
+Every run has 0 bit errors. Against the two-chain channel (Runs at commit 716c7c3 and 4f8f34c)
+the worst asymmetry falls from 16.2 to 15.2%, and both supply crossings, which missed or
+nearly missed before (22.7% and 18.7%), meet the row. The least junction current at ff_cold
+(1.584 mA) is the smallest margin, set by the undershoot after the last pull line edge.
+
+The idle and transition rows of the same run, at ss_hot on the nominal die:
+
+| Bench | Least junction current | Peak above the one | Other |
+|---|---|---|---|
+| idle (vcm 1.2) | 1.648 mA | 10.3% of the swing | 0.24% of the swing above the zero at the end of idle, no bit error from resumed bit 7 on |
+| transitions | 1.663 mA | 9.1% of the swing | every DC test change with idle inputs, stepped by the sequencer |
+
+Against the two-chain channel (Idle input and DC test transitions) the idle floor rises from
+1.013 to 1.648 mA and its peak falls from 65.4 to 10.3% of the swing, and the transitions' floor
+rises from 0.082 to 1.663 mA and their peak falls from 125.5 to 9.1%. At 2.5 Gb/s (prbs_fast of
+the same run) the eye is 0.290 (ss_cold), 0.425 (ss_hot), 0.301 (tt), 0.784 (ff_hot) and
+0.541 UI (ff_cold), with 20, 22, 12, 16 and 0 bit errors.
+
+The same run missed the two VCCD-first rows: with idle inputs the channel now settles to the
+squelched zero, so the bench's overshoot figure, taken against the settled level as the one,
+divided by nearly nothing, and the settling took 1278 and 1375 ns at ss_cold and ss_hot, because
+the power-on hold's quiet interval forced a one and the laser then stepped down to the zero. The
+quiet interval now forces a zero, and the overshoot is taken against the specified 6.17 mA.
+
 ## Not run yet
 
 - Mismatch on the bias block alone.
