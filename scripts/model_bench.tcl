@@ -332,7 +332,7 @@ if {[catch {exec vvp -n $image +dir=$folder +ui=$ui +idle=$idle 2>@1} message]} 
 puts $message
 
 # Measure the light as the prbs bench does
-if {[catch {exec tclsh [file join $here prbs_post.tcl] -ui $ui -idle $idle -offset 0 -dir $folder 2>@1} message]} {
+if {[catch {exec tclsh [file join $here prbs_post.tcl] -ui $ui -idle $idle -dir $folder 2>@1} message]} {
     bench_stop "the measurement failed: $message"
 }
 puts $message

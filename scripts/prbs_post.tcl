@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] eye.tcl]
 
 # Read the options
-set options [dict create -ui 0.8e-9 -idle 20e-9 -edges 1 -worst_edge 0 -offset 1 -dir ""]
+set options [dict create -ui 0.8e-9 -idle 20e-9 -edges 1 -worst_edge 0 -dir ""]
 foreach {name value} $argv {
     if {![dict exists $options $name]} {
         puts stderr "prbs_post: unknown option $name"
@@ -12,7 +12,7 @@ foreach {name value} $argv {
     }
     dict set options $name $value
 }
-foreach name {-edges -worst_edge -offset} {
+foreach name {-edges -worst_edge} {
     if {![string is boolean -strict [dict get $options $name]]} {
         puts stderr "prbs_post: $name takes 0 or 1"
         exit 2
@@ -55,23 +55,6 @@ if {[catch {
     exit 1
 }
 
-# Take the slicer-input offset of each chain against the threshold
-#   A bench with no slicer, such as the output core's, leaves it out with -offset 0.
-if {[dict get $options -offset] && [catch {
-    set offset 0.0
-    set threshold [eye::read_wave [file join $folder vth.txt]]
-    foreach chain {sp sn} {
-        set wave [eye::read_wave [file join $folder $chain.txt]]
-        set difference [expr {[eye::average $wave $start $stop] - [eye::average $threshold $start $stop]}]
-        puts [format "prbs_post: %s offset %.3f mV" $chain [expr {1e3 * $difference}]]
-        set offset [expr {max($offset, abs($difference))}]
-    }
-    dict set result offset_mv [expr {1e3 * $offset}]
-} message]} {
-    puts stderr "prbs_post: $message"
-    exit 1
-}
-
 # Take the worse edge
 if {[dict get $options -worst_edge] && [dict exists $result tr] && [dict exists $result tf]} {
     dict set result edge [expr {max([dict get $result tr], [dict get $result tf])}]
@@ -94,7 +77,6 @@ if {[dict exists $result rebound_pct]} {
 }
 foreach {name key scale form} {
     bit_errors bit_errors 1 %d
-    offset_mv offset_mv 1 %.3f
     one_mw one 1 %.5f
     zero_mw zero 1 %.5f
     eye_ui eye_ui 1 %.4f

@@ -43,21 +43,12 @@ harness::write_wave [file join $folder junction.txt] {
     150e-9 1.83e-3 150.1e-9 0.9e-3 150.2e-9 1.83e-3 300e-9 1.83e-3
 }
 
-# Slicer inputs 3 mV above and 2 mV below the threshold
-harness::write_wave [file join $folder vth.txt] {0 1.5 300e-9 1.5}
-harness::write_wave [file join $folder sp.txt] {0 1.503 300e-9 1.503}
-harness::write_wave [file join $folder sn.txt] {0 1.498 300e-9 1.498}
-
-puts "post tests: known light and offsets"
+puts "post tests: known light"
 
 lassign [harness::run_post prbs_post $folder] code output
 
 harness::case post_prints_rise_time {
     expr {$code == 0 && [regexp -line {^tr_ps = 200\.\d+$} $output]}
-}
-
-harness::case post_prints_worse_offset {
-    expr {[regexp -line {^offset_mv = 3\.000$} $output]}
 }
 
 harness::case post_prints_no_bit_errors {
@@ -178,31 +169,10 @@ harness::case post_fails_without_junction_current {
     expr {$code != 0 && ![regexp -line {^min_junction_ma = } $output]}
 }
 
-puts "post tests: bench with no slicer"
-
-harness::case post_leaves_offset_out_when_asked {
-    file rename [file join $folder vth.txt] [file join $folder vth.saved]
-    lassign [harness::run_post prbs_post $folder -worst_edge 1 -offset 0] code output
-    file rename [file join $folder vth.saved] [file join $folder vth.txt]
-    expr {$code == 0 && ![regexp -line {^offset_mv = } $output]
-          && [regexp -line {^tr_ps = 200\.\d+$} $output] && [regexp -line {^min_junction_ma = 0\.9000$} $output]}
-}
-
-harness::case post_refuses_garbled_offset_option {
-    lassign [harness::run_post prbs_post $folder -offset yes_please] code output
-    expr {$code != 0 && [string match "*-offset takes 0 or 1*" $output]}
-}
-
 harness::case post_fails_on_garbled_junction_current {
     file copy -force [file join $here cases garbled.txt] [file join $folder junction.txt]
     lassign [harness::run_post prbs_post $folder] code output
     expr {$code != 0 && [string match "*not two numbers*" $output]}
-}
-
-harness::case post_fails_without_threshold {
-    file delete [file join $folder vth.txt]
-    lassign [harness::run_post prbs_post $folder] code output
-    expr {$code != 0 && ![regexp -line {^offset_mv = } $output]}
 }
 
 harness::case post_fails_without_light {
