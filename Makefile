@@ -6,7 +6,7 @@ CONFIG := signoff/sublume.toml
 .PHONY: all layout stimuli cosim channel test unit clean
 
 VARIANTS := prbs_start_one prbs_settled prbs_codes0 prbs_codes15
-all: layout stimuli cosim $(VARIANTS:%=build/benches/%.sp)
+all: layout stimuli cosim $(VARIANTS:%=build/benches/%.sp) build/benches/power_split_blocks.spice
 
 STIMULI := build/stimuli/prbs7_1g25.spice build/stimuli/prbs7_idle.spice build/stimuli/detect_bursts.spice
 stimuli: $(STIMULI)
@@ -22,6 +22,10 @@ $(STIMULI) &: scripts/stimuli.tcl scripts/eye.tcl
 
 cosim:
 	tclsh scripts/build_cosim.tcl
+
+# channel instances for the power split bench, each block on its own supplies
+build/benches/power_split_blocks.spice: spice/sublume_top.spice scripts/power_split_blocks.tcl
+	tclsh scripts/power_split_blocks.tcl $< $@
 
 # whole channel at typical
 channel: all
@@ -39,6 +43,12 @@ clean:
 
 # Runs outside CI, one corner a bench; results are kept in Verification records
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+comma := ,
+space := $(subst ,, )
+CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
+
+# Run a record's commands, keep their output in build/results/NAME.txt, and fail with them
+record = mkdir -p build/results; set -o pipefail; { $(2); } 2>&1 | tee build/results/$(1).txt
 BLOCKS := edges_channel bias_dc output_tran output_codes15 sense_dc dummy_loop_dc dummy_loop_ac \
     dummy_loop_startup rx_ac rx_tran decision_force ls_delay vccd_ok_trip por_trip seq_cosim
 STARTS := startup_vccd_first startup_vccd_open
@@ -75,65 +85,52 @@ build/benches/prbs_codes15.sp: benches/prbs.sp
 	    -e 's/^R(bias|mod)([0-3]) .*$$/R\1\2 vccd \1_code\2 1k/' $< > $@
 
 blocks: all
-	mkdir -p build/results
-	for bench in $(BLOCKS); do for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done 2>&1 | tee build/results/blocks.txt
+	$(call record,blocks,for bench in $(BLOCKS); do for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done)
 
 bias-corners: all
-	mkdir -p build/results
-	for corner in $(CORNERS); do signoff sim $(CONFIG) bias_dc --corner $$corner; done 2>&1 \
-	    | tee build/results/bias_corners.txt
+	$(call record,bias_corners,for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) bias_dc --corner $$corner; done)
 
 r2-start: all build/benches/prbs_start_one.sp
-	mkdir -p build/results
-	signoff sim $(CONFIG) prbs prbs_start_one --corner ss_cold --at vcm=1.2 2>&1 | tee build/results/r2_start.txt
+	$(call record,r2_start,signoff sim $(CONFIG) prbs prbs_start_one --corner ss_cold --at vcm=1.2)
 
 r2-settle: all
-	mkdir -p build/results
-	signoff sim $(CONFIG) prbs_settled --corner ss_hot --at vcm=1.2 2>&1 | tee build/results/r2_settle.txt
+	$(call record,r2_settle,signoff sim $(CONFIG) prbs_settled --corner ss_hot --at vcm=1.2)
 
 # codes 0 and 0 and codes 15 and 15 at the slow and fast corners
 codes-corners: all
-	mkdir -p build/results
-	for bench in prbs_codes0 prbs_codes15; do for corner in ss_cold ff_hot; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --at vcm=1.2; done; done 2>&1 \
-	    | tee build/results/codes_corners.txt
+	$(call record,codes_corners,for bench in prbs_codes0 prbs_codes15; do for corner in ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --at vcm=1.2; done; done)
 
 r4-codes15: all
-	mkdir -p build/results
-	signoff sim $(CONFIG) output_codes15 --corner ss_cold 2>&1 | tee build/results/r4_codes15.txt
+	$(call record,r4_codes15,signoff sim $(CONFIG) output_codes15 --corner ss_cold)
 
 # slow and cold at 3.6 V, fast and hot at 3.0 V
 crossings: all
-	mkdir -p build/results
-	for bench in $(BLOCKS); do \
+	$(call record,crossings,for bench in $(BLOCKS); do \
 	    signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=3.6; \
-	    signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=3.0; done 2>&1 | tee build/results/crossings.txt
+	    signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=3.0; done)
 
 # VCCD before VDDA, and VCCD left open
 supply-order: all
-	mkdir -p build/results
-	for bench in $(STARTS); do for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done 2>&1 | tee build/results/supply_order.txt
+	$(call record,supply_order,for bench in $(STARTS); do for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done)
 
 # Model alone on PRBS15 at 1.25 and 2.5 Gb/s, with the parameters of a model bench run at tt
 MODEL_TT := build/signoff/sublume.sim.model/spec/model/tt
 model-long: all
-	mkdir -p build/results
-	signoff sim $(CONFIG) model --corner tt 2>&1 | tee build/results/model_tt.txt
-	tclsh scripts/model_long.tcl -params $(MODEL_TT)/model_params.svh -dir build/model_long -order 15 2>&1 \
-	    | tee build/results/model_long.txt
+	$(call record,model_tt,signoff sim $(CONFIG) model --corner tt)
+	$(call record,model_long,tclsh scripts/model_long.tcl -params $(MODEL_TT)/model_params.svh \
+	    -dir build/model_long -order 15)
 
 # DAC transfer, codes 0 to 15, one corner a run
 DAC_CORNERS := tt ss_cold ff_hot
 dac-records: all
-	mkdir -p build/results
-	set -o pipefail; for corner in $(DAC_CORNERS); do \
-	    signoff sim $(CONFIG) dac_sweep --corner $$corner --out build/signoff/dac_sweep_$$corner \
-	        || exit 1; done 2>&1 | tee build/results/dac_sweep.txt
-	set -o pipefail; tclsh scripts/dac_records.tcl build/results \
-	    $(foreach corner,$(DAC_CORNERS),$(corner) build/signoff/dac_sweep_$(corner)/spec/dac_sweep/$(corner)/run.log) \
-	    | tee build/results/dac_records.txt
+	$(call record,dac_sweep,for corner in $(DAC_CORNERS); do \
+	    signoff sim $(CONFIG) dac_sweep --corner $$corner --out build/signoff/dac_sweep_$$corner || exit 1; done)
+	$(call record,dac_records,tclsh scripts/dac_records.tcl build/results \
+	    $(foreach corner,$(DAC_CORNERS),$(corner) build/signoff/dac_sweep_$(corner)/spec/dac_sweep/$(corner)/run.log))
 
 # Datasheet curves from prbs run folders and the DAC records
 PRBS_RUNS ?= build/signoff/sublume/spec/prbs
@@ -160,42 +157,34 @@ CROSS_CONFIG := build/crossings/sublume_crossings.toml
 CROSS_CORNERS := ss_hot_lowrc ff_cold_highrc
 .PHONY: crossings-passives
 crossings-passives: all
-	mkdir -p build/results
 	tclsh scripts/crossings_config.tcl $(CROSS_CONFIG)
-	set -o pipefail; for corner in $(CROSS_CORNERS); do \
+	$(call record,crossings_passives,for corner in $(CROSS_CORNERS); do \
 	    signoff sim $(CROSS_CONFIG) prbs --corner $$corner --at vcm=1.4 || exit 1; \
 	    for bench in dctest imod sense_loop startup; do \
-	        signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; \
-	done 2>&1 | tee build/results/crossings_passives.txt
+	        signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 || exit 1; done; done)
 
 # Mismatch samples of prbs at the slow and hot and the fast and cold corners, and of idle at slow
 # and hot
 SAMPLES ?= 20
 JOBS ?= 4
 prbs-samples: all
-	mkdir -p build/results
-	set -o pipefail; { signoff sim $(CONFIG) prbs --corner ss_hot --at vcm=1.0 \
+	$(call record,prbs_samples,signoff sim $(CONFIG) prbs --corner ss_hot --at vcm=1.0 \
 	        --samples $(SAMPLES) -j $(JOBS) --out build/signoff/prbs_samples_ss_hot && \
 	    signoff sim $(CONFIG) prbs --corner ff_cold --at vcm=1.4 \
-	        --samples $(SAMPLES) -j $(JOBS) --out build/signoff/prbs_samples_ff_cold; } 2>&1 \
-	    | tee build/results/prbs_samples.txt
+	        --samples $(SAMPLES) -j $(JOBS) --out build/signoff/prbs_samples_ff_cold)
 
 idle-samples: all
-	mkdir -p build/results
-	set -o pipefail; { signoff sim $(CONFIG) idle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vcm=1.2 \
+	$(call record,idle_samples,signoff sim $(CONFIG) idle --corner $(CORNER_LIST) --at vcm=1.2 \
 	        -j $(JOBS) --out build/signoff/idle_corners && \
-	    signoff sim $(CONFIG) idle --corner ss_hot,ss_cold --at vcm=1.2 \
-	        --samples $(SAMPLES) -j $(JOBS) --out build/signoff/idle_samples; } 2>&1 \
-	    | tee build/results/idle_samples.txt
+	    signoff sim $(CONFIG) idle --corner ss_hot$(comma)ss_cold --at vcm=1.2 \
+	        --samples $(SAMPLES) -j $(JOBS) --out build/signoff/idle_samples)
 
 # Every DC test mode change at every corner, about 10 CPU minutes a run
 transitions-corners: all
-	mkdir -p build/results
-	set -o pipefail; signoff sim $(CONFIG) transitions --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
-	    -j $(JOBS) --out build/signoff/transitions_corners 2>&1 | tee build/results/transitions_corners.txt
+	$(call record,transitions_corners,signoff sim $(CONFIG) transitions --corner $(CORNER_LIST) \
+	    -j $(JOBS) --out build/signoff/transitions_corners)
 
 # Power of each block on the whole channel at tt, every block on its own VDDA source
 power-split: all
-	mkdir -p build/results
-	set -o pipefail; signoff sim $(CONFIG) power_split --corner tt --at vcm=1.2 \
-	    --out build/signoff/power_split 2>&1 | tee build/results/power_split.txt
+	$(call record,power_split,signoff sim $(CONFIG) power_split --corner tt --at vcm=1.2 \
+	    --out build/signoff/power_split)

@@ -44,7 +44,7 @@ Csignal_detect signal_detect 0 50f
 .control
 set num_threads=1
 save i(vlaser) i(vtester)
-tran 100p 1900n
+tran 1n 1900n
 meas tran laser_one avg i(vlaser) from=1300n to=1400n
 meas tran laser_zero avg i(vlaser) from=1800n to=1900n
 meas tran sense_one avg i(vtester) from=1300n to=1400n

@@ -46,33 +46,8 @@ Vlaser out anode 0
 xlaser anode vpn light vcsel
 Csignal_detect signal_detect 0 50f
 
-* Instance the blocks as the top level does, each on its own VDDA source
-xvccd_ok vccd_control vccd_absent vdda_control vss sublume_vccd_ok
-xpor vccd_absent force_h force_data_h hold force_gated force_data_gated vdda_control vss
-+ sublume_por
-xls_bias3 bias_code3 bias_h3 bias_hb3 hold vccd_control vdda_control vss sublume_ls
-xls_bias2 bias_code2 bias_h2 bias_hb2 hold vccd_control vdda_control vss sublume_ls
-xls_bias1 bias_code1 bias_h1 bias_hb1 hold vccd_control vdda_control vss sublume_ls
-xls_bias0 bias_code0 bias_h0 bias_hb0 hold vccd_control vdda_control vss sublume_ls
-xls_mod3 mod_code3 mod_h3 mod_hb3 hold vccd_control vdda_control vss sublume_ls
-xls_mod2 mod_code2 mod_h2 mod_hb2 hold vccd_control vdda_control vss sublume_ls
-xls_mod1 mod_code1 mod_h1 mod_hb1 hold vccd_control vdda_control vss sublume_ls
-xls_mod0 mod_code0 mod_h0 mod_hb0 hold vccd_control vdda_control vss sublume_ls
-xls_force force force_h force_hb hold vccd_control vdda_control vss sublume_ls
-xls_data force_data force_data_h force_data_hb hold vccd_control vdda_control vss sublume_ls
-xls_bias_only bias_only bias_only_h bias_only_hb hold vccd_control vdda_control vss sublume_ls
-xbias iref bias_h3 bias_h2 bias_h1 bias_h0 mod_h3 mod_h2 mod_h1 mod_h0 vccd_absent vb_bias vb_mod
-+ vcasp vb_pull vcasn vbp vdda_bias vss sublume_bias
-xrx in_p in_n rx_p rx_n vbp vdda_rx vss sublume_rx
-xdetect rx_p rx_n vbp hold detect signal_detect vccd_detect vdda_detect vss sublume_detect
-xdecision rx_p rx_n vbp force_gated force_data_gated bias_only_h detect push_d push_db pull_d
-+ pull_db vdda_decision vss sublume_decision
-xoutput push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out load_well vdda_output
-+ vss vpn sublume_output
-xsense push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out sense vbp vdda_sense
-+ vss sublume_sense
-xdummy_loop push_d push_db pull_d pull_db vb_bias vb_mod vcasp vb_pull vcasn out load_well vbp
-+ vdda_loop vss vpn sublume_dummy_loop
+* Instance the blocks as the top level does, each on its own supply sources
+.include $ROOT/build/benches/power_split_blocks.spice
 
 .control
 set num_threads=1

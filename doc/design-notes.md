@@ -835,6 +835,18 @@ drivers of kit devices and its bias lines from the channel's bias block, include
 
 ## Benches
 
+- **Simulation time.** imod read its currents from a transient with a largest step of 100 ps,
+  although nothing moves faster than the supply ramps and the forced-data step, so each mismatch
+  sample took about 6 CPU minutes and the 40 samples most of CI's CPU time. With a 1 ns step the
+  40 samples at ss_cold (signoff sim, circuits of commit fb3cafb, against the same samples of a
+  whole run at that commit) give the same figures to within 0.01% (sigma 0.02386 mA, SENSE 304.25 to
+  313.72 uA in a one and 88.50 to 94.94 uA in a zero) in 24 CPU minutes instead of about 200.
+  startup_vccd_first keeps its 0.2 ns step, because it looks for spikes under a nanosecond wide
+  (Level shifter and VCCD detector), although 1 ns gave the same peak and 932.7 against 933.7 ns
+  of settling at ss_cold, in 141 instead of 443 s. The prbs bench keeps
+  its 10 ps step: at 20 ps the fall at ff_cold with vcm 1.4 read 86.43 against 82.17 ps and the
+  least junction current 1.609 against 1.584 mA (signoff sim, same circuits), for only 1.4 times
+  less time. ngspice's Sparse solver was 16% slower than KLU on the first 60 ns of that deck.
 - **Comparisons in ngspice's control language.** Inside let and if, > is not a comparison. The
   benches use gt, lt and le.
 - **Operating point lost in mismatch samples.** At full supply, 3 of 40 samples at ss_cold found
