@@ -126,9 +126,24 @@ at 1.4, ss_hot and ff_hot at 1.0.
   circuits of commit 8450ba7). The quiet interval now forces a zero, the squelched state, so the
   laser comes up at the zero and stays there. The bench's overshoot figure had taken the settled
   level as the one, and now takes the specified 6.17 mA.
-- **Transient operating point at the hot corners.** prbs at ss_hot and ff_hot still reaches its
-  operating point only through ngspice's transient fallback. Nodesets on the well of the dummy
-  load, the comparator's tail and the loop's filter nodes did not change that (prbs_dbg, ss_hot).
+- **Transient operating point at the hot corners.** prbs and dctest at ff_hot (and, on earlier
+  circuits of this stage, at ss_hot) reached their operating point only through ngspice's
+  transient fallback. Nodesets on the well of the dummy load, the comparator's tail and the loop's
+  filter nodes did not change that (prbs_dbg, ss_hot). No block keeps Newton from converging.
+  From 0 V it converges at every corner, but it needs 42 to 181 iterations, and ngspice gives up
+  after 100 (operating points alone, dctest and prbs at vcm 1.0 and 1.4 at every corner, prbs at
+  vcm 1.2 at tt, ss_hot and ff_hot, commit 1831c97). dctest needs 181 at ff_hot and 96 at ss_hot,
+  prbs at vcm 1.0 needs 107 and 80, and prbs at tt with vcm 1.0 needs 138. Given a converged
+  solution on every other node, the sense loop started from 0 V costs 55 to 97 iterations, the
+  dummy load loop 86 to 111 and every other block 24 to 38 (22 with every node given). The count
+  moves widely with small circuit changes. Without the splitter's keepers dctest converged in 47
+  iterations at ff_hot, but needed 156 at tt and fell to gmin stepping at ss_hot, so a circuit
+  change only moves the failure to another corner. Gmin and source stepping do not help, because
+  they pass through the hysteresis of the power-on and VCCD detectors. Source stepping stalls at
+  62% of the supplies, and without the power-on hold's hysteresis device true gmin stepping
+  completed (dctest, ff_hot). The spice options now allow 500 Newton iterations (itl1=500). A
+  larger limit changes no circuit, and a run that converged within 100 iterations takes the same
+  steps to the same solution.
 
 ## Signal detector
 
