@@ -169,7 +169,8 @@ figures before the fixes are in the verification records (Idle input and DC test
        detector).
      - The idle rows (least and peak junction current, level at the end of idle, bit errors from
        the 16th resumed bit) at ss_hot in CI. ``make idle-samples`` runs every corner and mismatch
-       samples at ss_cold and ss_hot.
+       samples at ss_cold and ss_hot, and every corner and 4 samples at each of the two meet them
+       (verification records, Mismatch samples and idle input at every corner).
    * - F2
      - prbs with three mismatch samples at ss_cold, ss_hot and ff_cold. Four of nine runs miss the
        20% edge asymmetry (73.8% at ff_cold), one with a junction floor of 1.426 mA.
@@ -177,7 +178,9 @@ figures before the fixes are in the verification records (Idle input and DC test
      - The one decision of F1 with matched paths, and the dummy load loop, which removes the fall
        tail that made the steering instants critical.
      - ``make prbs-samples`` runs prbs with mismatch samples at ss_hot (vcm 1.0) and ff_cold
-       (vcm 1.4). No row holds them in CI yet (pending list).
+       (vcm 1.4). With 5 samples the worst asymmetry is 7.7% (ss_hot) and the least junction
+       current 1.663 mA (verification records). No row holds them in CI, for CPU time (pending
+       list).
    * - F3
      - Idle inputs, DC test changes driven by the sequencer at ss_hot. Leaving forced zero for
        normal gives 11.2 mA, forced one to forced zero dips to 1.39 mA, and bias only to forced
@@ -205,11 +208,12 @@ figures before the fixes are in the verification records (Idle input and DC test
      - Draw the replicas in the output stage's rows, on the same straps.
      - Open.
    * - Other
-     - prbs and dctest at ss_hot and ff_hot reach their operating point only through ngspice's
+     - prbs and dctest at ss_hot and ff_hot reached their operating point only through ngspice's
        transient fallback, on the one-decision channel too. The 2.5 Gb/s eye is 0.29 to 0.78 UI
        with bit errors at four corners. The dummy load loop's power-up hold stays released after a
        very short supply dip.
      - medium
-     - Listed in the pending list with their figures. The loop's hold is recorded in the design
-       notes (Dummy load loop).
+     - Newton needs up to 181 iterations on the whole channel, so the configuration allows 500
+       (design notes, Transient operating point at the hot corners). The 2.5 Gb/s eye and the
+       loop's hold are listed in the pending list with their figures.
      - signoff prints a note for each fallback. prbs_fast prints the 2.5 Gb/s eye.

@@ -273,4 +273,6 @@ Longer runs are make targets, and their results are kept in Verification records
 | `make datasheet-plots` | the datasheet's curves from prbs run folders (PRBS_RUNS) and the DAC records, with gnuplot |
 | `make datasheet-table` | the datasheet's characteristics table from a whole signoff run (SHEET_RUN, SHEET_RUN_NAME) |
 | `make prbs-samples` | prbs with 20 mismatch samples (SAMPLES, at least 2) at ss_hot (vcm 1.0) and at ff_cold (vcm 1.4), on 4 cores (JOBS) |
-| `make idle-samples` | idle with 20 mismatch samples (SAMPLES, at least 2) at ss_hot (vcm 1.2), on 4 cores (JOBS) |
+| `make idle-samples` | idle at the five corners, then with 20 mismatch samples (SAMPLES, at least 2) at ss_hot and ss_cold (vcm 1.2), on 4 cores (JOBS) |
+| `make transitions-corners` | every DC test mode change with idle inputs at the five corners, on 4 cores (JOBS) |
+| `make power-split` | the whole channel at tt with every block on its own supply, for the power of each block |

@@ -501,6 +501,58 @@ divided by nearly nothing, and the settling took 1278 and 1375 ns at ss_cold and
 the power-on hold's quiet interval forced a one and the laser then stepped down to the zero. The
 quiet interval now forces a zero, and the overshoot is taken against the specified 6.17 mA.
 
+## Mismatch samples and idle input at every corner (signoff sim, circuits of commit fb3cafb)
+
+These runs use the circuits of commit fb3cafb with the extracted output stage, before the Newton
+limit was raised. Some of them reached their operating point through ngspice's transient fallback
+(idle at ss_hot and ff_hot, three prbs samples at each corner and two idle samples at ss_hot),
+which gives the same figures as Newton on this channel (design notes, Transient operating point at
+the hot corners).
+
+prbs with 5 mismatch samples (`signoff sim ... prbs --samples 5`, the make prbs-samples runs with
+SAMPLES=5), nominal die and worst sample:
+
+| Corner | vcm (V) | Die | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 1.0 | nominal | 124.13 | 126.66 | 2.02 | 8.87 | 1.684 |
+| ss_hot | 1.0 | 5 samples | 122.59 to 125.14 | 125.52 to 132.86 | 7.69 (sample 4) | 9.16 | 1.663 |
+| ff_cold | 1.4 | nominal | 84.61 | 82.17 | 2.92 | 4.02 | 1.584 |
+| ff_cold | 1.4 | 5 samples | 83.29 to 85.58 | 81.48 to 87.13 | 4.58 (sample 2) | 4.35 | 1.585 |
+
+Every run has 0 bit errors and 0 non-monotonic edges. Against the two-chain channel, where two
+samples at ff_cold gave 73.8% (Idle input and DC test transitions), the worst sample is now
+7.7% at ss_hot. The 20-sample runs have not been made.
+
+idle at vcm 1.2 at every corner (make idle-samples, first part), and with 4 mismatch samples at
+ss_hot and ss_cold:
+
+| Corner | Die | Least junction (mA) | Peak above the one (% of swing) | Level at the end of idle (% of swing) | First good resumed bit |
+|---|---|---|---|---|---|
+| tt | nominal | 1.730 | 7.9 | -0.22 | 7 |
+| ss_cold | nominal | 1.642 | 10.9 | -0.06 | 0 |
+| ss_cold | 4 samples | 1.624 | 12.7 | -0.07 to -0.01 | 0 to 7 |
+| ss_hot | nominal | 1.648 | 10.3 | 0.24 | 7 |
+| ss_hot | 4 samples | 1.624 | 10.6 | 0.23 to 0.30 | 7 |
+| ff_cold | nominal | 1.656 | 6.4 | -0.40 | 7 |
+| ff_hot | nominal | 1.685 | 8.4 | -0.24 | 7 |
+
+Every idle row is met on every die, with no bit error from the sixteenth resumed bit on, and the
+laser holds its last level until the detector deasserts and then sits at the zero.
+
+transitions at every corner (make transitions-corners, the ss_hot figures from the whole run on
+the circuits of commit 8450ba7, whose transitions bench and circuits are the same):
+
+| Corner | Least junction current (mA) | Peak above the one (% of swing) | Deepest change |
+|---|---|---|---|
+| tt | 1.691 | 5.8 | bias only to forced one |
+| ss_cold | 1.734 | 7.4 | bias only to forced one |
+| ss_hot | 1.663 | 9.1 | not read from that run |
+| ff_cold | 1.579 | 2.5 | bias only to forced one |
+| ff_hot | 1.613 | 6.6 | bias only to forced one |
+
+Both transition rows are met at every corner. The least current is the dip as the modulation
+current steers into the laser on leaving bias only for forced one, thinnest at ff_cold.
+
 ## Not run yet
 
 - Mismatch on the bias block alone.
@@ -508,7 +560,5 @@ quiet interval now forces a zero, and the overshoot is taken against the specifi
   Dummy load loop). The loop has no mismatch row.
 - The dummy load loop settled with data. prbs starts the loop from the levels of a forced state
   (design notes, Dummy load loop), and no bench runs data for the microseconds the loop needs.
-- A whole `signoff run` of signoff/sublume.toml since the dummy load loop was added. The prbs
-  figures in the design notes (Dummy load loop) are single runs at tt, ss_cold, ss_hot, ff_cold,
-  ff_hot and both crossings, and startup_vccd_first, sense_dc and sense_loop were run once each
-  (ss_hot, tt and tt).
+- prbs with 20 mismatch samples and idle with 20 (make prbs-samples and make idle-samples with
+  their default SAMPLES). Only 5 and 4 samples have been run.
