@@ -19,17 +19,11 @@ Xsink_b turn db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 p
 Xturn turn turn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xsource decided turn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Keep both mirrors on, 25 uA each
-* A mirror whose side the pair turns off decays in subthreshold for about 1 ns, so at 2.5 Gb/s its
-* next edge depended on the run length. A trickle current from vbp holds each diode on.
-Xbleed_a da vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xbleed_b db vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
 * Restore rail-to-rail levels
-Xr1n restore decided vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xr1p restore decided vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xr2n data restore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xr2p data restore vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xr1n restore decided vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xr1p restore decided vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xr2n data restore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xr2p data restore vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Decode the controls
 * enable = detect and not force and not bias_only, force_one = force and force_data and not
@@ -59,44 +53,41 @@ Xoneip force_one force_one_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad
 * Gate the data, gated_b = not(data and enable or force_one)
 * Every mode change, squelch included, reaches the lines as an ordinary data edge through the
 * same gate, buffers and splitter, so no change can turn a pair off on both sides.
-Xgn1 gated_b data gn vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xgn2 gn enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xgn3 gated_b force_one vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xgp1 gated_b data gp vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xgp2 gated_b enable gp vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xgp3 gp force_one vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Xgn1 gated_b data gn vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xgn2 gn enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xgn3 gated_b force_one vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xgp1 gated_b data gp vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xgp2 gated_b enable gp vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xgp3 gp force_one vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Buffer into the splitter
 * The gate's falling edge took 300 ps into the splitter's load, and the pass path then ran 31 ps
-* ahead of the inverter path on one edge only. The buffers are sized for a fanout near 2.5 so that
-* a single bit at 2.5 Gb/s reaches the rails at every stage.
-Xb1n buffered gated_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xb1p buffered gated_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xb2n line_b buffered vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-Xb2p line_b buffered vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* ahead of the inverter path on one edge only.
+Xb1n buffered gated_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xb1p buffered gated_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xb2n line_b buffered vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+Xb2p line_b buffered vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * Split into true and complement of equal depth
 * The true path passes line_b through a transmission gate where the complement path has an
 * inverter, so both reach their last inverter after one stage delay.
-Xpassn line_pass vdda line_b vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-Xpassp line_pass vss line_b vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-Xlinen line_inv line_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-Xlinep line_inv line_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+Xpassn line_pass vdda line_b vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xpassp line_pass vss line_b vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xlinen line_inv line_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xlinep line_inv line_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 
 * Keep the two paths complementary
-* Kept weak so that the pass gate does not fight them through most of each edge
-Xkeep1n line_inv line_pass vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xkeep1p line_inv line_pass vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xkeep2n line_pass line_inv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xkeep2p line_pass line_inv vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xkeep1n line_inv line_pass vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xkeep1p line_inv line_pass vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xkeep2n line_pass line_inv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xkeep2p line_pass line_inv vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Drive true and complement
-* At 8 by 21 um these drove 128 um of predriver gate each, and a single bit at 2.5 Gb/s reached
-* only 2.2 V on true. 16 by 42 um keeps the ratio that aligned the two crossings.
-Xtrn true line_pass vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xtrp true line_pass vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=42 l=0.5 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74
-Xcmn comp line_inv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xcmp comp line_inv vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=42 l=0.5 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74
+* PMOS to NMOS of 21 to 8 um puts the two crossings within 10 ps on both edges.
+Xtrn true line_pass vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtrp true line_pass vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=21 l=0.5 nf=2 ad=3.045 as=6.09 pd=21.58 ps=43.16
+Xcmn comp line_inv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcmp comp line_inv vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=21 l=0.5 nf=2 ad=3.045 as=6.09 pd=21.58 ps=43.16
 
 * Predrive the push lines
 Xpptn pusht true vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -106,13 +97,11 @@ Xppcp pushc comp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=44 l=0.5 nf=4 ad=6.38 
 
 * Predrive the pull lines
 * The pull pair steers when its rising line turns its side on, not at the crossing, so these are
-* sized by the steering instant on the extracted stage rather than by the crossing. With the
-* faster true and complement edges, 52 um moved the pull lines' steering early and the fall at
-* 1.25 Gb/s slowed to 164.6 ps at tt, so the PMOS is now 40 um.
+* sized by the steering instant on the extracted stage rather than by the crossing.
 Xpltn pullt true vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xpltp pullt true vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xpltp pullt true vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=52 l=0.5 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74
 Xplcn pullc comp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xplcp pullc comp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xplcp pullc comp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=52 l=0.5 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74
 
 * Drive the push lines, about 330 fF each with the neutralising capacitors
 Xdpdn push_d pusht vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=6 ad=11.6 as=15.467 pd=81.74 ps=108.99
