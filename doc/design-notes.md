@@ -130,6 +130,64 @@ at 1.4, ss_hot and ff_hot at 1.0.
   operating point only through ngspice's transient fallback. Nodesets on the well of the dummy
   load, the comparator's tail and the loop's filter nodes did not change that (prbs_dbg, ss_hot).
 
+## Front end at 2.5 Gb/s
+
+At 2.5 Gb/s (prbs_fast) the channel's eye is lost in the decision stage, ahead of the gate lines.
+The receiver was left as it was, because its differential output
+moves its crossings by under 2 ps with the data at tt, ss_cold and ss_hot. The losses were traced
+with a scratch copy of rx_tran that sends PRBS7 at 2.5 Gb/s and reads, for each node, how far its
+crossing delay after the input edge moves with the data. rx_tran_fast is the committed block
+bench at 2.5 Gb/s. It repeats the rx_tran pattern, so it shows latency, edges and skews but
+little of the run-length effects below.
+
+The changes below were made together in commit 5bbe26e and then taken back out of the decision
+stage, because that channel misses the 1.25 Gb/s edge asymmetry row at ff_cold and ff_hot. The
+decision stage is again the one of commit 1831c97. Figures of the whole channel are in the
+verification records (Channel with the 2.5 Gb/s front end).
+
+- **Comparator mirror switched off.** The receiver's 1.5 V of differential swing steers the
+  comparator pair fully, so the mirror diode on the idle side lost all its current and its node
+  decayed in subthreshold for about 1 ns (da from 1.55 to 0.8 V at tt). The next edge then started
+  from a level set by the run length, and the comparator output moved by 33 ps with the data at tt
+  and 32 ps at ss_cold. A 50 uA PMOS on vbp into each diode brought this to 11 and 9 ps, and 25 uA
+  with the wider restore inverter to 28 and 21 ps. With 25 uA the movement at the push line at
+  1.25 Gb/s falls from 16 to 1 ps (scratch runs, tt).
+- **Single bits lost before the predrivers.** The splitter's 5 by 10 um keepers fought the pass
+  gate through most of each edge, and the 8 by 21 um true and complement inverters drove 128 um of
+  predriver gate each. At tt a single bit reached only 2.7 V on line_b and 2.2 V on true, and the
+  push line missed it. In commit 5bbe26e the keepers are 1 by 2 um, the true and complement
+  inverters 16 by 42 um, and the restore inverters, the gate, the buffers and the splitter are
+  widened for a fanout near 2.5. Widening the front alone (comparator, restore, gate and buffers,
+  with the old splitter and true and complement inverters) gave 0.409 UI with 8 bit errors at tt
+  (prbs_fast), against 0.713 UI with no error in commit 5bbe26e.
+- **Faster predriver inputs moved the pull steering.** With the faster true and complement edges
+  and the 52 um pull predriver PMOS, the fall at 1.25 Gb/s slowed to 164.6 ps at tt (asymmetry
+  46.5%) and 160.9 ps at ss_cold (32.7%), the slow fall that the pull predriver sizing had
+  removed (One decision for the four gate lines). Changing only the splitter already gave 20.7% at
+  tt, while the front alone kept 1.8% (prbs, tt). At 44 um the asymmetry at tt was 24.6%, at 40 um
+  2.0%, and 40 um also holds ss_cold (14.6%) and ss_hot (2.2%). At ff_cold and ff_hot the fall
+  takes 208.3 and 212.6 ps (61.3 and 66.1%), so no single pull predriver width serves the slow and
+  fast corners with these true and complement inverters. The pull predrivers must be set again,
+  by the steering instant at every corner, before the wider inverters can be used.
+- **Hot corners at 2.5 Gb/s.** Commit 5bbe26e gives 0.713, 0.663 and 0.852 UI with no bit error
+  at tt, ss_cold and ff_cold, but 18 bit errors at ss_hot and 11 at ff_hot (prbs_fast). At ss_hot
+  every stage's 20-80% edge is 130 to 240 ps (230 ps at the comparator output, scratch run), so a
+  single bit shrinks through the seven stages between the comparator and the true and complement
+  inverters and is lost at the buffers. Wider and narrower chains, a five-stage chain with an OAI
+  gate on the restore inverter, a 20% larger comparator tail, other mirror ratios, degeneration
+  of the pair and a resistor across the mirror diodes were tried at ss_hot in the scratch bench,
+  and none carried single bits through the buffers. The errors at ff_hot were not traced.
+- **Power.** The decision stage of commit 5bbe26e draws 17.91 mW at tt (power_split), against
+  17.29 mW at commit 1831c97. Feeding the stage's parts from separate sources in the scratch bench
+  at 1.25 Gb/s and tt (bench capacitors on the lines) gave 1.16 mA for the comparator and restore
+  chain, 0.51 mA for the true and complement inverters, 1.55 mA for the predrivers and 2.29 mA
+  for the drivers. By estimate, the charge of the lines, the drivers' drains and the drivers' gates
+  accounts for all but about 0.3 mA of the last two, so crowbar current is not where the power
+  goes, and the 10 mW budget cannot be met without smaller drivers or a smaller line swing.
+  Weakening the keepers saved about 0.11 mA, and the bleed currents cost about 0.15 mA. Versions
+  closer to the old power (a comparator tail of 250 to 270 uA with 15 to 25 uA of bleed, a narrower
+  chain, 12 by 32 um true and complement inverters) gave 0.38 to 0.48 UI at tt (prbs_fast).
+
 ## Signal detector
 
 - **Follower pair averaged small signals.** The first cut ran each 3 um follower at 4 uA, in strong

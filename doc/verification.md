@@ -501,6 +501,47 @@ divided by nearly nothing, and the settling took 1278 and 1375 ns at ss_cold and
 the power-on hold's quiet interval forced a one and the laser then stepped down to the zero. The
 quiet interval now forces a zero, and the overshoot is taken against the specified 6.17 mA.
 
+## Channel with the 2.5 Gb/s front end (signoff sim, circuits of commit 5bbe26e)
+
+Single `signoff sim` runs on the extracted output stage, other blocks as schematics: prbs at
+vcm 1.2 (tt), 1.4 (ss_cold, ff_cold) and 1.0 (ss_hot, ff_hot), prbs_fast at its own 1.2 V, and
+power_split at tt. The earlier figures are those of the channel with one decision and the dummy
+load loop (circuits of commit 8450ba7, above), except the power, which is power_split at commit
+1831c97.
+
+PRBS7 at 2.5 Gb/s (prbs_fast):
+
+| Corner | Eye before (UI) | Bit errors before | Eye (UI) | Bit errors | Non-monotonic edges |
+|---|---|---|---|---|---|
+| tt | 0.301 | 12 | 0.713 | 0 | 0 |
+| ss_cold | 0.290 | 20 | 0.663 | 0 | 0 |
+| ss_hot | 0.425 | 22 | 0.552 | 18 | 2 |
+| ff_cold | 0.541 | 0 | 0.852 | 0 | 0 |
+| ff_hot | 0.784 | 16 | 0.233 | 11 | 7 |
+
+Where bits are wrong, the eye figure folds crossings that belong to different bits, so only the
+rows without bit errors meet the 2.5 Gb/s stretch row.
+
+PRBS7 at 1.25 Gb/s (prbs):
+
+| Corner | vcm (V) | tr (ps) | tf (ps) | Asymmetry (%) | Overshoot (%) | Least junction (mA) | Non-monotonic edges | Bit errors |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 126.6 | 129.2 | 2.0 | 4.6 | 1.824 | 0 | 0 |
+| ss_cold | 1.4 | 136.7 | 118.1 | 14.6 | 5.7 | 1.749 | 0 | 0 |
+| ss_hot | 1.0 | 147.6 | 144.4 | 2.2 | 6.3 | 1.749 | 0 | 0 |
+| ff_cold | 1.4 | 110.6 | 208.3 | 61.3 | 3.6 | 1.818 | 0 | 0 |
+| ff_hot | 1.0 | 107.0 | 212.6 | 66.1 | 4.7 | 1.819 | 0 | 0 |
+
+The edge asymmetry row is missed at ff_cold and ff_hot, where the fall is slow, as the design
+notes describe (Front end at 2.5 Gb/s). Before, the rise and fall were 96.8 and 93.1 ps at tt,
+106.0 and 100.0 ps at ss_cold, 124.1 and 126.5 ps at ss_hot, 84.6 and 82.2 ps at ff_cold and 91.3
+and 105.8 ps at ff_hot, with at most 15.2% of asymmetry. The tt row here and the prbs_fast rows at tt, ss_hot and
+ff_hot are from runs of the same circuits in a second checkout.
+
+The decision stage draws 17.91 mW at tt in power_split, against 17.29 mW at commit 1831c97. The
+decision stage has since returned to the sizes of commit 1831c97 (design notes, Front end at
+2.5 Gb/s), so none of these figures describe the present circuits.
+
 ## Not run yet
 
 - Mismatch on the bias block alone.
