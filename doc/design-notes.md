@@ -133,9 +133,8 @@ at 1.4, ss_hot and ff_hot at 1.0.
 ## Front end at 2.5 Gb/s
 
 At 2.5 Gb/s (prbs_fast) the channel's eye is lost in the decision stage, ahead of the gate lines.
-The receiver was left as it was, because its differential output
-moves its crossings by under 2 ps with the data at tt, ss_cold and ss_hot. The losses were traced
-with a scratch copy of rx_tran that sends PRBS7 at 2.5 Gb/s and reads, for each node, how far its
+The receiver was left as it was, because its differential output moves its crossings by under
+2 ps with the data at tt, ss_cold and ss_hot. The losses were traced with a scratch copy of rx_tran that sends PRBS7 at 2.5 Gb/s and reads, for each node, how far its
 crossing delay after the input edge moves with the data. rx_tran_fast is the committed block
 bench at 2.5 Gb/s. It repeats the rx_tran pattern, so it shows latency, edges and skews but
 little of the run-length effects below.
