@@ -31,54 +31,57 @@ laser's cathode sits at -0.4 V (VPN).
 
 ## Results
 
-Every channel figure below is from `signoff run signoff/sublume.toml` at commit 716c7c3, run
+Every channel figure below is from `signoff run signoff/sublume.toml` at commit 6315c78, run
 outside CI on an 8-core machine over the five corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at
 3.0 V and 0 and 85 C, ff_cold and ff_hot at 3.6 V and 0 and 85 C) and both input common modes
-(1.0 and 1.4 V), on the channel with two AC-coupled decisions. The output stage is simulated as
-extracted from its Magic layout (capacitance only), and the other blocks as schematics, which
-signoff reports as "met on the schematic" because they have no layout. The sequencer rows come
-from Icarus and the routed flow, and model_rise from the timed model, characterised on the same
-netlists. The table is written by `make datasheet-table` from the signoff run's report. The
-channel has since moved to one decision with the signal detector and the dummy load loop, and
-the table has not been written again from a run of it. That channel's figures (edges, idle,
-transitions, 2.5 Gb/s) are in the verification records, Channel with one decision and the dummy
-load loop.
+(1.0 and 1.4 V). The output stage is simulated as extracted from its Magic layout (capacitance
+only), and the other blocks as schematics, which signoff reports as "met on the schematic"
+because they have no layout. The sequencer rows come from Icarus and the routed flow, and
+model_rise from the timed model, characterised on the same netlists. The table is written by
+`make datasheet-table` from the signoff run's report. Runs at the other corners and under
+mismatch for the idle, transition and prbs rows are in the verification records.
 
 <!-- rows: begin -->
-<!-- written by scripts/datasheet_table.tcl from the signoff run at commit 716c7c3; edit the script, not the table -->
+<!-- written by scripts/datasheet_table.tcl from the signoff run at commit 6315c78; edit the script, not the table -->
 
 | Row | Limit | Worst figure | Where | Verdict |
 |---|---|---|---|---|
-| rise_time | at most 300 | 210.57 ps | ss_hot vcm=1.0 | met |
-| fall_time | at most 300 | 179.52 ps | ss_hot vcm=1.4 | met |
-| edge_asymmetry | at most 20 | 16.244 % | ss_hot vcm=1.0 | met |
-| eye_width | at least 0.6 | 0.916 UI | ss_hot vcm=1.0 | met |
+| rise_time | at most 300 | 124.13 ps | ss_hot vcm=1.0 | met |
+| fall_time | at most 300 | 126.66 ps | ss_hot vcm=1.0 | met |
+| edge_asymmetry | at most 20 | 15.183 % | ff_hot vcm=1.4 | met |
+| eye_width | at least 0.6 | 0.8918 UI | ss_hot vcm=1.4 | met |
 | function_typical | at most 0 | 0 bits | tt vcm=1.0 | met |
 | function_corners | at most 0 | 0 bits | tt vcm=1.0 | met |
-| power | at most 90 | 59.8731 mW | tt vcm=1.0 | met |
+| power | at most 90 | 64.1925 mW | tt vcm=1.0 | met |
 | sense_one | at least 293.075, at most 323.925 | 307.418 uA | ff_cold | met |
-| sense_zero | at least 86.925, at most 96.075 | 91.1244 uA | ff_cold | met |
-| imod_sigma | at most 0.1302 | 0.02409928 mA | ss_cold, sigma of 40 samples | met |
-| sense_loop_margin | at least 60 | 79.7494 deg | ff_cold | met |
-| startup | at most 1000 | 146.827 ns | ss_cold | met |
-| model_rise | at most 300 | 140.93 ps | tt | met |
-| rise_typical | at most 300 | 151.32 ps | tt vcm=1.2 | met |
+| sense_zero | at least 86.925, at most 96.075 | 91.1245 uA | ff_cold | met |
+| imod_sigma | at most 0.1302 | 0.02386106 mA | ss_cold, sigma of 40 samples | met |
+| sense_loop_margin | at least 60 | 79.748 deg | ff_cold | met |
+| startup | at most 1000 | 392.849 ns | ss_cold | met |
+| model_rise | at most 300 | 98.02 ps | tt | met |
+| rise_typical | at most 300 | 96.77 ps | tt vcm=1.2 | met |
 | sequencer_bench | at most 0 | 0 failures | tt | met |
 | sequencer_checks | at least 1 | 58293 checks | tt | met |
 | sequencer_reset | at most 0 | 0 outputs | tt | met |
 | sequencer_setup | at least 0 | 13.9729 ns | tt | met |
 | sequencer_hold | at least 0 | 0.0889 ns | tt | met |
 | sequencer_route | at most 0 | 0 violations | tt | met |
-| slicer_offset (project) | at most 10 | 9.728 mV | ss_cold vcm=1.4 | met |
-| sense_one_mismatch (project) | at least 293.075, at most 323.925 | 313.6553 uA | ss_cold, 3sigma of 40 samples | met |
-| sense_zero_mismatch (project) | at least 86.925, at most 96.075 | 87.98496 uA | ss_cold, 3sigma of 40 samples | met |
-| overshoot (project) | at most 20 | 8.281 % | ss_cold vcm=1.4 | met |
-| junction_floor (project) | at least 1.5 | 1.5568 mA | ss_hot vcm=1.0 | met |
-| vccd_first_overshoot (project) | at most 20 | 0.633383 % | ss_cold | met |
-| vccd_first_settle (project) | at most 1000 | 877.536 ns | ss_hot | met |
-| eye_width_2g5 | at least 0.52 | 0.0314 UI | ff_cold | not met (stretch) |
-| rise_time_stretch | at most 230 | 210.57 ps | ss_hot vcm=1.0 | met (stretch) |
-| fall_time_stretch | at most 230 | 179.52 ps | ss_hot vcm=1.4 | met (stretch) |
+| sense_one_mismatch (project) | at least 293.075, at most 323.925 | 313.7232 uA | ss_cold, 3sigma of 40 samples | met |
+| sense_zero_mismatch (project) | at least 86.925, at most 96.075 | 94.94183 uA | ss_cold, 3sigma of 40 samples | met |
+| overshoot (project) | at most 20 | 9.061 % | ss_cold vcm=1.4 | met |
+| junction_floor (project) | at least 1.5 | 1.5836 mA | ff_cold vcm=1.0 | met |
+| monotonic_edges (project) | at most 0 | 0 edges | tt vcm=1.0 | met |
+| idle_junction_floor (project) | at least 1.5 | 1.6476 mA | ss_hot vcm=1.2 | met |
+| idle_overshoot (project) | at most 20 | 10.312 % | ss_hot vcm=1.2 | met |
+| idle_squelch_level (project) | at least -5, at most 5 | 0.241 % | ss_hot vcm=1.2 | met |
+| idle_resume (project) | at most 0 | 0 bits | ss_hot vcm=1.2 | met |
+| transition_floor (project) | at least 1.5 | 1.66273 mA | ss_hot | met |
+| transition_peak (project) | at most 20 | 9.14003 % | ss_hot | met |
+| vccd_first_overshoot (project) | at most 20 | -51.7723 % | ss_cold | met |
+| vccd_first_settle (project) | at most 1000 | 968.656 ns | ss_hot | met |
+| eye_width_2g5 | at least 0.52 | 0.2898 UI | ss_cold | not met (stretch) |
+| rise_time_stretch | at most 230 | 124.13 ps | ss_hot vcm=1.0 | met (stretch) |
+| fall_time_stretch | at most 230 | 126.66 ps | ss_hot vcm=1.0 | met (stretch) |
 
 <!-- rows: end -->
 
@@ -91,12 +94,11 @@ The drawn output stage also has its own configuration, `signoff/sublume_core.tom
 ss_cold and ff_hot. Its run in the CI run at commit 9a8d577 ended SIGNOFF PASS: KLayout and
 Magic DRC with no error, an LVS match, the planted layout fault caught, and core_edges (the
 stage alone, fed by bench line drivers of kit devices) at 149.96, 149.73 and 150.51 ps against
-300 ps. The stage is
-186,070 um², with 260 fingers, 40 end dummies and the pull snubber resistor (doc/layout.png, drawn
-by `make layout-png`). The dummy load has since moved into its own well with 20 fingers of
-22 x 0.8 um, and the snubber is gone. A run of this configuration alone at commit 9e27bfb ended
-SIGNOFF PASS, with the stage at 177,280 um² and core_edges at 157.17, 158.30 and 150.17 ps, and
-so did a run on the circuits of commit 8450ba7, with the same figures.
+300 ps. The dummy load
+has since moved into its own well with 20 fingers of 22 x 0.8 um, and the pull snubber is gone.
+The stage is now 177,280 um² (doc/layout.png, drawn by `make layout-png`). A run of this
+configuration alone at commit 9e27bfb ended SIGNOFF PASS with core_edges at 157.17, 158.30 and
+150.17 ps, and so did a run on the circuits of commit 8450ba7, with the same figures.
 
 The Sublume datasheet (in doc) gives the pins, modes, DC test sequence and per-corner
 characteristics for integration, with the main curves.

@@ -111,7 +111,7 @@ on (idle testbench, ss_hot).
 
 The upper plot is the idle testbench (1 us of idle input between PRBS7 data) and the lower one the
 transitions testbench (every DC test change stepped by the sequencer, idle inputs), both at ss_hot
-in the whole signoff run on the circuits of commit 8450ba7, drawn by doc/plots/squelch.gp.
+in the signoff run at commit 6315c78, drawn by doc/plots/squelch.gp.
 
 While VCCD is below about 1.2 V, vccd_ok holds every level shifter output at 0. The codes then
 read 0, FORCE reads 0, the bias block turns the modulation off, and the laser stays below
@@ -146,16 +146,11 @@ the 80 ns before the next step.
 
 ## Electrical characteristics
 
-The characteristics table in this section is that of the channel with two AC-coupled decisions,
-and has not been written again since the channel moved to one decision with the signal detector
-and the dummy load loop. The verification records (Channel with one decision and the dummy load
-loop) give the new channel's edges, idle, transitions and 2.5 Gb/s figures.
-Every figure in the table is from `signoff run signoff/sublume.toml` at commit 716c7c3, its
+Every figure in the table is from `signoff run signoff/sublume.toml` at commit 6315c78, its
 report and spec/values.csv, and the prbs, dctest and startup run logs of the same run. The
 output stage was simulated as extracted from its layout (capacitance only), and the other blocks
 as schematics. The laser is the bench model of the specification (no temperature dependence).
-The CI run at commit 9a8d577 (`.ci/run` on a clean clone) gave every value of that
-spec/values.csv again exactly. Unless a row says otherwise, the codes are 10 and 10, IREF is 100 uA, and the input is PRBS7 at
+Unless a row says otherwise, the codes are 10 and 10, IREF is 100 uA, and the input is PRBS7 at
 1.25 Gb/s, 400 mVpp differential from 50 ohm sources with 100 ps edges.
 
 | Corner | Process | VDDA | VCCD | Temperature |
@@ -172,29 +167,29 @@ Power is a locked row at tt only, so its other corners are read from the prbs ru
 same run.
 
 <!-- characteristics: begin -->
-<!-- written by scripts/datasheet_table.tcl from the signoff run at commit 716c7c3; edit the script, not the table -->
+<!-- written by scripts/datasheet_table.tcl from the signoff run at commit 6315c78; edit the script, not the table -->
 
 | Parameter | Unit | tt (typ) | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Specification |
 |---|---|---|---|---|---|---|---|---|---|
-| optical one level | mW | 2.112 | 2.126 | 2.128 | 2.097 | 2.100 | 2.097 | 2.128 |  |
-| optical zero level | mW | 0.158 | 0.160 | 0.151 | 0.158 | 0.152 | 0.151 | 0.160 |  |
-| optical rise, 10 to 90% | ps | 152.2 | 164.1 | 210.6 | 138.4 | 168.6 | 137.5 | 210.6 | at most 300 |
-| optical fall, 90 to 10% | ps | 155.0 | 152.1 | 179.5 | 150.6 | 152.3 | 149.9 | 179.5 | at most 300 |
-| edge asymmetry, \|tr − tf\| / mean | % | 2.9 | 7.7 | 16.2 | 9.1 | 10.8 | 1.4 | 16.2 | at most 20 |
-| eye width at the mean level | UI | 0.971 | 0.943 | 0.916 | 0.971 | 0.967 | 0.916 | 0.972 | at least 0.6 |
+| optical one level | mW | 2.106 | 2.110 | 2.125 | 2.092 | 2.107 | 2.092 | 2.125 |  |
+| optical zero level | mW | 0.152 | 0.150 | 0.144 | 0.154 | 0.153 | 0.144 | 0.154 |  |
+| optical rise, 10 to 90% | ps | 96.8 | 106.0 | 124.1 | 84.6 | 91.3 | 84.6 | 124.1 | at most 300 |
+| optical fall, 90 to 10% | ps | 93.3 | 100.0 | 126.7 | 82.2 | 106.3 | 82.2 | 126.7 | at most 300 |
+| edge asymmetry, \|tr − tf\| / mean | % | 3.9 | 5.9 | 2.0 | 2.9 | 15.2 | 2.0 | 15.2 | at most 20 |
+| eye width at the mean level | UI | 0.940 | 0.924 | 0.892 | 0.954 | 0.920 | 0.892 | 0.955 | at least 0.6 |
 | bit errors over one PRBS7 period | bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | at most 0 |
-| overshoot of the light above the one | % of swing | 6.0 | 8.3 | 6.7 | 4.7 | 3.7 | 3.6 | 8.3 | at most 20 (project) |
-| least junction current | mA | 1.827 | 1.718 | 1.557 | 1.823 | 1.825 | 1.557 | 1.827 | at least 1.5 (project) |
-| slicer input offset | mV | 7.8 | 9.7 | 8.7 | 6.2 | 5.8 | 5.6 | 9.7 | at most 10 (project) |
-| power from every supply, laser included | mW | 59.9 | 52.2 | 52.7 | 68.1 | 69.1 | 52.1 | 69.1 | at most 90 at tt |
-| SENSE, bias only | uA | 91.85 | 91.99 | 92.01 | 91.66 | 91.63 | 91.63 | 92.01 |  |
+| overshoot of the light above the one | % of swing | 7.1 | 9.1 | 8.9 | 4.0 | 6.5 | 4.0 | 9.1 | at most 20 (project) |
+| least junction current | mA | 1.695 | 1.678 | 1.683 | 1.584 | 1.615 | 1.584 | 1.695 | at least 1.5 (project) |
+| non-monotonic optical edges | edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | at most 0 (project) |
+| power from every supply, laser included | mW | 64.2 | 56.3 | 56.7 | 72.4 | 73.4 | 56.2 | 73.4 | at most 90 at tt |
+| SENSE, bias only | uA | 91.32 | 91.47 | 91.53 | 91.12 | 91.24 | 91.12 | 91.53 |  |
 | SENSE, forced one | uA | 308.14 | 308.63 | 308.75 | 307.42 | 307.87 | 307.42 | 308.75 | 293.075 to 323.925 |
 | SENSE, forced zero | uA | 91.32 | 91.47 | 91.53 | 91.12 | 91.24 | 91.12 | 91.53 | 86.925 to 96.075 |
 | sense loop phase margin, worst state | deg | 80.9 | 82.2 | 82.3 | 79.7 | 80.1 | 79.7 | 82.3 | at least 60 |
-| start-up, later supply at 90% to settled | ns | 58.9 | 146.8 | 66.9 | 35.9 | 0.0 | 0.0 | 146.8 | at most 1000 |
-| start-up with VCCD first, VDDA at 90% to settled | ns | 580.9 | 859.9 | 877.5 | 356.3 | 360.4 | 356.3 | 877.5 | at most 1000 (project) |
-| junction current above the one at power-up with VCCD first | % of swing | 0.37 | 0.63 | 0.51 | 0.43 | 0.16 | 0.16 | 0.63 | at most 20 (project) |
-| eye width at 2.5 Gb/s | UI | 0.089 | 0.480 | 0.385 | 0.031 | 0.069 | 0.031 | 0.480 | at least 0.52 (stretch), unmet in 5 of 5 runs |
+| start-up, later supply at 90% to settled | ns | 224.4 | 392.8 | 339.5 | 100.2 | 100.0 | 100.0 | 392.8 | at most 1000 |
+| start-up with VCCD first, VDDA at 90% to settled | ns | 658.6 | 933.7 | 968.7 | 429.3 | 445.1 | 429.3 | 968.7 | at most 1000 (project) |
+| junction current above the one at power-up with VCCD first | % of swing | -52.54 | -51.77 | -52.23 | -52.65 | -53.41 | -53.41 | -51.77 | at most 20 (project) |
+| eye width at 2.5 Gb/s | UI | 0.301 | 0.290 | 0.425 | 0.541 | 0.784 | 0.290 | 0.784 | at least 0.52 (stretch), unmet in 3 of 5 runs |
 
 <!-- characteristics: end -->
 
@@ -202,7 +197,7 @@ same run.
 
 The testbench power_split (`make power-split`) runs the whole channel at tt with PRBS7 and codes
 10 and 10, every block on its own VDDA source, and averages each source's power over 100 ns of
-data. The figures below are from its run on the circuits of commit 8450ba7 (extracted output
+data. The figures below are from its run at commit 47a366e (extracted output
 stage, other blocks as schematics).
 
 | Block | Power at tt (mW) |
@@ -223,15 +218,15 @@ stage, other blocks as schematics).
 The decision stage is over its 10 mW budget. Most of its power comes with the data: in its block
 testbench it draws 0.63 mA with idle inputs and 5.3 mA with data (rx_tran, tt, bench line loads).
 
-Start-up at ff_hot reads 0 because the laser current, SENSE and the decision threshold had
-settled before VCCD reached 90%. With VCCD up first the laser comes up to the one level with idle
-inputs and reaches it without overshoot, because the decision stage is held at a forced one until
-the bias lines have settled. Power is specified at tt alone, and the other corners are given for
-your supply budget. At 2.5 Gb/s, a stretch goal, the channel makes bit errors at every corner.
+With VCCD up first and idle inputs the laser comes up to the zero level, because the decision
+stage is held at a forced zero until the bias lines have settled and the signal detector then
+squelches it, so the junction current stays well below the one. Power is specified at tt alone,
+and the other corners are given for your supply budget. At 2.5 Gb/s, a stretch goal, the channel
+makes bit errors at every corner but ff_cold.
 
 Mismatch is specified at ss_cold (3.0 V, slow, 0 C). Over 40 fixed-seed samples of the same run
 the modulation current has a sigma of 0.024 mA against the specification's 0.130 mA (3% of
-4.34 mA), untrimmed. SENSE spans 303.74 to 313.66 uA forced one and 87.98 to 94.70 uA forced zero
+4.34 mA), untrimmed. SENSE spans 304.25 to 313.72 uA forced one and 88.50 to 94.94 uA forced zero
 as mean ± 3 sigma, inside both ±5% windows.
 
 ### DAC transfer
@@ -273,9 +268,10 @@ until VCCD and VDDA are up, so code 0 after power-up is clean (under 1 uA).
 ![Optical eye at tt, ss_hot and ff_cold](eye.png)
 
 Light from the laser model over the second PRBS7 period, folded on two UI around the mean-level
-crossings, from the prbs runs of the signoff run at commit 716c7c3 with the output stage
+crossings, from the prbs runs of the signoff run at commit 6315c78 with the output stage
 extracted from its layout and the other blocks as schematics. tt (vcm 1.2 V) is the typical eye,
-ss_hot (vcm 1.0 V) the narrowest and most asymmetric, and ff_cold (vcm 1.4 V) the fastest. The dashed line is the mean level. ngspice's
+ss_hot (vcm 1.0 V) the narrowest, and ff_cold (vcm 1.4 V) the fastest, with the slow settling of
+the zero after each fall. The dashed line is the mean level. ngspice's
 devices are silent in transient, so the eye holds the deterministic jitter alone.
 
 ### Laser current and SENSE against the codes
@@ -297,17 +293,17 @@ DNL and INL of the bias and modulation DACs, endpoint fit, from the same records
 ![Power against corner](power.png)
 
 Mean power from every supply over the second PRBS7 period, laser and IREF included, at both
-input common modes, from the prbs runs of the signoff run at commit 716c7c3 (extracted output
+input common modes, from the prbs runs of the signoff run at commit 6315c78 (extracted output
 stage, other blocks as schematics). The 90 mW limit applies at tt.
 
 ### Layout
 
 ![Output stage layout](layout.png)
 
-The drawn output stage, 186,070 um², with the laser and dummy branches of the push pair, the
-pull pair and the standing sources placed common-centroid (ABBA with dummies at the ends). This
-is the extracted layout used for every figure above. The other blocks have no layout in this
-edition.
+The drawn output stage, 177,280 um² (302 by 587 um), with the laser and dummy branches of the
+push pair, the pull pair and the standing sources placed common-centroid (ABBA with dummies at
+the ends), and the dummy load in its own well. This is the extracted layout used for every figure
+above. The other blocks have no layout in this edition.
 
 ## Model
 
@@ -315,23 +311,23 @@ rtl/sublume_model.sv is a timed real-number SystemVerilog model of the channel w
 for Icarus, with the same DC test modes and SENSE. Its levels, delays and edge time constants are
 characterised at the corner by the model bench (`signoff sim signoff/sublume.toml model`), which
 simulates the channel with the extracted output stage and writes the model's parameters. The
-model's figures below are from that bench in the signoff run at commit 716c7c3 (tt) and at
-commit 4f8f34c (ss_cold, the same circuits), against the transistors' prbs runs of that signoff
-run on the same netlists (tt at vcm 1.2, ss_cold at vcm 1.0 and 1.4).
+model's figures below are from that bench in the signoff run at commit 6315c78, against the
+transistors' prbs run at tt and vcm 1.2 of the same run.
 
-| Parameter | Unit | Model, tt | Transistors, tt | Model, ss_cold | Transistors, ss_cold |
-|---|---|---|---|---|---|
-| optical rise, 10 to 90% | ps | 140.93 | 151.32 | 140.14 | 163.55 to 164.06 |
-| optical fall, 90 to 10% | ps | 152.74 | 154.63 | 149.88 | 151.94 to 152.08 |
-| eye width | UI | 0.989 | 0.971 | 0.985 | 0.943 |
-| light at a one | mW | 2.098 | 2.112 | 2.104 | 2.126 |
-| light at a zero | mW | 0.147 | 0.158 | 0.149 | 0.160 |
+| Parameter | Unit | Model, tt | Transistors, tt |
+|---|---|---|---|
+| optical rise, 10 to 90% | ps | 98.02 | 96.77 |
+| optical fall, 90 to 10% | ps | 91.66 | 93.20 |
+| eye width | UI | 0.965 | 0.940 |
+| light at a one | mW | 2.098 | 2.106 |
+| light at a zero | mW | 0.147 | 0.152 |
 
-The model's rise is 6.9% below the transistors' at tt, within the 15% that the specification
-allows, and 14.5% below at ss_cold, where no row compares them. Its edges are first order, so it
-leaves out the S-shaped start of each edge, the overshoot of the one and the slow settling of the
-zero, and it has no AC coupling, so it says nothing about baseline wander or about the channel
-above 1.25 Gb/s.
+The model's rise is 1.3% above the transistors' at tt, within the 15% that the specification
+allows. On the earlier channel with two decisions it was 14.5% below them at ss_cold (model bench
+at commit 4f8f34c), where no row compares them, and that corner has not been characterised on the
+present channel. The model's edges are first order, so it leaves out the S-shaped start of each
+edge, the overshoot of the one and the slow settling of the zero, and it has no AC coupling, so
+it says nothing about baseline wander or about the channel above 1.25 Gb/s.
 
 ## Open items
 
@@ -340,8 +336,10 @@ signoff pending list at this edition.
 
 | Item | State |
 |---|---|
-| crossing of fast devices with 3.0 V and 85 C | edge asymmetry 22.7% against 20% (rise 196.3 ps, fall 156.2 ps), after three attempts |
-| 2.5 Gb/s stretch row | 0.031 UI at ff_cold against 0.52 UI, with bit errors at every corner |
+| 2.5 Gb/s stretch row | 0.290 UI at ss_cold against 0.52 UI, with bit errors at every corner but ff_cold |
+| decision stage power | 17.3 mW at tt against a 10 mW budget, the channel 64.4 mW against the 59.9 mW of the earlier channel |
+| idle, transition and mismatch rows in CI | run at ss_hot on the nominal die in CI, met at every corner and under mismatch outside it (verification records) |
+| dummy load loop after a supply dip | its power-up hold is not re-armed by a very short dip of VDDA |
 
 ## Regenerating the curves
 
@@ -350,6 +348,6 @@ and ff_hot and writes build/results/dac_CORNER.dat. `make datasheet-plots` draws
 power.png, dac_transfer.png and dac_linearity.png from the prbs run folders in PRBS_RUNS (by
 default build/signoff/sublume/spec/prbs, which every signoff run empties and refills) and the
 records in DAC_RESULTS (by default build/results), and prints the folders it read. The curves in
-this edition were drawn by `make datasheet-plots PRBS_RUNS=FOLDER`, where FOLDER held a copy of
-light.txt, post.log and run.log from every prbs run folder of the signoff run at commit 716c7c3,
-and from the DAC records of commit 4f8f34c. doc/layout.png is drawn by `make layout-png`.
+this edition were drawn from the prbs, idle and transitions run folders of the signoff run at
+commit 6315c78 (eye.png, power.png and squelch.png, by gnuplot with the scripts in doc/plots, as
+`make datasheet-plots` calls them) and from the DAC records of commit 4f8f34c. doc/layout.png is drawn by `make layout-png`.
