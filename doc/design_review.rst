@@ -179,7 +179,7 @@ figures before the fixes are in the verification records (Idle input and DC test
        tail that made the steering instants critical.
      - ``make prbs-samples`` runs prbs with mismatch samples at ss_hot (vcm 1.0) and ff_cold
        (vcm 1.4). With 5 samples the worst asymmetry is 7.7% (ss_hot) and the least junction
-       current 1.663 mA (verification records). No row holds them in CI, for CPU time (pending
+       current 1.585 mA at ff_cold (verification records). No row holds them in CI, for CPU time (pending
        list).
    * - F3
      - Idle inputs, DC test changes driven by the sequencer at ss_hot. Leaving forced zero for
