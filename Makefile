@@ -3,12 +3,13 @@
 SHELL := /bin/bash
 CONFIG := signoff/sublume.toml
 
-.PHONY: all layout stimuli cosim channel test unit clean
+.PHONY: all layout extracted stimuli cosim channel test unit clean
 
-VARIANTS := prbs_start_one prbs_settled prbs_codes0 prbs_codes15
-all: layout stimuli cosim $(VARIANTS:%=build/benches/%.sp) build/benches/power_split_blocks.spice
+VARIANTS := prbs_start_one prbs_settled prbs_codes0 prbs_codes15 rx_tran_fast
+all: layout extracted stimuli cosim $(VARIANTS:%=build/benches/%.sp) build/benches/power_split_blocks.spice
 
-STIMULI := build/stimuli/prbs7_1g25.spice build/stimuli/prbs7_idle.spice build/stimuli/detect_bursts.spice
+STIMULI := build/stimuli/prbs7_1g25.spice build/stimuli/prbs7_idle.spice build/stimuli/detect_bursts.spice \
+    build/stimuli/rx_word_1g25.spice build/stimuli/rx_word_2g5.spice
 stimuli: $(STIMULI)
 
 # output stage, drawn by Magic from the kit's device generators
@@ -16,6 +17,13 @@ layout: build/gds/sublume_output.gds
 
 build/gds/sublume_output.gds: layout/sublume_output.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
+
+# output stage as extracted by Magic, its parallel fingers merged for simulation time
+extracted: build/extracted/sublume_output_merged.spice
+
+build/extracted/sublume_output_merged.spice: build/gds/sublume_output.gds scripts/merge_fingers.tcl
+	signoff extract signoff/sublume_core.toml sublume_output
+	tclsh scripts/merge_fingers.tcl build/extracted/sublume_output.spice $@
 
 $(STIMULI) &: scripts/stimuli.tcl scripts/eye.tcl
 	tclsh scripts/stimuli.tcl build/stimuli
@@ -83,6 +91,11 @@ build/benches/prbs_codes15.sp: benches/prbs.sp
 	mkdir -p build/benches
 	sed -E -e '1s/.*/Sublume PRBS7 bench, 1.25 Gb\/s, codes 15 and 15/' \
 	    -e 's/^R(bias|mod)([0-3]) .*$$/R\1\2 vccd \1_code\2 1k/' $< > $@
+
+build/benches/rx_tran_fast.sp: benches/blocks/rx_tran.sp
+	mkdir -p build/benches
+	sed -e '1s/.*/Receiver and decision stage, 2.5 Gb\/s pattern/' \
+	    -e 's/rx_word_1g25.spice/rx_word_2g5.spice/' $< > $@
 
 blocks: all
 	$(call record,blocks,for bench in $(BLOCKS); do for corner in $(CORNERS); do \

@@ -143,4 +143,11 @@ Cwire_pusht pusht vss 10f
 Cwire_pushc pushc vss 10f
 Cwire_pullt pullt vss 10f
 Cwire_pullc pullc vss 10f
+* Start Newton in the held state
+* With idle inputs the comparator and the restore chain sit at their balanced point, where Newton
+* can take more than 500 iterations. The gating logic starts at its held levels instead.
+.nodeset v(enable)=0 v(enable_b)={vdd} v(enable_mid2)=0 v(bias_only_b)={vdd}
+.nodeset v(force_b)={vdd} v(force_one)=0 v(force_one_b)={vdd} v(force_one_mid2)=0
+.nodeset v(gated_b)={vdd} v(line_b)={vdd} v(line_inv)=0 v(line_pass)={vdd}
+.nodeset v(pusht)={vdd} v(pushc)=0 v(pullt)={vdd} v(pullc)=0
 .ends sublume_decision

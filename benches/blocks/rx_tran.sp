@@ -7,26 +7,12 @@ Vss vss 0 0
 Iref vbp 0 50u
 Xref vbp vbp vddrx vddrx sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Send 0011001110001010 after 20 ns at zero differential, 800 mVpp open circuit, 50 ohm a side
+* Send 0011001110001010 three times after 20 ns at zero differential, 800 mVpp open circuit,
+* 50 ohm a side
 Vcm cm 0 {vcm}
-Vinp sp cm pwl(
-+ 0n 0 20n 0 20.05n -0.2 21.6n -0.2 21.7n 0.2 23.2n 0.2 23.3n -0.2 24.8n -0.2 24.9n 0.2
-+ 27.2n 0.2 27.3n -0.2 29.6n -0.2 29.7n 0.2 30.4n 0.2 30.5n -0.2 31.2n -0.2 31.3n 0.2
-+ 32n 0.2 32.1n -0.2 34.4n -0.2 34.5n 0.2 36n 0.2 36.1n -0.2 37.6n -0.2 37.7n 0.2 40n 0.2
-+ 40.1n -0.2 42.4n -0.2 42.5n 0.2 43.2n 0.2 43.3n -0.2 44n -0.2 44.1n 0.2 44.8n 0.2
-+ 44.9n -0.2 47.2n -0.2 47.3n 0.2 48.8n 0.2 48.9n -0.2 50.4n -0.2 50.5n 0.2 52.8n 0.2
-+ 52.9n -0.2 55.2n -0.2 55.3n 0.2 56n 0.2 56.1n -0.2 56.8n -0.2 56.9n 0.2 57.6n 0.2
-+ 57.7n -0.2)
-Vinn sn cm pwl(
-+ 0n 0 20n 0 20.05n 0.2 21.6n 0.2 21.7n -0.2 23.2n -0.2 23.3n 0.2 24.8n 0.2 24.9n -0.2
-+ 27.2n -0.2 27.3n 0.2 29.6n 0.2 29.7n -0.2 30.4n -0.2 30.5n 0.2 31.2n 0.2 31.3n -0.2
-+ 32n -0.2 32.1n 0.2 34.4n 0.2 34.5n -0.2 36n -0.2 36.1n 0.2 37.6n 0.2 37.7n -0.2 40n -0.2
-+ 40.1n 0.2 42.4n 0.2 42.5n -0.2 43.2n -0.2 43.3n 0.2 44n 0.2 44.1n -0.2 44.8n -0.2
-+ 44.9n 0.2 47.2n 0.2 47.3n -0.2 48.8n -0.2 48.9n 0.2 50.4n 0.2 50.5n -0.2 52.8n -0.2
-+ 52.9n 0.2 55.2n 0.2 55.3n -0.2 56n -0.2 56.1n 0.2 56.8n 0.2 56.9n -0.2 57.6n -0.2
-+ 57.7n 0.2)
-Rsp sp in_p 50
-Rsn sn in_n 50
+.include $ROOT/build/stimuli/rx_word_1g25.spice
+Rsp src_p in_p 50
+Rsn src_n in_n 50
 
 * Receiver and decision stage, force off
 Xrx in_p in_n outp outn vbp vddrx vss sublume_rx
@@ -44,19 +30,20 @@ Cpull_db pull_db 0 285f
 .control
 set num_threads=1
 save push_d push_db pull_d pull_db i(vddrx) i(vdddec) vdddec outp outn
-tran 5p 60n 0 10p
+let tstop = 20n + 48 * ui + 2n
+tran 5p $&tstop 0 10p
 
 * Set levels and the window (third pattern period)
 meas tran vdda find v(vdddec) at=1n
 let lo = 0.2 * vdda
 let hi = 0.8 * vdda
 let mid = 0.5 * vdda
-let ui = 800p
-let window = 45.6n
+let window = 20n + 32 * ui
+let window_end = window + 16 * ui
 
-* Output edges are counted from 1.2 UI into the window, so that the last edge of the
-* previous period, delayed by the channel latency, is not taken as the first one.
-let edges = window + 1.2 * ui
+* Count output edges from 1.6 ns into the window, once the last edge of the previous period has
+* passed the 1 to 1.8 ns latency, and before the window's first edge arrives.
+let edges = window + 1.6n
 
 * Measure edge times, 20-80%, worst of every edge in the window
 let tr_worst = 0
@@ -153,8 +140,8 @@ end
 * Average supply currents, idle at zero differential and over the window
 meas tran irx_idle avg i(vddrx) from=10n to=19n
 meas tran idec_idle avg i(vdddec) from=10n to=19n
-meas tran irx avg i(vddrx) from=45.6n to=58.4n
-meas tran idec avg i(vdddec) from=45.6n to=58.4n
+meas tran irx avg i(vddrx) from=$&window to=$&window_end
+meas tran idec avg i(vdddec) from=$&window to=$&window_end
 let rx_ma = -irx * 1000
 let dec_ma = -idec * 1000
 let dec_idle_ma = -idec_idle * 1000
@@ -164,8 +151,8 @@ echo "decision_idle_ma = $&dec_idle_ma"
 
 * Measure the receiver's differential swing over the window
 let rx_diff = v(outp) - v(outn)
-meas tran rx_max max rx_diff from=45.6n to=58.4n
-meas tran rx_min min rx_diff from=45.6n to=58.4n
+meas tran rx_max max rx_diff from=$&window to=$&window_end
+meas tran rx_min min rx_diff from=$&window to=$&window_end
 let rx_swing_mv = (rx_max - rx_min) * 1000
 echo "rx_swing_mv = $&rx_swing_mv"
 

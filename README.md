@@ -35,7 +35,7 @@ Every channel figure below is from `signoff run signoff/sublume.toml` at commit 
 outside CI on an 8-core machine over the five corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at
 3.0 V and 0 and 85 C, ff_cold and ff_hot at 3.6 V and 0 and 85 C) and both input common modes
 (1.0 and 1.4 V). The output stage is simulated as extracted from its Magic layout (capacitance
-only), and the other blocks as schematics, which signoff reports as "met on the schematic"
+only, with its parallel fingers merged by scripts/merge_fingers.tcl), and the other blocks as schematics, which signoff reports as "met on the schematic"
 because they have no layout. The sequencer rows come from Icarus and the routed flow, and
 model_rise from the timed model, characterised on the same netlists. The table is written by
 `make datasheet-table` from the signoff run's report. Runs at the other corners and under

@@ -145,14 +145,26 @@ at 1.4, ss_hot and ff_hot at 1.0.
   larger limit changes no circuit, and a run that converged within 100 iterations takes the same
   steps to the same solution.
 
+  The limit proved only to hide the problem. With the output stage's fingers merged (Benches,
+  Simulation time), prbs fell back to the transient operating point at 1 of its 11 corners and
+  common modes, and with the KLU solver at 7 of 11, on the same circuit. The op was that fragile
+  because of the decision stage. With idle inputs its comparator and restore chain sit exactly at
+  their balanced point (decided and turn at 1.82 V at tt), a high-gain chain that Newton crosses
+  back and forth. Nodesets on the receiver's tail and the bias lines alone, as in the benches, did
+  not stop this. Nodesets on the stage's gating logic at its held levels (enable low, the forced
+  and gated lines at their squelched state) gave a direct Newton solution in all 11 prbs cases
+  (operating points of the prbs decks, merged stage), while the comparator alone (decided and
+  turn) failed in 3 of 11. The nodesets are in the decision stage's netlist, so every bench that
+  holds the stage gets them.
+
 ## Front end at 2.5 Gb/s
 
 At 2.5 Gb/s (prbs_fast) the channel's eye is lost in the decision stage, ahead of the gate lines.
 The receiver was left as it was, because its differential output moves its crossings by under
 2 ps with the data at tt, ss_cold and ss_hot. The losses were traced with a scratch copy of rx_tran that sends PRBS7 at 2.5 Gb/s and reads, for each node, how far its
-crossing delay after the input edge moves with the data. rx_tran_fast is the committed block
-bench at 2.5 Gb/s. It repeats the rx_tran pattern, so it shows latency, edges and skews but
-little of the run-length effects below.
+crossing delay after the input edge moves with the data. rx_tran_fast is rx_tran with its
+16-bit word sent at 2.5 Gb/s, so it shows latency, edges and skews but little of the run-length
+effects below.
 
 The changes below were made together in commit 5bbe26e and then taken back out of the decision
 stage, because that channel misses the 1.25 Gb/s edge asymmetry row at ff_cold and ff_hot. The
@@ -919,6 +931,25 @@ drivers of kit devices and its bias lines from the channel's bias block, include
   its 10 ps step: at 20 ps the fall at ff_cold with vcm 1.4 read 86.43 against 82.17 ps and the
   least junction current 1.609 against 1.584 mA (signoff sim, same circuits), for only 1.4 times
   less time. ngspice's Sparse solver was 16% slower than KLU on the first 60 ns of that deck.
+
+  Magic writes each of the output stage's 312 transistor fingers as its own instance, so the
+  stage held 318 of the channel's 607 instances. Fingers with the same four nets, model and
+  geometry are exactly parallel in a capacitance-only extraction. scripts/merge_fingers.tcl writes
+  each such group as one instance with m set to the group's size, and with the kit's mult set to
+  it too, so that the kit's mismatch (scaled by 1/sqrt(l w mult)) is that of the whole group. The
+  35 instances keep every wiring capacitor, and signoff matches the merged netlist against the
+  schematic. prbs at tt with vcm 1.2 took 224 instead of 382 CPU seconds, with the same figures
+  (tr 91.95 ps, tf 100.96 against 100.97 ps, least junction current 1.6479 mA, power
+  64.1286 mW, scratch runs of the CI's prbs deck at commit 983493f). KLU on the merged stage gave
+  only 211 s and lost the operating point at 7 of 11 prbs cases (Transient operating point at the
+  hot corners), so the channel keeps Sparse.
+- **Negative VCCD-first overshoot.** A CI run failed on vccd_first_overshoot, because signoff
+  fails a figure that meets a lone upper limit only by being negative. The row takes the peak
+  junction current after the VDDA ramp against the one level at codes 10 and 10 (6.17 mA). With the
+  inputs idle the channel now comes up squelched at the zero, so the peak stays about 52% of the
+  swing below the one (startup_vccd_first, every corner) and the figure is negative by design. The
+  bench now lists overshoot_pct in as_printed, so that signoff takes the figure as it is printed.
+  The limit is unchanged.
 - **Comparisons in ngspice's control language.** Inside let and if, > is not a comparison. The
   benches use gt, lt and le.
 - **Operating point lost in mismatch samples.** At full supply, 3 of 40 samples at ss_cold found
