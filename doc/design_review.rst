@@ -65,7 +65,7 @@ still open.
        VCCD is below about 1.2 V, and the bias block turns the modulation off on hold itself. A
        VDDA power-on hold (sublume_por) also keeps the level shifters held until VDDA has passed
        its trip point and an RC delay, and after each release holds the decision stage at a
-       forced one for 0.3 to 0.5 us while the bias lines settle. The startup bench ramps VDDA
+       forced zero for 0.3 to 0.5 us while the bias lines settle. The startup bench ramps VDDA
        first and VCCD 1 us later, and startup_vccd_first the reverse.
      - startup prints ipeak_vccd_off_ma and settle_ns at every corner. The project rows
        vccd_first_overshoot (at most 20% of the modulation amplitude above the settled one) and
@@ -207,6 +207,12 @@ figures before the fixes are in the verification records (Idle input and DC test
      - low
      - Draw the replicas in the output stage's rows, on the same straps.
      - Open.
+   * - F6
+     - The detector levels, the OUT range and the start-up time were stated without their
+       conditions, and the model's timing defaults as the present channel's.
+     - low
+     - Each now states its conditions or origin.
+     - None: documents only.
    * - Other
      - prbs and dctest at ss_hot and ff_hot reached their operating point only through ngspice's
        transient fallback, on the one-decision channel too. The 2.5 Gb/s eye is 0.29 to 0.78 UI

@@ -3,8 +3,8 @@
 `timescale 1ns / 1fs
 
 // Every parameter is in SI units. The model bench sets them from block simulations at its corner.
-// The levels default to the nominal steps, the timing to the figures that the bench gave at tt,
-// and the laser to its bench model.
+// The levels default to the nominal steps and the laser to its bench model. The timing defaults
+// are those of an earlier channel, so take every parameter from the model bench at your corner.
 module sublume_model #(
     // decision delay, data input to the gate line that turns each branch on
     parameter real DECISION_DELAY_RISE = 1.032e-9,

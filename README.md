@@ -164,9 +164,12 @@ runs `make test`.
 | BIAS_CODE[3:0] | input | VCCD | bias current, 0.183 mA a step, nominal code 10 |
 | MOD_CODE[3:0] | input | VCCD | modulation current, 0.434 mA a step, nominal code 10 |
 | FORCE, FORCE_DATA, BIAS_ONLY | input | VCCD | DC test controls |
-| OUT | output | 1.2 to 1.8 V | laser anode |
+| OUT | output | 1.2 to 1.8 V with the specification's laser over the codes (1.8 V at codes 15 and 15) | laser anode |
 | SENSE | output | held at 1.2 V by the tester | laser current divided by 20 |
 | SIGNAL_DETECT | output | VCCD | high while the input carries data |
+
+A laser whose anode sits higher at the nominal codes takes the dummy load loop out of its range at
+VDDA 3.0 V, and the junction current then falls below threshold after each fall.
 
 ## Modes
 

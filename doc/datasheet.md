@@ -42,7 +42,7 @@ a laser of 0.45 mW/mA slope above a 1.5 mA threshold this gives 0.15 mW and 2.10
 | dummy load loop | 1:20 replicas of the laser branch into a copy of the dummy load, and an amplifier that drives the load's well so that the dummy node sits at the laser's level |
 | bias and DACs | the IREF mirror and two 4-bit binary DACs, the bias lines of the output stage and the sense replica |
 | sense replica | 1:20 replicas of the laser branch with a loop that holds their drain at V(OUT), feeding SENSE |
-| level shifters, vccd_ok and power-on hold | VCCD to VDDA shifters for every control pin, held at their safe values while VCCD is below about 1.2 V or VDDA is still coming up, and a forced one for 0.3 to 0.5 us after each release |
+| level shifters, vccd_ok and power-on hold | VCCD to VDDA shifters for every control pin, held at their safe values while VCCD is below about 1.2 V or VDDA is still coming up, and a forced zero for 0.3 to 0.5 us after each release |
 
 ## Pins
 
@@ -57,9 +57,12 @@ a laser of 0.45 mW/mA slope above a 1.5 mA threshold this gives 0.15 mW and 2.10
 | BIAS_CODE[3:0] | input | VCCD | bias current, 0.183 mA a step, nominal code 10 (1.83 mA) |
 | MOD_CODE[3:0] | input | VCCD | modulation current, 0.434 mA a step, nominal code 10 (4.34 mA) |
 | FORCE, FORCE_DATA, BIAS_ONLY | input | VCCD | DC test controls, normally driven by the sequencer |
-| OUT | output | 1.2 to 1.8 V | laser anode |
+| OUT | output | 1.2 to 1.8 V with the specification's laser over the codes (1.8 V at codes 15 and 15) | laser anode |
 | SENSE | output | held at 1.2 V by the tester | laser current divided by 20 |
 | SIGNAL_DETECT | output | VCCD | high while the input carries data, low while the channel is squelched |
+
+A laser whose anode sits higher at the nominal codes takes the dummy load loop out of its range at
+VDDA 3.0 V, and the junction current then falls below threshold after each fall.
 
 The sequencer is a separate synthesised block on VCCD with these pins.
 
@@ -92,8 +95,10 @@ source. BIAS_ONLY overrides FORCE_DATA.
 The signal detector watches the receiver's output. While the input swing is below the deassert
 level for longer than the deassert time, it holds the lines at a zero, so the laser sits at IBIAS
 as a squelched transmitter, and SIGNAL_DETECT goes low. Data above the assert level releases the
-lines within the assert time. The levels below are at the input pins, from the detector's block
-testbench (detect_tran, schematic) at every corner and both common modes.
+lines within the assert time. The levels below are at the input pins, read by the detector's
+block testbench (detect_tran, schematic) on a 625 MHz clock whose amplitude ramps over 1.2 us, at
+every corner and both common modes. Near each level the detector responds slowly, so at a steady
+amplitude it asserts below 102 mVpp at ss_cold and deasserts above 84 mVpp at ff_cold and ff_hot.
 
 | Parameter | Min | Max |
 |---|---|---|
@@ -121,6 +126,9 @@ each release the channel is held at a forced zero for 0.29 to 0.51 us while its 
 settle, and the signal detector then holds it at the squelched zero until data arrives, so with
 idle inputs the laser comes up to the zero level and stays there. Data applied during that
 interval is ignored.
+
+A slower VDDA ramp adds the time that VDDA takes from 90% of its level to the power-on trip, so
+with a 10 us ramp at ss_cold the start-up exceeds 1000 ns.
 
 Hold SENSE only once VDDA is up. With VDDA at 0 V a tester holding the pin at 1.2 V drives a
 few microamperes into it through the pass device's drain-to-well diode.
@@ -150,8 +158,9 @@ Every figure in the table is from `signoff run signoff/sublume.toml` at commit 6
 report and spec/values.csv, and the prbs, dctest and startup run logs of the same run. The
 output stage was simulated as extracted from its layout (capacitance only), and the other blocks
 as schematics. The laser is the bench model of the specification (no temperature dependence).
-Unless a row says otherwise, the codes are 10 and 10, IREF is 100 uA, and the input is PRBS7 at
-1.25 Gb/s, 400 mVpp differential from 50 ohm sources with 100 ps edges.
+Unless a row says otherwise, the codes are 10 and 10, IREF is 100 uA, the input is PRBS7 at
+1.25 Gb/s, 400 mVpp differential from 50 ohm sources with 100 ps edges, and the supplies ramp from
+0 V over 1 us.
 
 | Corner | Process | VDDA | VCCD | Temperature |
 |---|---|---|---|---|
