@@ -125,10 +125,10 @@ whole of CI (`.ci/run` on a clean clone at commit 6cc4084, with the model bench 
 took 15.4 minutes of wall time and 88 CPU minutes on 8 cores, against the 30 minutes of design
 review R6. Since then imod reads its states after the power-on hold (1.9 us of simulation
 instead of 1.0 us) and the two VCCD-first rows add five startup_vccd_first runs of about 2.4 CPU
-minutes each, so these times have grown. The whole of CI on a clean clone at commit d8213e4 took 23.4 minutes of wall time
-and 147 CPU minutes on 8 cores, close to the 150 CPU minutes that a 2-core machine allows. A run
-at commit 9484f54 that shared the machine with other simulations took 27.0 minutes and 165 CPU
-minutes.
+minutes each, so these times grew. Merging the output stage's parallel fingers has since cut a
+prbs run from 382 to 224 s of CPU (tt, vcm 1.2, its CI deck rerun alone at commit 4ecb0a4). The
+whole of CI on a clean clone at commit 71cc7e2 (empty HOME) took 18.4 minutes of wall time and 91
+CPU minutes on 8 cores, inside the 150 CPU minutes that a 2-core machine allows.
 
 ## Getting started
 
